@@ -1,0 +1,67 @@
+* powerup: first power-up with the logic supply absent
+* ============================================================================
+* powerup.sp  active switching before VDD, shifter states with VDD absent
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/pirogue_rect.spice
+.include coil_source.spice
+
+.param vdd=1.8 vpk=3.0 emf0=0
+.param tvdd=6u tstop=8u tsave=4u
+
+* source from rest
+xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0}
+viin     src1 ac1 0
+
+* macro
+xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd con0 con1 con2 coff0 coff1 coff2
++        gate_a gate_b sign_a sign_b pirogue_rect
+vctlp    vrect vctl 0
+vsw_a    0 pgnd_a 0
+vsw_b    0 pgnd_b 0
+
+* load
+rload    vrect 0 1k
+cload    vrect 0 1n
+
+* logic supply rises late, then the inputs ask for codes 4 and 4
+vvdd     vdd_s 0 pwl(0 0 {tvdd} 0 {tvdd+1u} {vdd})
+rvdd     vdd_s vdd 1
+rpd      0 pd 2k
+vcset    cset_s 0 pwl(0 0 {tvdd+1.2u} 0 {tvdd+1.2u+1n} {vdd})
+rcon0    0 con0  2k
+rcon1    0 con1  2k
+rcon2    cset_s con2  2k
+rcoff0   0 coff0 2k
+rcoff1   0 coff1 2k
+rcoff2   cset_s coff2 2k
+cgate_a  gate_a 0 5f
+cgate_b  gate_b 0 5f
+csign_a  sign_a 0 5f
+csign_b  sign_b 0 5f
+
+.save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
++     v(xdut.on0_h) v(xdut.on1_h) v(xdut.on2_h) v(xdut.off0_h) v(xdut.off1_h) v(xdut.off2_h)
+.tran 50p {tstop} {tsave} 50p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+let vin = v(ac1) - v(ac2)
+let vout = v(vrect)
+let logic = v(vdd)
+let gate_a = v(xdut.xa.gate)
+let gate_b = v(xdut.xb.gate)
+let pd_h = v(xdut.pd_h)
+let on0 = v(xdut.on0_h)
+let on1 = v(xdut.on1_h)
+let on2 = v(xdut.on2_h)
+let off0 = v(xdut.off0_h)
+let off1 = v(xdut.off1_h)
+let off2 = v(xdut.off2_h)
+wrdata powerup.txt vin vout logic gate_a gate_b pd_h on0 on1 on2 off0 off1 off2
+.endc
+.end

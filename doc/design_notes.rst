@@ -1,0 +1,140 @@
+.. ===========================================================================
+.. design_notes.rst  design failures met while building the macro
+.. ===========================================================================
+
+==========================
+pirogue-rect: design notes
+==========================
+
+Each entry gives a failure met in simulation, its cause and its fix. Figures
+are from schematic simulations of the block bench named, at tt unless stated.
+
+1. Power stage
+==============
+
+1.1 Power PMOS beyond the model's width range
+   A single 1300 um PMOS instance stopped ngspice, because the kit's binned
+   model ends near 1010 um of total width for one instance. Each side of the
+   cross-coupled pair is now two 650 um instances of 26 fingers.
+
+1.2 Slow-corner on-resistance
+   With a 400 um NMOS, Rp plus Rn came to 21.4 Ohm at ss and 85 C with
+   VCTL of 2.4 V, over the 20 Ohm budget (power_stage bench). The NMOS was
+   widened to 460 um and the PMOS to 1300 um, which gives 13.0 Ohm at tt and
+   17.6 Ohm at ss_hot.
+
+2. Comparator and offsets
+=========================
+
+2.1 Slow plain common-gate stage
+   A unit current source on the AC-side drain took 8 to 10 ns at 10 mV of
+   overdrive, because an imbalance of 1 to 3 uA slews a 10 to 20 fF node rail
+   to rail. The AC branch is now diode loaded and mirrored twice into a gain
+   node against 20 uA of sinks.
+
+2.2 Folded input
+   A folded cascode's fold node fell to the input during conduction and took
+   4 to 6 ns to recover at turn-off. A clamp moved the threshold, so the fold
+   was dropped.
+
+2.3 Input coupling through the isolated p-wells
+   The input devices, sized for 2 mV matching, have about 80 fF from gate to
+   their own p-well. With the body at the source, the AC slope of 0.19 V/ns
+   injects about 15 uA into the shared gate node, more than the bias, and
+   pulled the on-offset from 0.50 V to 0.07 V during the ramp. A dummy copy
+   of the AC-side device, whose coupling current a PMOS mirror returns to the
+   gate node, cancels it at the cost of 10 uA.
+
+2.4 Comparator current in power-down
+   The neutralising mirror leaked through the gate-node pull-down with the
+   bias off. A power-down inverter, two PMOS pull-ups and a pull-down on the
+   sink bias now hold every node.
+
+2.5 Sequencer armed by a short pulse
+   With the guard delay set mostly by a PMOS, a 1.5 ns gate pulse fully armed
+   SHORT_ON. A longer guard resistor cut this to a 2 mV runt.
+
+2.6 Sequencer guard read from a slow RC edge
+   A NAND that read the guard node directly put t_on_guard at 4.0 ns at tt,
+   since it switched late and slowly while also driving SHORT_OFF. The guard
+   node now has its own sense inverter, ratioed to trip near 0.6 of VCTL,
+   which keeps t_on_guard between 2.0 and 3.0 ns over the four corners
+   (sequencer bench).
+
+2.7 Sequencer delays set by gate strengths
+   The first sequencer's delays came from its gates and spread 2.3 times
+   over corners (t_on_guard 2.75 ns at tt, 5.4 ns at ss with VCTL of
+   1.9 V), which left no room for the off delay in a 10 ns pulse. The
+   delays are now res_high_po into MIM capacitance.
+
+2.8 Glitch on SHORT_ON after a short pulse
+   After a 1.5 ns gate pulse the guard node went on rising, because its
+   reset passed through a weak shared inverter, and SHORT_ON rose to 1.25 V
+   at ff. A dedicated guard driver and a 3 um reset device bring it to 0.05
+   to 0.19 V.
+
+2.9 Zero offset with the driver free at ss
+   After a 6 ns pulse at ss, SHORT_OFF fell only after the gate had fallen,
+   so for 0.15 to 0.3 ns the driver was free with neither offset in. Faster
+   arm-latch and delay stages removed the window.
+
+3. Sign path
+============
+
+3.1 Detector output too weak at low supply
+   A 2 um NOR pull-up let the detector output rise only once its sense node
+   was near 0 V with VCTL at 1.9 V. The NOR's PMOS was widened and the
+   down-shifter's input made lighter.
+
+3.2 Sampling replica does not track over supply
+   The sample delay's sense node ramps at a constant rate while the
+   detector's node falls with a growing current, so the rising-edge skew is
+   -0.15 ns at tt, +0.41 ns at ss and 0 C and -0.41 ns at ff and 85 C
+   (sampling bench). A wider switch, positive feedback and a larger scale did
+   not cure it. The next attempt is a true replica of the input pair driven
+   by a ramp.
+
+4. Bias and shifters
+====================
+
+4.1 No headroom with a unit-device core
+   A beta multiplier built from unit PMOS (W 4 um, L 2 um) needs 1.52 to
+   1.6 V of source-gate voltage at 10 uA, which left the resistor branch no
+   room at VCTL of 1.9 V. The core now runs at 5 uA per branch in W 24 um,
+   L 3 um PMOS, with separate unit-diode output branches for VBP and VBN.
+
+4.2 Supply sensitivity against settling time
+   With K of 4 and L of 2 um the current moved 20% from 1.9 to 3.4 V at ss
+   and 0 C. K of 8 with L of 4 um settled in over 1 us because of its gate
+   capacitance. K of 8 with L of 3 um moves the resistor voltage about 5% and
+   settles in 200 to 390 ns.
+
+4.3 Start-up stalled at the slow corner
+   Injecting start-up current from the PMOS gate into the NMOS gate needs
+   2.2 V at ss and 0 C. Injecting to ground at full strength overshot 60% at
+   tt. The start-up now mirrors a bounded current to ground from a clamped
+   start gate, and a quarter-size sensor on the core turns it off (a
+   one-eighth sensor lost to the pull-up and left the start-up on).
+
+4.4 BIAS_OK with no output current
+   The flag's PMOS copy sat on the core's gate node, so BIAS_OK rose at ss
+   and 0 C while the output current was still zero. It now copies VBP.
+
+4.5 Floating input in the set shifter
+   With VDD absent, the internal inverted input of level_up_set floated and
+   coupled up to 0.49 V, which cost up to 145 nA at sf and put the latch
+   state at risk. A long NMOS held from the latch's high node now keeps it
+   low.
+
+5. Whole circuit
+================
+
+5.1 Second pulse after an early turn-off
+   In the first assembled rectifier at tt (rect bench, codes 4 and 4) the
+   comparator opened the switch with 8 mA still flowing. The body diode then
+   carried the rest of the pulse with the drain near -0.15 V, the timed lock
+   of 7.8 ns ended while the drain was still below ground, and the driver
+   fired a 1 ns pulse into 15 mA of reverse current. A timed lock cannot
+   bound the diode's conduction, so the lock is now released only once the
+   drain has risen above half the control supply, and the on-offset is back
+   before the driver is freed.

@@ -1,0 +1,170 @@
+.. ===========================================================================
+.. design_review.rst  faults found in the plan and their tests
+.. ===========================================================================
+
+============================
+pirogue-rect: design review
+============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan, and who worked concrete cases through it by hand.
+Table 1 lists each fault that was shown with a failing case, the change made
+for it, and the test or run that covers it with its result. A second reading
+of the plan gave the cases of table 2. Results name the run and say whether
+they come from the schematic, the extracted layout or the model.
+
+2. First review
+===============
+
+The faults of the first review are listed in table 1.
+
+.. list-table:: Table 1. Faults of the first review
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - DR1
+     - An early turn-off followed by removal of the off-offset left the
+       comparator with no offset while the drain sat below ground, and a
+       second pulse ran into reverse current.
+     - Blocks one pulse per cycle and reverse conduction
+     - The driver is held low after the gate falls and the off-offset stays
+       in. In the first assembled circuit a timed lock of 8 ns still allowed
+       a second pulse (design notes, 5.1), so the lock is now released only
+       once the drain has risen above half the control supply.
+     - Rows dr1_one_pulse_off_code (rect, off code 0 and 7, at tt, ss_cold,
+       ff_hot) and function_pulses.
+     - RESULT_DR1
+   * - DR2
+     - At ff_hot the fixed on-offset alone closes the switch with the drain
+       near +0.15 V; removing the on-offset at once trips the comparator back
+       and it fires again.
+     - Blocks one pulse per cycle at ff_hot
+     - The on-offset stays in for t_on_guard of about 2 ns after the rise.
+     - Rows dr2_one_pulse_on_code (rect, on code 7, ff_hot) and dr6_on_guard
+       (sequencer, every corner).
+     - RESULT_DR2
+   * - DR3
+     - Only the falling sample was delayed past the sign detector, so the
+       rising sample read late turn-ons as early and drove the on code to 0.
+     - Blocks VCR at ss_cold
+     - Both gate edges pass sample_delay, a replica of the detector's output
+       stage.
+     - Row dr3_sampling_instant (sampling bench, every corner), within
+       0.3 ns.
+     - RESULT_DR3
+   * - DR4
+     - A 0.13 V/ns slope was assumed where 0.19 V/ns holds, so the on-offset
+       needed about 0.85 V, and the 3-bit ranges ran out at the extreme
+       corners.
+     - Blocks function at VCTL of 1.9 V
+     - On LSB about 70 mV and off LSB about 8 mV, input pair in isolated
+       p-wells with body at source, fixed parts set from the corners.
+     - Rows dr4_comparator_low_supply (comparator, VCTL 1.9 V, on code 7,
+       ss_cold), dr4_on_code_range and dr4_off_code_range (codescan, ss_cold
+       and ff_hot).
+     - RESULT_DR4
+   * - DR5
+     - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
+       so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.
+     - Blocks VCR at the slow corners
+     - Rp plus Rn under 14 Ohm at tt and 20 Ohm at ss_hot.
+     - Rows dr5_on_resistance_typical and dr5_on_resistance_slow
+       (power_stage), vcr at every corner.
+     - RESULT_DR5
+   * - DR6
+     - A 5 ns guard plus settling plus the off delay did not fit the pulse at
+       ss_cold, so the off code pinned at 7.
+     - Costs the reverse-conduction margin at ss_cold
+     - t_on_guard about 2 ns, with the guard, settling and off delay within
+       0.8 of the pulse.
+     - Rows dr6_on_guard and dr6_zero_offset_free (sequencer, every corner),
+       reverse_conduction.
+     - RESULT_DR6
+   * - DR7
+     - With VDD absent at first power-up the shifters' outputs were
+       undefined and the codes read as the largest offsets, so the rectifier
+       could stay passive.
+     - Can stop the implant starting at 2.8 V peak
+     - level_up latches are skewed to read enabled and code 4 with VDD
+       absent (level_up_set for bit 2).
+     - Rows dr7_switching_before_vdd, dr7_on_code_absent,
+       dr7_off_code_absent and dr7_enabled_absent (powerup, tt and ss_cold).
+     - RESULT_DR7
+   * - DR8
+     - One shared 8 plus 8 vote could tie between the halves' codes and
+       leave one half 2 LSB late.
+     - Costs reverse-conduction margin
+     - Each half votes over 7 cycles; the off bit is kept if either half is
+       late, the on bit only if both are.
+     - reverse_conduction with 3 seeds; a logic bench case with unequal
+       halves.
+     - Not built: the calibration logic does not exist yet (pending).
+   * - DR9
+     - A RECAL in power-down started the search with the bias at half and
+       the output settling; a power-down in a search froze a trial code.
+     - A wrong code held until the next RECAL
+     - Every search starts 32 gate cycles after the first edge following
+       the enable; a power-down repeats the bit in progress.
+     - Logic bench cases.
+     - Not built: the calibration logic does not exist yet (pending).
+
+3. Second review
+================
+
+A second reading of the plan gave the cases of table 2.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R2.1
+     - In power-down at 2.8 V peak and ss_cold, VRECT falls to about 1.9 V,
+       which leaves a 1.8 V regulator under 0.1 V of headroom. If VDD drops
+       out, the codes are lost and the shifters read enabled, so the
+       rectifier leaves power-down by itself.
+     - The macro leaves power-down unasked
+     - The datasheet requires VDD to stay above 1.62 V through power-down at
+       the lowest passive VRECT, ripple included, and names a separate
+       retained supply for a regulator that cannot do this.
+     - None in simulation: it is a condition on the integrator's regulator.
+     - Stated in the datasheet conditions.
+   * - R2.2
+     - With PD held low from reset, no release of PD ever occurs, so logic
+       built to the plan's text never calibrates until RECAL.
+     - Codes up to 3 LSB off at a corner
+     - Reset sets a calibration-pending flag, and the search starts whenever
+       the flag is set and PD is low.
+     - A logic bench case that releases reset with PD held low and expects
+       a completed search.
+     - Not built: the calibration logic does not exist yet (pending).
+   * - R2.3
+     - With the EMF frozen, the coil keeps VRECT near 2.6 V through power-
+       down, so the wake bench never starts from the low passive level.
+     - A late wake from 1.9 V would pass unseen
+     - A wake run holds the terminals at the corner's peak through
+       power-down (lowpd=1), then restores the active EMF at release.
+     - Row wake_from_low_passive_level (wake, ss_cold), at most 3 us.
+     - RESULT_R23
+   * - R2.4
+     - A search interrupted by power-down could resume after the 2-cycle
+       wait of a bit, before VRECT settles, and keep a wrong MSB.
+     - A wrong code held through later power-downs
+     - A resumed search waits 32 gate cycles after the first gate edge
+       following the enable, as a new one does.
+     - A logic bench case with a power-down during each bit.
+     - Not built: the calibration logic does not exist yet (pending).

@@ -1,0 +1,106 @@
+# ============================================================================
+# codescan.py  switching edges against the trim codes
+# ============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasurementError, rectifier, waveform
+
+COLUMNS = ["time", "ac_a", "ac_b", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
+CODES = 8
+
+
+def falling_crossings(time, signal, level):
+    return rectifier.rising_crossings(time, -signal, -level)
+
+
+def edges(time, columns, switch, start, stop, threshold):
+    """(drain voltage at turn-on, current at turn-off, pulses) for each cycle of one switch.
+
+    A cycle runs from one rise of the switch's drain through half its swing
+    to the next. The turn-on is the first gate rise in it, the turn-off the
+    last gate fall. Forward current left at the turn-off means an early
+    switch, reverse (negative) current a late one.
+    """
+    gate, current, drain = columns[f"gate_{switch}"], columns[f"iswitch_{switch}"], columns[f"ac_{switch}"]
+    middle = 0.5 * (np.max(drain) + np.min(drain))
+    bounds = rectifier.rising_crossings(time, drain, middle)
+    bounds = bounds[(bounds >= start) & (bounds <= stop)]
+    rises = rectifier.rising_crossings(time, gate, threshold)
+    falls = falling_crossings(time, gate, threshold)
+    found = []
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        up = rises[(rises > begin) & (rises < end)]
+        down = falls[(falls > begin) & (falls < end)]
+        if not len(up) or not len(down) or down[-1] < up[0]:
+            raise MeasurementError(f"switch {switch}: no whole gate pulse in the cycle at {begin * 1e9:.1f} ns")
+        found.append((float(np.interp(up[0], time, drain)), float(np.interp(down[-1], time, current)), len(up)))
+    return found
+
+
+def centre(codes, values):
+    """Code at which values cross zero, by interpolation, or extrapolated from the nearest end."""
+    values = np.asarray(values, dtype=float)
+    signs = np.sign(values)
+    for index in range(len(values) - 1):
+        if signs[index] == 0:
+            return float(codes[index])
+        if signs[index] != signs[index + 1]:
+            share = values[index] / (values[index] - values[index + 1])
+            return float(codes[index] + share)
+    pair = slice(0, 2) if abs(values[0]) < abs(values[-1]) else slice(-2, None)
+    slope = (values[pair][1] - values[pair][0]) / (codes[pair][1] - codes[pair][0])
+    if slope == 0:
+        raise MeasurementError("the edge does not move with the code")
+    return float(np.clip(codes[pair][0] - values[pair][0] / slope, -1, CODES))
+
+
+def figures(columns, t_scan, cycles_per_code, skip, threshold, sweep):
+    time = columns["time"]
+    period = 1 / rectifier.FREQUENCY
+    span = cycles_per_code * period
+    if time[0] > t_scan or time[-1] < t_scan + CODES * span:
+        raise MeasurementError("the waveform does not cover the whole scan")
+
+    drains, errors, pulses = [], [], []
+    for code in range(CODES):
+        start, stop = t_scan + code * span + skip * period, t_scan + (code + 1) * span
+        found = [one for switch in ("a", "b") for one in edges(time, columns, switch, start, stop, threshold)]
+        if len(found) < 2 * (cycles_per_code - skip - 1):
+            raise MeasurementError(f"code {code}: {len(found)} whole cycles where {2 * (cycles_per_code - skip - 1)} were due")
+        drains.append(np.mean([drain for drain, _, _ in found]))
+        errors.append(np.mean([error for _, error, _ in found]))
+        pulses.append(max(count for _, _, count in found))
+
+    codes = np.arange(CODES)
+    if sweep == "on":
+        results = {"on_centre_code": centre(codes, drains)} | {f"on_drain_mv_{code}": drains[code] * 1e3 for code in codes}
+    else:
+        results = {"off_centre_code": centre(codes, errors)} | {f"off_current_ma_{code}": errors[code] * 1e3 for code in codes}
+    return results | {"most_pulses": max(pulses)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the codescan bench")
+    parser.add_argument("table", help="wrdata file of the run")
+    parser.add_argument("--t-scan", type=float, required=True, help="instant code 0 starts, s")
+    parser.add_argument("--cycles-per-code", type=int, default=5)
+    parser.add_argument("--skip", type=int, default=2, help="cycles left to settle after each step")
+    parser.add_argument("--threshold", type=float, default=0.8, help="gate level at which the channel forms, V")
+    parser.add_argument("--sweep", type=float, choices=[0, 1], required=True, help="the code that steps: 0 on, 1 off")
+    args = parser.parse_args(argv)
+    try:
+        results = figures(waveform.read(args.table, COLUMNS), args.t_scan, args.cycles_per_code, args.skip, args.threshold, "off" if args.sweep else "on")
+    except MeasurementError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

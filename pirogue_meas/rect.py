@@ -1,0 +1,74 @@
+# ============================================================================
+# rect.py  figures of the rect bench from its waveform table
+# ============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasurementError, rectifier, waveform
+
+COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
+LEVEL_TOLERANCE = 0.01
+
+
+def figures(columns, vpk, cycles):
+    time = columns["time"]
+    edges = rectifier.cycle_edges(time, columns["vin"], cycles)
+    start, stop = edges[0], edges[-1]
+
+    # Level loop check
+    peak = rectifier.input_peak(time, columns["vin"], edges)
+    if abs(peak - vpk) > LEVEL_TOLERANCE * vpk:
+        raise MeasurementError(f"input peak {peak:.3f} V is not within 1% of {vpk:g} V, so the run is rejected")
+
+    # Conversion
+    pce, pin, pout = rectifier.efficiency(time, columns["vin"], columns["iin"], columns["vout"], edges)
+    vout = rectifier.average(time, columns["vout"], start, stop)
+    control = rectifier.average(time, columns["vctl"] * columns["ictl"], start, stop)
+    resistance, capacitance = rectifier.input_admittance(time, columns["vin"], columns["iin"], start, stop)
+
+    # Switching, per switch and cycle
+    vctl = rectifier.average(time, columns["vctl"], start, stop)
+    reverse, pulses = {}, {}
+    for switch in ("a", "b"):
+        bounds = list(zip(edges[:-1], edges[1:]))
+        reverse[switch] = [rectifier.reverse_time(time, columns[f"iswitch_{switch}"], *cycle) for cycle in bounds]
+        pulses[switch] = [rectifier.pulse_count(time, columns[f"gate_{switch}"], *cycle, 0.6 * vctl, 0.4 * vctl) for cycle in bounds]
+    worst_reverse = rectifier.worst_case(reverse)
+
+    return {
+        "pce_pct": pce,
+        "vcr": vout / peak,
+        "reverse_ns": worst_reverse.value * 1e9,
+        "control_power_mw": control * 1e3,
+        "pout_mw": pout * 1e3,
+        "pin_mw": pin * 1e3,
+        "vout_v": vout,
+        "vin_peak": peak,
+        "input_resistance_ohm": resistance,
+        "input_capacitance_pf": capacitance * 1e12,
+        "gate_pulses_per_cycle": [rectifier.worst_case(pulses, False).value, rectifier.worst_case(pulses).value],
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the rect bench")
+    parser.add_argument("table", help="wrdata file of the run")
+    parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
+    parser.add_argument("--cycles", type=int, default=16, help="whole cycles measured at the end of the run")
+    args = parser.parse_args(argv)
+    try:
+        results = figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles)
+    except MeasurementError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        for each in np.atleast_1d(value):
+            print(f"{name} = {each:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

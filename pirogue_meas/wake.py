@@ -1,0 +1,87 @@
+# ============================================================================
+# wake.py  wake-up time and bias settling from the wake bench
+# ============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasurementError, rectifier, waveform
+
+COLUMNS = ["time", "vin", "iin", "vout", "ibias"]
+SETTLED_CYCLES = 8
+PCE_BAND = 2.0
+BIAS_BAND = 0.05
+
+
+def cycle_efficiency(time, columns, edges):
+    """PCE of each whole cycle, in percent."""
+    values = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        pin = rectifier.input_power(time, columns["vin"], columns["iin"], start, stop)
+        values.append(100 * rectifier.output_power(time, columns["vout"], start, stop) / pin)
+    return np.array(values)
+
+
+def settle_time(time, signal, start, final, band):
+    """Time after start from which signal stays within band of final."""
+    after = time >= start
+    outside = np.nonzero(after & (np.abs(signal - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise MeasurementError("the signal never settles before the run ends")
+    return float(time[outside[-1] + 1] - start)
+
+
+def figures(columns, t_pd, t_release):
+    time = columns["time"]
+    if time[0] > t_pd - (SETTLED_CYCLES + 1) / rectifier.FREQUENCY or time[-1] < t_release + 2e-6:
+        raise MeasurementError("the waveform does not span the settled cycles and 2 us after release")
+    crossings = rectifier.rising_crossings(time, columns["vin"])
+
+    # Settled efficiency before power-down
+    before = crossings[crossings < t_pd][-(SETTLED_CYCLES + 1):]
+    if len(before) < SETTLED_CYCLES + 1:
+        raise MeasurementError("too few cycles before power-down")
+    settled = float(np.mean(cycle_efficiency(time, columns, before)))
+
+    # Recovery after release, cycle by cycle
+    after = crossings[crossings >= t_release]
+    if len(after) < 2 * SETTLED_CYCLES:
+        raise MeasurementError("too few cycles after release")
+    recovery = cycle_efficiency(time, columns, after)
+    outside = np.nonzero(np.abs(recovery - settled) > PCE_BAND)[0]
+    if len(outside) and outside[-1] >= len(recovery) - SETTLED_CYCLES:
+        raise MeasurementError(f"efficiency is not back within {PCE_BAND:g} points of {settled:.1f}% by the end of the run")
+    wake = after[outside[-1] + 1] - t_release if len(outside) else after[0] - t_release
+
+    # Bias current, against its value at the end of the run
+    final = rectifier.average(time, columns["ibias"], time[-1] - 1e-6, time[-1])
+    if final <= 0:
+        raise MeasurementError("no bias current at the end of the run")
+    bias = settle_time(time, columns["ibias"], t_release, final, BIAS_BAND * final)
+
+    return {"wake_us": wake * 1e6, "bias_settle_ns": bias * 1e9, "settled_pce_pct": settled,
+            "bias_current_ua": final * 1e6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of the wake bench")
+    parser.add_argument("table", help="wrdata file of the run")
+    parser.add_argument("--t-pd", type=float, required=True, help="instant power-down is asserted, s")
+    parser.add_argument("--t-release", type=float, required=True, help="instant power-down is released, s")
+    args = parser.parse_args(argv)
+    try:
+        results = figures(waveform.read(args.table, COLUMNS), args.t_pd, args.t_release)
+    except MeasurementError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,221 @@
+# ============================================================================
+# test_rectifier.py  known-answer tests of the rectifier measurement
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from pirogue_meas import MeasurementError, rect, rectifier, waveform
+
+PERIOD = 1 / rectifier.FREQUENCY
+OMEGA  = 2 * np.pi * rectifier.FREQUENCY
+
+
+def sine_run(cycles=20, vpk=3.0, ipk=8e-3, vout=2.55, phase=0.3, points=400):
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    return time, vpk * np.sin(OMEGA * time + phase), ipk * np.sin(OMEGA * time + phase), np.full_like(time, vout)
+
+
+def table(**columns):
+    """A full rect-bench table around a clean sine input."""
+    time, vin, iin, vout = sine_run()
+    base = {"time": time, "vin": vin, "iin": iin, "vout": vout, "vctl": vout, "ictl": np.full_like(time, 0.2e-3),
+            "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
+            "iswitch_a": np.zeros_like(time), "iswitch_b": np.zeros_like(time)}
+    return base | columns
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Power
+# ---------------------------------------------------------------------------
+
+def test_input_power_of_a_sine():
+    time, vin, iin, _ = sine_run()
+    edges = rectifier.cycle_edges(time, vin, 16)
+    assert rectifier.input_power(time, vin, iin, edges[0], edges[-1]) == pytest.approx(3.0 * 8e-3 / 2, rel=1e-3)
+
+
+def test_doubled_current_doubles_input_power():
+    time, vin, iin, _ = sine_run()
+    edges = rectifier.cycle_edges(time, vin, 16)
+    single = rectifier.input_power(time, vin, iin, edges[0], edges[-1])
+    assert rectifier.input_power(time, vin, 2 * iin, edges[0], edges[-1]) == pytest.approx(2 * single, rel=1e-6)
+
+
+def test_quadrature_current_carries_no_power():
+    time, vin, _, _ = sine_run()
+    current = 8e-3 * np.sin(OMEGA * time + 0.3) + 5e-3 * np.cos(OMEGA * time + 0.3)
+    edges = rectifier.cycle_edges(time, vin, 16)
+    assert rectifier.average(time, vin * current, edges[0], edges[-1]) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_swapped_probe_is_refused():
+    time, vin, iin, _ = sine_run()
+    edges = rectifier.cycle_edges(time, vin, 16)
+    with pytest.raises(MeasurementError, match="reversed"):
+        rectifier.input_power(time, vin, -iin, edges[0], edges[-1])
+
+
+def test_efficiency_known_answer():
+    time, vin, iin, vout = sine_run()
+    edges = rectifier.cycle_edges(time, vin, 16)
+    pce, pin, pout = rectifier.efficiency(time, vin, iin, vout, edges)
+    assert pout == pytest.approx(2.55 ** 2 / 1000, rel=1e-9)
+    assert pce == pytest.approx(100 * 2.55 ** 2 / 1000 / 12e-3, rel=1e-3)
+
+
+def test_output_above_input_is_refused():
+    time, vin, iin, vout = sine_run(ipk=1e-3)
+    with pytest.raises(MeasurementError, match="exceeds"):
+        rectifier.efficiency(time, vin, iin, vout, rectifier.cycle_edges(time, vin, 16))
+
+
+# ---------------------------------------------------------------------------
+# Cycles and truncation
+# ---------------------------------------------------------------------------
+
+def test_cycle_edges_are_rising_crossings():
+    time, vin, _, _ = sine_run(phase=0.3)
+    edges = rectifier.cycle_edges(time, vin, 16)
+    expected = (np.arange(1, 21) * 2 * np.pi - 0.3) / OMEGA
+    assert edges == pytest.approx(expected[-17:], abs=1e-12)
+
+
+def test_truncated_waveform_is_refused():
+    time, vin, _, _ = sine_run(cycles=10)
+    with pytest.raises(MeasurementError, match="whole cycles"):
+        rectifier.cycle_edges(time, vin, 16)
+
+
+def test_wrong_frequency_is_refused():
+    time = np.linspace(0, 40 * PERIOD, 16001)
+    with pytest.raises(MeasurementError, match="not 73"):
+        rectifier.cycle_edges(time, np.sin(0.5 * OMEGA * time + 0.3), 16)
+
+
+# ---------------------------------------------------------------------------
+# Switching
+# ---------------------------------------------------------------------------
+
+def switch_current(time, start, forward_ns, reverse_ns, peak=16e-3, back=3e-3):
+    current = np.zeros_like(time)
+    forward = (time >= start) & (time < start + forward_ns * 1e-9)
+    current[forward] = peak * np.sin(np.pi * (time[forward] - start) / (forward_ns * 1e-9))
+    late = (time >= start + forward_ns * 1e-9) & (time < start + (forward_ns + reverse_ns) * 1e-9)
+    current[late] = -back
+    return current
+
+
+def test_reverse_time_known_answer():
+    time = np.linspace(0, PERIOD, 20001)
+    current = switch_current(time, 20e-9, 10, 1.2)
+    assert rectifier.reverse_time(time, current, 0, PERIOD) == pytest.approx(1.2e-9, abs=0.02e-9)
+
+
+def test_junction_charging_is_not_reverse_conduction():
+    time = np.linspace(0, PERIOD, 20001)
+    current = switch_current(time, 20e-9, 10, 5, back=0.1e-3)
+    assert rectifier.reverse_time(time, current, 0, PERIOD) == 0
+
+
+def test_forward_current_is_not_reverse_conduction():
+    time = np.linspace(0, PERIOD, 20001)
+    assert rectifier.reverse_time(time, -switch_current(time, 20e-9, 10, 0), 0, PERIOD) > 9e-9
+    assert rectifier.reverse_time(time, switch_current(time, 20e-9, 10, 0), 0, PERIOD) == 0
+
+
+def test_pulse_count_with_a_double_pulse():
+    time = np.linspace(0, PERIOD, 20001)
+    gate = 2.6 * (((time > 10e-9) & (time < 14e-9)) | ((time > 20e-9) & (time < 30e-9)))
+    assert rectifier.pulse_count(time, gate, 0, PERIOD, 1.56, 1.04) == 2
+    assert rectifier.pulse_count(time, gate, 15e-9, PERIOD, 1.56, 1.04) == 1
+
+
+def test_pulse_held_high_through_the_cycle_is_not_counted():
+    time = np.linspace(0, PERIOD, 2001)
+    assert rectifier.pulse_count(time, np.full_like(time, 2.6), 0, PERIOD, 1.56, 1.04) == 0
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_case_in_either_order(order):
+    values = {"a": [0.2, 1.3, 0.5], "b": [0.9, 0.1, 1.1]}
+    found = rectifier.worst_case({switch: values[switch] for switch in order})
+    assert (found.value, found.switch, found.cycle) == (1.3, "a", 1)
+    least = rectifier.worst_case({switch: values[switch] for switch in order}, larger_is_worse=False)
+    assert (least.value, least.switch, least.cycle) == (0.1, "b", 1)
+
+
+def test_worst_case_of_nothing_is_refused():
+    with pytest.raises(MeasurementError):
+        rectifier.worst_case({"a": []})
+
+
+# ---------------------------------------------------------------------------
+# Files and the bench's figures
+# ---------------------------------------------------------------------------
+
+def test_rect_figures_from_a_file(tmp_path, capsys):
+    columns = table()
+    time = columns["time"]
+    gate = np.zeros_like(time)
+    for start in (np.arange(20) + 0.6) * PERIOD:
+        gate[(time > start) & (time < start + 10e-9)] = 2.55
+    path = tmp_path / "rect.txt"
+    write_table(path, columns | {"gate_a": gate, "gate_b": np.roll(gate, 200)})
+    assert rect.main([str(path), "--vpk", "3.0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["pce_pct"]) == pytest.approx(100 * 2.55 ** 2 / 1000 / 12e-3, rel=1e-3)
+    assert float(printed["vcr"]) == pytest.approx(0.85, rel=1e-3)
+    assert float(printed["control_power_mw"]) == pytest.approx(2.55 * 0.2, rel=1e-6)
+    assert float(printed["gate_pulses_per_cycle"]) == 1
+
+
+def test_level_outside_one_percent_is_rejected():
+    columns = table()
+    with pytest.raises(MeasurementError, match="rejected"):
+        rect.figures(columns | {"vin": 1.02 * columns["vin"]}, 3.0, 16)
+
+
+def test_missing_file_fails(tmp_path):
+    assert rect.main([str(tmp_path / "absent.txt"), "--vpk", "3.0"]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    columns = table()
+    del columns["iin"]
+    write_table(tmp_path / "rect.txt", columns)
+    with pytest.raises(MeasurementError, match="no column iin"):
+        waveform.read(tmp_path / "rect.txt", rect.COLUMNS)
+
+
+def test_garbled_row_fails(tmp_path):
+    path = tmp_path / "rect.txt"
+    write_table(path, table())
+    lines = path.read_text().split("\n")
+    lines[500] = lines[500][:30] + "#garbled"
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasurementError, match=":501:"):
+        waveform.read(path, rect.COLUMNS)
+
+
+def test_file_cut_mid_row_fails(tmp_path):
+    path = tmp_path / "rect.txt"
+    write_table(path, table())
+    path.write_text(path.read_text()[:-40])
+    with pytest.raises(MeasurementError, match="finite numbers"):
+        waveform.read(path, rect.COLUMNS)
+
+
+def test_input_admittance_of_a_parallel_rc():
+    time, vin, _, _ = sine_run()
+    current = vin / 500 + 6e-12 * 3.0 * OMEGA * np.cos(OMEGA * time + 0.3)
+    edges = rectifier.cycle_edges(time, vin, 16)
+    resistance, capacitance = rectifier.input_admittance(time, vin, current, edges[0], edges[-1])
+    assert resistance == pytest.approx(500, rel=1e-3)
+    assert capacitance == pytest.approx(6e-12, rel=1e-3)

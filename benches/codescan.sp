@@ -60,7 +60,7 @@ csign_b  sign_b 0 5f
 
 .ic v(vrect)={vrect0} v(xsource.amp)={emf0}
 .save v(ac1) v(ac2) i(vsw_a) i(vsw_b) v(xdut.xa.gate) v(xdut.xb.gate)
-.tran 50p {tstop} {tsave} 50p
+.tran 50p {tstop} {tsave} 100p
 
 .control
 set num_threads=1

@@ -41,9 +41,10 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+.ic v(xsource.amp)={emf0} v(xsource.hold)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
 +     v(xdut.on0_h) v(xdut.on1_h) v(xdut.on2_h) v(xdut.off0_h) v(xdut.off1_h) v(xdut.off2_h)
-.tran 50p {tstop} {tsave} 50p
+.tran 50p {tstop} {tsave} 100p
 
 .control
 set num_threads=1

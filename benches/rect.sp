@@ -51,8 +51,7 @@ csign_b  sign_b 0 5f
 .ic v(vrect)={vrect0} v(xsource.amp)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp) i(vsw_a) i(vsw_b)
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp)
-.tran 50p {tstop} {tsave} 50p
-.meas tran emf_amplitude find v(xsource.amp) at={tstop-1n}
+.tran 50p {tstop} {tsave} 100p
 
 .control
 set num_threads=1
@@ -68,6 +67,9 @@ let gate_a = v(xdut.xa.gate)
 let gate_b = v(xdut.xb.gate)
 let iswitch_a = i(vsw_a)
 let iswitch_b = i(vsw_b)
+let emf = v(xsource.amp)
+let emf_amplitude = emf[length(emf)-1]
+print emf_amplitude
 wrdata rect.txt vin iin vout vctl ictl gate_a gate_b iswitch_a iswitch_b
 .endc
 .end

@@ -27,9 +27,12 @@ rload    vrect 0 1k
 cload    vrect 0 1n
 
 * bias probe, one unit source on the bias line
+* Its drain is held 1.2 V below VCTL, so the probe reads the bias and not
+* the output's ripple through its own output conductance.
 xprobe   ibias_d xdut.vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
 +        ad=1.16 as=1.16 pd=8.58 ps=8.58
-vibias   ibias_d 0 0.8
+vibias   ibias_d ibias_s 0
+bdrain   ibias_s 0 v='v(vctl)-1.2'
 
 * logic supply and inputs, through 2 kOhm with 1 ns edges
 vvdd     vdd_s 0 {vdd}
@@ -54,8 +57,8 @@ csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
 .ic v(vrect)={vrect0} v(xsource.amp)={emf0} v(xsource.hold)={emf0}
-.save v(ac1) v(ac2) v(vrect) i(viin) i(vibias)
-.tran 50p {tstop} {tsave} 50p
+.save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias)
+.tran 50p {tstop} {tsave} 100p
 
 .control
 set num_threads=1
@@ -65,7 +68,7 @@ run
 let vin = v(ac1) - v(ac2)
 let iin = i(viin)
 let vout = v(vrect)
-let ibias = -i(vibias)
+let ibias = i(vibias)
 wrdata wake.txt vin iin vout ibias
 .endc
 .end

@@ -138,3 +138,13 @@ are from schematic simulations of the block bench named, at tt unless stated.
    bound the diode's conduction, so the lock is now released only once the
    drain has risen above half the control supply, and the on-offset is back
    before the driver is freed.
+
+5.2 Off code barely moves the turn-off
+   The code scan at tt (codescan bench, off code stepped with the on code
+   at 4) leaves 3.1 mA of forward current at the turn-off with off code 0
+   and 4.0 mA with code 7, so every off code opens the switch about 2 ns
+   early and one code moves the edge by under 0.1 ns, against the 0.5 ns
+   planned. The comparator's static trip moves by 6.6 mV a code (comparator
+   bench), so in the loop the turn-off is set by something other than the
+   off-offset. The cause is not found yet, and the off code cannot centre
+   the turn-off until it is (row dr4_off_code_range).

@@ -24,15 +24,18 @@ def cycle_efficiency(time, columns, edges):
     return np.array(values)
 
 
-def settle_time(time, signal, start, final, band):
-    """Time after start from which signal stays within band of final."""
-    after = time >= start
-    outside = np.nonzero(after & (np.abs(signal - final) > band))[0]
-    if len(outside) == 0:
-        return 0.0
-    if outside[-1] == len(time) - 1:
-        raise MeasurementError("the signal never settles before the run ends")
-    return float(time[outside[-1] + 1] - start)
+def cycle_means(time, signal, edges):
+    return np.array([rectifier.average(time, signal, start, stop) for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def settle_cycles(values, final, band):
+    """Index of the first cycle from which every later one lies within band of final."""
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if not len(outside):
+        return 0
+    if outside[-1] >= len(values) - SETTLED_CYCLES:
+        raise MeasurementError("the signal is not settled over the last cycles of the run")
+    return outside[-1] + 1
 
 
 def figures(columns, t_pd, t_release):
@@ -52,16 +55,18 @@ def figures(columns, t_pd, t_release):
     if len(after) < 2 * SETTLED_CYCLES:
         raise MeasurementError("too few cycles after release")
     recovery = cycle_efficiency(time, columns, after)
-    outside = np.nonzero(np.abs(recovery - settled) > PCE_BAND)[0]
-    if len(outside) and outside[-1] >= len(recovery) - SETTLED_CYCLES:
-        raise MeasurementError(f"efficiency is not back within {PCE_BAND:g} points of {settled:.1f}% by the end of the run")
-    wake = after[outside[-1] + 1] - t_release if len(outside) else after[0] - t_release
+    try:
+        first = settle_cycles(recovery, settled, PCE_BAND)
+    except MeasurementError:
+        raise MeasurementError(f"efficiency is not back within {PCE_BAND:g} points of {settled:.1f}% by the end of the run") from None
+    wake = after[first] - t_release
 
-    # Bias current, against its value at the end of the run
-    final = rectifier.average(time, columns["ibias"], time[-1] - 1e-6, time[-1])
+    # Bias current cycle by cycle, against its mean over the last cycles
+    bias = cycle_means(time, columns["ibias"], after)
+    final = float(np.mean(bias[-SETTLED_CYCLES:]))
     if final <= 0:
         raise MeasurementError("no bias current at the end of the run")
-    bias = settle_time(time, columns["ibias"], t_release, final, BIAS_BAND * final)
+    bias = after[settle_cycles(bias, final, BIAS_BAND * final)] - t_release
 
     return {"wake_us": wake * 1e6, "bias_settle_ns": bias * 1e9, "settled_pce_pct": settled,
             "bias_current_ua": final * 1e6}

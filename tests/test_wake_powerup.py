@@ -18,7 +18,8 @@ def wake_run(tau=TAU, bias_tau=100e-9, stop=8e-6):
     iin = 2 * 8e-3 / 3.0 * np.sin(OMEGA * time + 0.3)
     since = np.clip(time - T_RELEASE, 0, None)
     vout = np.where(time < T_PD, 2.55, np.where(time < T_RELEASE, 2.0, 2.55 - 0.55 * np.exp(-since / tau)))
-    ibias = np.where(time < T_RELEASE, 0, 10e-6 * (1 - np.exp(-since / bias_tau)))
+    ripple = 1 + 0.1 * np.sin(2 * OMEGA * time)
+    ibias = np.where(time < T_RELEASE, 0, 10e-6 * (1 - np.exp(-since / bias_tau)) * ripple)
     ibias = np.where(time < T_PD, 10e-6, ibias)
     return {"time": time, "vin": vin, "iin": iin, "vout": vout, "ibias": ibias}
 
@@ -28,7 +29,7 @@ def test_wake_known_answer():
     assert found["settled_pce_pct"] == pytest.approx(100 * 2.55 ** 2 / 1000 / 8e-3, rel=2e-3)
     expected = TAU * np.log(0.55 / (2.55 - np.sqrt((found["settled_pce_pct"] - 2) / 100 * 8e-3 * 1000)))
     assert found["wake_us"] * 1e-6 == pytest.approx(expected, abs=1.5 * PERIOD)
-    assert found["bias_settle_ns"] == pytest.approx(100 * np.log(20), abs=1)
+    assert found["bias_settle_ns"] == pytest.approx(100 * np.log(20), abs=PERIOD * 1e9)
 
 
 def test_slower_recovery_takes_longer():

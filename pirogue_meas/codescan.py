@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, rectifier, waveform
+from . import MeasurementError, rectifier, report, waveform
 
 COLUMNS = ["time", "ac_a", "ac_b", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
 CODES = 8
@@ -92,15 +92,7 @@ def main(argv=None):
     parser.add_argument("--threshold", type=float, default=0.8, help="gate level at which the channel forms, V")
     parser.add_argument("--sweep", type=float, choices=[0, 1], required=True, help="the code that steps: 0 on, 1 off")
     args = parser.parse_args(argv)
-    try:
-        results = figures(waveform.read(args.table, COLUMNS), args.t_scan, args.cycles_per_code, args.skip, args.threshold, "off" if args.sweep else "on")
-    except MeasurementError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.t_scan, args.cycles_per_code, args.skip, args.threshold, "off" if args.sweep else "on"))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, rectifier, waveform
+from . import MeasurementError, rectifier, report, waveform
 
 COLUMNS = ["time", "vin", "vout", "logic", "gate_a", "gate_b", "pd_h", "on0", "on1", "on2", "off0", "off1", "off2"]
 CYCLES = 8
@@ -49,16 +49,7 @@ def main(argv=None):
     parser.add_argument("table", help="wrdata file of the run")
     parser.add_argument("--t-vdd", type=float, required=True, help="instant the logic supply starts to rise, s")
     args = parser.parse_args(argv)
-    try:
-        results = figures(waveform.read(args.table, COLUMNS), args.t_vdd)
-    except MeasurementError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        for each in np.atleast_1d(value):
-            print(f"{name} = {each:.6g}")
-    return 0
-
+    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.t_vdd))
 
 if __name__ == "__main__":
     sys.exit(main())

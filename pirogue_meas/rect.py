@@ -5,9 +5,7 @@
 import argparse
 import sys
 
-import numpy as np
-
-from . import MeasurementError, rectifier, waveform
+from . import MeasurementError, rectifier, report, waveform
 
 COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
 LEVEL_TOLERANCE = 0.01
@@ -59,16 +57,7 @@ def main(argv=None):
     parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
     parser.add_argument("--cycles", type=int, default=16, help="whole cycles measured at the end of the run")
     args = parser.parse_args(argv)
-    try:
-        results = figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles)
-    except MeasurementError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        for each in np.atleast_1d(value):
-            print(f"{name} = {each:.6g}")
-    return 0
-
+    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles))
 
 if __name__ == "__main__":
     sys.exit(main())

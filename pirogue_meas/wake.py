@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, rectifier, waveform
+from . import MeasurementError, rectifier, report, waveform
 
 COLUMNS = ["time", "vin", "iin", "vout", "ibias"]
 SETTLED_CYCLES = 8
@@ -78,15 +78,7 @@ def main(argv=None):
     parser.add_argument("--t-pd", type=float, required=True, help="instant power-down is asserted, s")
     parser.add_argument("--t-release", type=float, required=True, help="instant power-down is released, s")
     args = parser.parse_args(argv)
-    try:
-        results = figures(waveform.read(args.table, COLUMNS), args.t_pd, args.t_release)
-    except MeasurementError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.t_pd, args.t_release))
 
 if __name__ == "__main__":
     sys.exit(main())

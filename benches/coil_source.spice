@@ -3,8 +3,9 @@
 * ============================================================================
 
 * The level loop stands for the primary side's power control and exists in
-* testbenches only. A peak detector on the terminals feeds an integrator that
-* sets the EMF amplitude; after tfreeze the amplitude is held. With lowpd=1
+* testbenches only. A peak detector on the terminals feeds a proportional and
+* integral control of the EMF amplitude, whose zero at 0.5 us cancels the
+* output filter's pole; after tfreeze the amplitude is held. With lowpd=1
 * the loop also runs from tpd to trelease, so the terminals sit at vpk on the
 * passive path, and the EMF steps back to the held active amplitude at
 * trelease.
@@ -14,13 +15,14 @@
 .param f0=13.56meg rs=5 lcoil=1.5u qcoil=30 cin=10p
 .param omega={6.283185307179586*f0}
 .param rcoil={omega*lcoil/qcoil} c2={1/(omega**2*lcoil)-cin}
-.param ki={6e5*gain} cenv=1p rleak=10meg droop={0.5/(f0*rleak*cenv)}
+.param ki={6e5*gain} kp={0.3*gain} cenv=1p rleak=10meg droop={0.5/(f0*rleak*cenv)}
 
-* peak detector and integrator
+* peak detector and level control
 gpeak    0 env cur='1m*max(abs(v(OUT1,OUT2))-v(env),0)'
 cenv     env 0 {cenv}
 renv     env 0 {rleak}
-gloop    0 amp cur='{ki}*({vpk}*(1-{droop})-v(env))*((time<{tfreeze})+{lowpd}*(time>{tpd})*(time<{trelease}))'
+berror   error 0 v='({vpk}*(1-{droop})-v(env))*((time<{tfreeze})+{lowpd}*(time>{tpd})*(time<{trelease}))'
+gloop    0 amp cur='{ki}*v(error)'
 camp     amp 0 1
 ramp     amp 0 1e12
 ghold    0 hold cur='1e9*(v(amp)-v(hold))*(time<{tpd})'
@@ -28,7 +30,7 @@ chold    hold 0 1
 rhold    hold 0 1e12
 
 * EMF behind the source impedance and coil
-bemf     e1 OUT2 v='({lowpd}*(time>{trelease})*v(hold)+(1-{lowpd}*(time>{trelease}))*v(amp))*sin(2*pi*{f0}*time)'
+bemf     e1 OUT2 v='({lowpd}*(time>{trelease})*v(hold)+(1-{lowpd}*(time>{trelease}))*(v(amp)+{kp}*v(error)))*sin(2*pi*{f0}*time)'
 rs       e1 n1 {rs}
 rcoil    n1 n2 {rcoil}
 lcoil    n2 OUT1 {lcoil}

@@ -148,3 +148,32 @@ are from schematic simulations of the block bench named, at tt unless stated.
    bench), so in the loop the turn-off is set by something other than the
    off-offset. The cause is not found yet, and the off code cannot centre
    the turn-off until it is (row dr4_off_code_range).
+
+6. Testbenches and measurement
+==============================
+
+6.1 Level loop too slow at 3.6 V
+   With integral control alone, the level loop and the output filter's pole
+   made an underdamped pair, and at 3.6 V peak the terminals were still
+   1.1 to 1.4% low at the end of the rect run, so the measurement rejected
+   the run (signoff run, tt and ss_cold). A proportional term whose zero
+   cancels the filter's pole settles the peak to within 0.02% (rect, tt and
+   ss_cold at 3.6 V).
+
+6.2 A measure card ran the transient twice
+   A .meas card outside the control block made ngspice in batch mode run
+   the whole transient a second time after the control block's run, which
+   doubled every rect run. The measure now sits in the control block.
+
+6.3 Junction current read as reverse conduction
+   At ff_hot and 3.6 V the drain junction's charging current of the
+   opened switch reached 0.35 mA, above the reverse-current threshold, and
+   read as 23 ns of reverse conduction. Reverse conduction now counts only
+   while the gate is above 0.3 of the control supply, about the switch's
+   threshold.
+
+6.4 Bias probe read the output ripple
+   The wake bench's unit PMOS probe had its drain at a fixed 0.8 V, so its
+   current followed VRECT's ripple and drift by up to 10% and never settled
+   to 5%. The probe's drain now sits 1.2 V below VCTL and the current is
+   averaged over each input cycle.

@@ -42,7 +42,7 @@ The faults of the first review are listed in table 1.
        once the drain has risen above half the control supply.
      - Rows dr1_one_pulse_off_code (rect, off code 0 and 7, at tt, ss_cold,
        ff_hot) and function_pulses.
-     - RESULT_DR1
+     - Met on the schematic: one pulse per cycle with off code 0 and 7 at tt, ss_cold and ff_hot, and in every rect run (signoff run).
    * - DR2
      - At ff_hot the fixed on-offset alone closes the switch with the drain
        near +0.15 V; removing the on-offset at once trips the comparator back
@@ -51,7 +51,7 @@ The faults of the first review are listed in table 1.
      - The on-offset stays in for t_on_guard of about 2 ns after the rise.
      - Rows dr2_one_pulse_on_code (rect, on code 7, ff_hot) and dr6_on_guard
        (sequencer, every corner).
-     - RESULT_DR2
+     - Met on the schematic: one pulse per cycle with on code 7 at ff_hot (signoff run).
    * - DR3
      - Only the falling sample was delayed past the sign detector, so the
        rising sample read late turn-ons as early and drove the on code to 0.
@@ -60,7 +60,7 @@ The faults of the first review are listed in table 1.
        stage.
      - Row dr3_sampling_instant (sampling bench, every corner), within
        0.3 ns.
-     - RESULT_DR3
+     - Not met: -0.44 ns at ff_hot, within 0.3 ns at the other corners (sampling bench, schematic). Pending.
    * - DR4
      - A 0.13 V/ns slope was assumed where 0.19 V/ns holds, so the on-offset
        needed about 0.85 V, and the 3-bit ranges ran out at the extreme
@@ -71,7 +71,7 @@ The faults of the first review are listed in table 1.
      - Rows dr4_comparator_low_supply (comparator, VCTL 1.9 V, on code 7,
        ss_cold), dr4_on_code_range and dr4_off_code_range (codescan, ss_cold
        and ff_hot).
-     - RESULT_DR4
+     - Comparator reaches 1.91 V at 1.9 V with on code 7 (met). Code ranges not met: on centre -0.2 at ff_hot and above 7 at ss_cold, off code early at every code (codescan, schematic). Pending.
    * - DR5
      - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
        so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.
@@ -79,7 +79,7 @@ The faults of the first review are listed in table 1.
      - Rp plus Rn under 14 Ohm at tt and 20 Ohm at ss_hot.
      - Rows dr5_on_resistance_typical and dr5_on_resistance_slow
        (power_stage), vcr at every corner.
-     - RESULT_DR5
+     - Met on the schematic: 12.96 Ohm at tt, 17.47 Ohm at ss_hot with 2.4 V (power_stage bench); VCR 0.925 or more at 2.8 V peak at every corner (rect).
    * - DR6
      - A 5 ns guard plus settling plus the off delay did not fit the pulse at
        ss_cold, so the off code pinned at 7.
@@ -88,7 +88,7 @@ The faults of the first review are listed in table 1.
        0.8 of the pulse.
      - Rows dr6_on_guard and dr6_zero_offset_free (sequencer, every corner),
        reverse_conduction.
-     - RESULT_DR6
+     - Guard and zero-offset rows run at every corner in CI (sequencer bench). Reverse conduction at ss_cold is 0.08 ns without mismatch and 2.04 ns at the worst seed (rect, schematic). Pending.
    * - DR7
      - With VDD absent at first power-up the shifters' outputs were
        undefined and the codes read as the largest offsets, so the rectifier
@@ -98,7 +98,7 @@ The faults of the first review are listed in table 1.
        absent (level_up_set for bit 2).
      - Rows dr7_switching_before_vdd, dr7_on_code_absent,
        dr7_off_code_absent and dr7_enabled_absent (powerup, tt and ss_cold).
-     - RESULT_DR7
+     - Met on the schematic at tt and ss_cold: one pulse a cycle before VDD rises, codes read 4 and 4, PD reads enabled (powerup bench).
    * - DR8
      - One shared 8 plus 8 vote could tie between the halves' codes and
        leave one half 2 LSB late.
@@ -159,7 +159,7 @@ A second reading of the plan gave the cases of table 2.
      - A wake run holds the terminals at the corner's peak through
        power-down (lowpd=1), then restores the active EMF at release.
      - Row wake_from_low_passive_level (wake, ss_cold), at most 3 us.
-     - RESULT_R23
+     - Met on the schematic: 2.42 us at ss_cold (wake bench, lowpd=1).
    * - R2.4
      - A search interrupted by power-down could resume after the 2-cycle
        wait of a bit, before VRECT settles, and keep a wrong MSB.

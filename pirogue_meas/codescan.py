@@ -42,7 +42,9 @@ def edges(time, columns, switch, start, stop, threshold):
 
 
 def centre(codes, values):
-    """Code at which values cross zero, by interpolation, or extrapolated from the nearest end."""
+    """Code at which values cross zero: interpolated between neighbours, or
+    extrapolated from a straight-line fit over every code where they do not
+    cross, and then held within one code of the range."""
     values = np.asarray(values, dtype=float)
     signs = np.sign(values)
     for index in range(len(values) - 1):
@@ -51,11 +53,10 @@ def centre(codes, values):
         if signs[index] != signs[index + 1]:
             share = values[index] / (values[index] - values[index + 1])
             return float(codes[index] + share)
-    pair = slice(0, 2) if abs(values[0]) < abs(values[-1]) else slice(-2, None)
-    slope = (values[pair][1] - values[pair][0]) / (codes[pair][1] - codes[pair][0])
+    slope, offset = np.polyfit(codes, values, 1)
     if slope == 0:
         raise MeasurementError("the edge does not move with the code")
-    return float(np.clip(codes[pair][0] - values[pair][0] / slope, -1, CODES))
+    return float(np.clip(-offset / slope, -1, CODES))
 
 
 def figures(columns, t_scan, cycles_per_code, skip, threshold, sweep):

@@ -29,7 +29,7 @@ def figures(columns, t_vdd):
         raise MeasurementError("too few cycles before the logic supply rises")
 
     vout = rectifier.average(time, columns["vout"], edges[0], edges[-1])
-    counts = [rectifier.pulse_count(time, columns[gate], start, stop, 0.6 * vout, 0.4 * vout)
+    counts = [rectifier.pulse_count(time, columns[gate], start, stop, rectifier.PULSE_HIGH * vout, rectifier.PULSE_LOW * vout)
               for gate in ("gate_a", "gate_b") for start, stop in zip(edges[:-1], edges[1:])]
     absent = np.searchsorted(time, edges[-1])
     last = len(time) - 1

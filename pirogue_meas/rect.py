@@ -32,8 +32,9 @@ def figures(columns, vpk, cycles):
     reverse, pulses = {}, {}
     for switch in ("a", "b"):
         bounds = list(zip(edges[:-1], edges[1:]))
-        reverse[switch] = [rectifier.reverse_time(time, columns[f"iswitch_{switch}"], *cycle) for cycle in bounds]
-        pulses[switch] = [rectifier.pulse_count(time, columns[f"gate_{switch}"], *cycle, 0.6 * vctl, 0.4 * vctl) for cycle in bounds]
+        reverse[switch] = [rectifier.reverse_time(time, columns[f"iswitch_{switch}"], columns[f"gate_{switch}"], *cycle,
+                                                  rectifier.PULSE_HIGH * vctl) for cycle in bounds]
+        pulses[switch] = [rectifier.pulse_count(time, columns[f"gate_{switch}"], *cycle, rectifier.PULSE_HIGH * vctl, rectifier.PULSE_LOW * vctl) for cycle in bounds]
     worst_reverse = rectifier.worst_case(reverse)
 
     return {

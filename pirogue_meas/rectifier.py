@@ -12,6 +12,12 @@ from . import MeasurementError
 FREQUENCY = 13.56e6
 LOAD_OHM  = 1000.0
 
+# A gate excursion counts as a pulse once it passes 0.3 of the control
+# supply, about the switch's threshold, so a runt that half opens the switch
+# is counted too.
+PULSE_HIGH = 0.3
+PULSE_LOW  = 0.15
+
 
 @dataclass
 class Worst:
@@ -95,16 +101,19 @@ def efficiency(time, vin, iin, vout, edges, load=LOAD_OHM):
 # Switching
 # ---------------------------------------------------------------------------
 
-def reverse_time(time, current, start, stop, floor=0.2e-3, share=0.02):
-    """Time in one cycle with the switch current reversed beyond a threshold.
+def reverse_time(time, current, gate, start, stop, gate_on, floor=0.2e-3, share=0.02):
+    """Time in one cycle with the switch's channel on and its current reversed.
 
     current is positive in the forward sense (source to drain, into the coil
-    terminal). The threshold is the larger of floor and share of the cycle's
-    peak forward current, which keeps the drain's junction charging current out.
+    terminal). The channel counts as on while the gate is above gate_on. The
+    threshold on the current is the larger of floor and share of the cycle's
+    peak forward current, which keeps the drain junction's charging current
+    out.
     """
     times, values = window(time, current, start, stop)
+    gates = window(time, gate, start, stop)[1]
     threshold = max(floor, share * max(values.max(), 0.0))
-    reverse = (-values > threshold).astype(float)
+    reverse = ((-values > threshold) & (gates > gate_on)).astype(float)
     return float(np.sum(np.diff(times) * (reverse[:-1] + reverse[1:]) / 2))
 
 

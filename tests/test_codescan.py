@@ -56,7 +56,7 @@ def test_centre_beyond_the_range_is_extrapolated():
     assert codescan.figures(columns, T_SCAN, 5, 2, 0.8, "off")["off_centre_code"] == pytest.approx(-0.5, abs=0.02)
 
 
-@pytest.mark.parametrize("values, expected", [([-3, -1, 1, 3], 1.5), ([3, 1, -1, -3], 1.5), ([0.5, 1, 2, 3], -1.0)])
+@pytest.mark.parametrize("values, expected", [([-3, -1, 1, 3], 1.5), ([3, 1, -1, -3], 1.5), ([0.5, 1, 2, 3], -0.35 / 0.85)])
 def test_centre_in_either_direction(values, expected):
     assert codescan.centre(np.arange(4), values) == pytest.approx(expected)
 

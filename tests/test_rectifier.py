@@ -104,30 +104,40 @@ def test_wrong_frequency_is_refused():
 # ---------------------------------------------------------------------------
 
 def switch_current(time, start, forward_ns, reverse_ns, peak=16e-3, back=3e-3):
+    """A conduction pulse, then reverse current while the gate stays on."""
     current = np.zeros_like(time)
     forward = (time >= start) & (time < start + forward_ns * 1e-9)
     current[forward] = peak * np.sin(np.pi * (time[forward] - start) / (forward_ns * 1e-9))
     late = (time >= start + forward_ns * 1e-9) & (time < start + (forward_ns + reverse_ns) * 1e-9)
     current[late] = -back
-    return current
+    gate = 2.6 * ((time >= start) & (time < start + (forward_ns + reverse_ns) * 1e-9))
+    return current, gate
 
 
 def test_reverse_time_known_answer():
     time = np.linspace(0, PERIOD, 20001)
-    current = switch_current(time, 20e-9, 10, 1.2)
-    assert rectifier.reverse_time(time, current, 0, PERIOD) == pytest.approx(1.2e-9, abs=0.02e-9)
+    current, gate = switch_current(time, 20e-9, 10, 1.2)
+    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == pytest.approx(1.2e-9, abs=0.02e-9)
 
 
 def test_junction_charging_is_not_reverse_conduction():
     time = np.linspace(0, PERIOD, 20001)
-    current = switch_current(time, 20e-9, 10, 5, back=0.1e-3)
-    assert rectifier.reverse_time(time, current, 0, PERIOD) == 0
+    current, gate = switch_current(time, 20e-9, 10, 5, back=0.1e-3)
+    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
+
+
+def test_reverse_current_with_the_gate_off_is_not_reverse_conduction():
+    time = np.linspace(0, PERIOD, 20001)
+    current, gate = switch_current(time, 20e-9, 10, 0)
+    current[(time > 40e-9) & (time < 60e-9)] = -0.5e-3
+    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
 
 
 def test_forward_current_is_not_reverse_conduction():
     time = np.linspace(0, PERIOD, 20001)
-    assert rectifier.reverse_time(time, -switch_current(time, 20e-9, 10, 0), 0, PERIOD) > 9e-9
-    assert rectifier.reverse_time(time, switch_current(time, 20e-9, 10, 0), 0, PERIOD) == 0
+    current, gate = switch_current(time, 20e-9, 10, 0)
+    assert rectifier.reverse_time(time, -current, gate, 0, PERIOD, 0.8) > 9e-9
+    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
 
 
 def test_pulse_count_with_a_double_pulse():
@@ -135,6 +145,17 @@ def test_pulse_count_with_a_double_pulse():
     gate = 2.6 * (((time > 10e-9) & (time < 14e-9)) | ((time > 20e-9) & (time < 30e-9)))
     assert rectifier.pulse_count(time, gate, 0, PERIOD, 1.56, 1.04) == 2
     assert rectifier.pulse_count(time, gate, 15e-9, PERIOD, 1.56, 1.04) == 1
+
+
+def test_runt_that_half_opens_the_switch_is_a_pulse(tmp_path, capsys):
+    columns = table()
+    time = columns["time"]
+    gate = np.zeros_like(time)
+    for start in (np.arange(20) + 0.6) * PERIOD:
+        gate[(time > start) & (time < start + 10e-9)] = 2.55
+        gate[(time > start + 30e-9) & (time < start + 31e-9)] = 0.35 * 2.55
+    found = rect.figures(columns | {"gate_a": gate, "gate_b": np.roll(gate, 200)}, 3.0, 16)
+    assert found["gate_pulses_per_cycle"] == [2, 2]
 
 
 def test_pulse_held_high_through_the_cycle_is_not_counted():

@@ -24,6 +24,8 @@ pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively 
 
 The whole circuit is built as schematic transistors and rectifies actively. The calibration logic, the Verilog-A model and the drawn half are not built yet, so the trim codes are bench parameters (on code 4, off code 1 unless a row says otherwise), and every figure below is **before calibration** and from the **schematic**. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
+The results below come from `signoff run signoff/pirogue_rect.toml` on the schematic (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), with the trim codes fixed.
+
 RESULTS_TABLE
 
 ## Ports

@@ -78,6 +78,12 @@ are from schematic simulations of the block bench named, at tt unless stated.
    so for 0.15 to 0.3 ns the driver was free with neither offset in. Faster
    arm-latch and delay stages removed the window.
 
+2.10 Driver freed before the on-offset is back at ff_hot
+   In the sign-off run at ff_hot (VCTL 3.13 V) the sequencer bench shows
+   0.039 ns in which the driver is free while neither offset is in, though
+   the order holds at the other corners and at 3.3 V. The unlock delay after
+   SHORT_ON falls is too short at the fast corner. This is open.
+
 3. Sign path
 ============
 

@@ -71,7 +71,7 @@ The faults of the first review are listed in table 1.
      - Rows dr4_comparator_low_supply (comparator, VCTL 1.9 V, on code 7,
        ss_cold), dr4_on_code_range and dr4_off_code_range (codescan, ss_cold
        and ff_hot).
-     - Comparator reaches 1.91 V at 1.9 V with on code 7 (met). Code ranges not met: on centre -0.2 at ff_hot and above 7 at ss_cold, off code early at every code (codescan, schematic). Pending.
+     - Comparator reaches 1.91 V at 1.9 V with on code 7 (met). Code ranges not met: on centre -0.26 at ff_hot and above 7 at ss_cold, off code early at every code (codescan, schematic). Pending.
    * - DR5
      - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
        so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.
@@ -88,7 +88,7 @@ The faults of the first review are listed in table 1.
        0.8 of the pulse.
      - Rows dr6_on_guard and dr6_zero_offset_free (sequencer, every corner),
        reverse_conduction.
-     - Guard and zero-offset rows run at every corner in CI (sequencer bench). Reverse conduction at ss_cold is 0.08 ns without mismatch and 2.04 ns at the worst seed (rect, schematic). Pending.
+     - Guard 1.68 to 2.67 ns over the corners (met). The driver is free with no offset for 0.039 ns at ff_hot, 0 elsewhere (sequencer bench, schematic). Reverse conduction at ss_cold is 0.08 ns without mismatch and 1.98 ns at the worst seed (rect, schematic). Both pending.
    * - DR7
      - With VDD absent at first power-up the shifters' outputs were
        undefined and the codes read as the largest offsets, so the rectifier
@@ -159,7 +159,7 @@ A second reading of the plan gave the cases of table 2.
      - A wake run holds the terminals at the corner's peak through
        power-down (lowpd=1), then restores the active EMF at release.
      - Row wake_from_low_passive_level (wake, ss_cold), at most 3 us.
-     - Met on the schematic: 2.42 us at ss_cold (wake bench, lowpd=1).
+     - Met on the schematic: 2.56 us at ss_cold (wake bench, lowpd=1).
    * - R2.4
      - A search interrupted by power-down could resume after the 2-cycle
        wait of a bit, before VRECT settles, and keep a wrong MSB.

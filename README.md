@@ -26,7 +26,28 @@ The whole circuit is built as schematic transistors and rectifies actively. The 
 
 The results below come from `signoff run signoff/pirogue_rect.toml` on the schematic (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), with the trim codes fixed.
 
-RESULTS_TABLE
+The table below gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
+
+| figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| PCE at 3.0 V peak, % (rect) | at least 75 | 84.6 | 85.6 | 83.8 | 81.3 |
+| VCR at 2.8, 3.0 and 3.6 V peak (rect) | at least 0.85 | 0.939, 0.942, 0.910 | 0.942, 0.945, 0.897 | 0.928, 0.932, 0.940 | 0.925, 0.928, 0.939 |
+| reverse conduction at 3.0 V, nominal and worst of 3 seeds, ns (rect) | at most 1.5 | 0.15, 0.96 | 0.08, **1.98** | 0.09, 1.49 | 0.49, 0.83 |
+| gate pulses per cycle, every rect run (rect) | exactly 1 | 1 | 1 | 1 | 1 |
+| control power at 3.0 V, mW (rect) | at most 1.4 | 0.98 | (0.89) | (0.97) | (1.21) |
+| output power at 3.0 V, mW (rect) | at least 6.5 | 7.98 | (8.02) | (7.81) | (7.74) |
+| control current in power-down, coil idle, uA (pdown) | at most 1 | | | | 0.014 |
+| wake-up to PCE within 2 points, us (wake) | at most 3 | 0.28 | 0.28 | 0.50 | 0.72 |
+| bias within 5% after release, ns (wake) | at most 1000 | 204 | 352 | 278 | 205 |
+| PCE at typical, stretch, % (rect) | at least 85 | 84.6 | | | |
+
+The figure in bold misses its limit and stands in `signoff/pending`. The rows of the design review, with their results, are in `doc/design_review.rst`. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.56 us.
+
+The picture below shows the typical rect run (`make plots` draws it from the run's table).
+
+![rect bench at tt](doc/rect_tt.png)
+
+One rect run (7 us of transient, 100 ps largest step) takes 4.3 CPU minutes at tt, timed by hand on the deck that signoff writes. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
 
 ## Ports
 

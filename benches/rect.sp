@@ -48,9 +48,17 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* threshold probes, one finger of each switch device
+vprobe_dn probe_dn 0 0.05
+vprobe_g  probe_g  0 1.5
+vprobe_s  probe_s  0 3.0
+vprobe_dp probe_dp 0 2.95
+xvth_n   probe_dn probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
 .ic v(vrect)={vrect0} v(xsource.amp)={emf0}
-.save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp) i(vsw_a) i(vsw_b)
-+     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp)
+.save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp) v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp)
++     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .tran 50p {tstop} {tsave} 100p
 
 .control
@@ -65,11 +73,15 @@ let vctl = v(vctl)
 let ictl = i(vctlp)
 let gate_a = v(xdut.xa.gate)
 let gate_b = v(xdut.xb.gate)
-let iswitch_a = i(vsw_a)
-let iswitch_b = i(vsw_b)
+let ac1 = v(ac1)
+let ac2 = v(ac2)
 let emf = v(xsource.amp)
 let emf_amplitude = emf[length(emf)-1]
 print emf_amplitude
-wrdata rect.txt vin iin vout vctl ictl gate_a gate_b iswitch_a iswitch_b
+wrdata rect.txt vin iin vout vctl ictl gate_a gate_b ac1 ac2
+let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
+let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
+echo "vth_n = $&vth_n" > thresholds.txt
+echo "vth_p = $&vth_p" >> thresholds.txt
 .endc
 .end

@@ -5,13 +5,51 @@
 import argparse
 import sys
 
+import numpy as np
+
 from . import MeasurementError, rectifier, report, waveform
 
-COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
+COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "ac1", "ac2"]
 LEVEL_TOLERANCE = 0.01
 
 
-def figures(columns, vpk, cycles):
+def channels(columns):
+    """(reverse drain-source voltage, drive, device kind) of each switch.
+
+    The NMOS sources sit at ground. Each PMOS joins its terminal to VRECT,
+    with the other terminal as its gate and the higher of its ends as source.
+    """
+    ac1, ac2, vout = columns["ac1"], columns["ac2"], columns["vout"]
+    return {
+        "nmos_a": (ac1, columns["gate_a"], "n"),
+        "nmos_b": (ac2, columns["gate_b"], "n"),
+        "pmos_1": (vout - ac1, np.maximum(ac1, vout) - ac2, "p"),
+        "pmos_2": (vout - ac2, np.maximum(ac2, vout) - ac1, "p"),
+    }
+
+
+def read_thresholds(path):
+    """Threshold voltages of the switch devices at the run's corner."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the thresholds: {error}") from error
+    found = {}
+    for line in filter(None, (line.strip() for line in text.split("\n"))):
+        name, equals, value = line.partition("=")
+        try:
+            found[name.strip()] = abs(float(value))
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable line '{line}'") from None
+        if not equals:
+            raise MeasurementError(f"{path}: unreadable line '{line}'")
+    missing = {"vth_n", "vth_p"} - set(found)
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
+    return {"n": found["vth_n"], "p": found["vth_p"]}
+
+
+def figures(columns, vpk, cycles, thresholds):
     time = columns["time"]
     edges = rectifier.cycle_edges(time, columns["vin"], cycles)
     start, stop = edges[0], edges[-1]
@@ -29,18 +67,18 @@ def figures(columns, vpk, cycles):
 
     # Switching, per switch and cycle
     vctl = rectifier.average(time, columns["vctl"], start, stop)
-    reverse, pulses = {}, {}
-    for switch in ("a", "b"):
-        bounds = list(zip(edges[:-1], edges[1:]))
-        reverse[switch] = [rectifier.reverse_time(time, columns[f"iswitch_{switch}"], columns[f"gate_{switch}"], *cycle,
-                                                  rectifier.PULSE_HIGH * vctl) for cycle in bounds]
-        pulses[switch] = [rectifier.pulse_count(time, columns[f"gate_{switch}"], *cycle, rectifier.PULSE_HIGH * vctl, rectifier.PULSE_LOW * vctl) for cycle in bounds]
-    worst_reverse = rectifier.worst_case(reverse)
+    bounds = list(zip(edges[:-1], edges[1:]))
+    reverse = {name: [rectifier.reverse_time(time, voltage, drive, *cycle, thresholds[kind]) for cycle in bounds]
+               for name, (voltage, drive, kind) in channels(columns).items()}
+    pulses = {switch: [rectifier.pulse_count(time, columns[f"gate_{switch}"], *cycle, rectifier.PULSE_HIGH * vctl,
+                                             rectifier.PULSE_LOW * vctl) for cycle in bounds]
+              for switch in ("a", "b")}
 
     return {
         "pce_pct": pce,
         "vcr": vout / peak,
-        "reverse_ns": worst_reverse.value * 1e9,
+        "reverse_ns": rectifier.worst_case(reverse).value * 1e9,
+        **{f"reverse_ns_{name}": max(values) * 1e9 for name, values in reverse.items()},
         "control_power_mw": control * 1e3,
         "pout_mw": pout * 1e3,
         "pin_mw": pin * 1e3,
@@ -56,9 +94,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the rect bench")
     parser.add_argument("table", help="wrdata file of the run")
     parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
+    parser.add_argument("--thresholds", required=True, help="file giving vth_n and vth_p of the switch devices")
     parser.add_argument("--cycles", type=int, default=16, help="whole cycles measured at the end of the run")
     args = parser.parse_args(argv)
-    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles))
+    return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles,
+                                      read_thresholds(args.thresholds)))
+
 
 if __name__ == "__main__":
     sys.exit(main())

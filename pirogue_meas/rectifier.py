@@ -18,6 +18,10 @@ LOAD_OHM  = 1000.0
 PULSE_HIGH = 0.3
 PULSE_LOW  = 0.15
 
+# A reversed drain-source voltage counts once it passes 2 mV, about 0.2 mA
+# through the on-resistance of either switch.
+REVERSE_MARGIN = 2e-3
+
 
 @dataclass
 class Worst:
@@ -101,20 +105,31 @@ def efficiency(time, vin, iin, vout, edges, load=LOAD_OHM):
 # Switching
 # ---------------------------------------------------------------------------
 
-def reverse_time(time, current, gate, start, stop, gate_on, floor=0.2e-3, share=0.02):
-    """Time in one cycle with the switch's channel on and its current reversed.
+def positive_share(values):
+    """(start, end) fractions of each segment over which a piecewise-linear
+    signal lies above zero; an empty segment has start above end."""
+    before, after = values[:-1], values[1:]
+    step = np.where(before != after, before - after, 1.0)
+    cross = np.clip(before / step, 0.0, 1.0)
+    start = np.where(before > 0, 0.0, np.where(after > 0, cross, 1.0))
+    end = np.where(after > 0, 1.0, np.where(before > 0, cross, 0.0))
+    return start, end
 
-    current is positive in the forward sense (source to drain, into the coil
-    terminal). The channel counts as on while the gate is above gate_on. The
-    threshold on the current is the larger of floor and share of the cycle's
-    peak forward current, which keeps the drain junction's charging current
-    out.
+
+def reverse_time(time, reverse_voltage, drive, start, stop, threshold, margin=REVERSE_MARGIN):
+    """Time in one cycle with a switch's channel on and conducting in reverse.
+
+    The channel is on while drive (gate against source) is above threshold,
+    and conducts in reverse while reverse_voltage (the drain-source voltage
+    in the reverse sense) is above margin. Both are read from the channel's
+    terminals, so the gate's charging current at an edge does not count.
     """
-    times, values = window(time, current, start, stop)
-    gates = window(time, gate, start, stop)[1]
-    threshold = max(floor, share * max(values.max(), 0.0))
-    reverse = ((-values > threshold) & (gates > gate_on)).astype(float)
-    return float(np.sum(np.diff(times) * (reverse[:-1] + reverse[1:]) / 2))
+    times, reverse = window(time, reverse_voltage, start, stop)
+    drive = window(time, drive, start, stop)[1]
+    reverse_from, reverse_to = positive_share(reverse - margin)
+    drive_from, drive_to = positive_share(drive - threshold)
+    overlap = np.clip(np.minimum(reverse_to, drive_to) - np.maximum(reverse_from, drive_from), 0.0, None)
+    return float(np.sum(overlap * np.diff(times)))
 
 
 def pulse_count(time, gate, start, stop, high, low):

@@ -21,8 +21,13 @@ def table(**columns):
     time, vin, iin, vout = sine_run()
     base = {"time": time, "vin": vin, "iin": iin, "vout": vout, "vctl": vout, "ictl": np.full_like(time, 0.2e-3),
             "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
-            "iswitch_a": np.zeros_like(time), "iswitch_b": np.zeros_like(time)}
+            "ac1": vin / 2, "ac2": -vin / 2}
     return base | columns
+
+
+def write_thresholds(path, text="vth_n = 0.72\nvth_p = -0.95\n"):
+    path.write_text(text)
+    return str(path)
 
 
 def write_table(path, columns):
@@ -103,41 +108,75 @@ def test_wrong_frequency_is_refused():
 # Switching
 # ---------------------------------------------------------------------------
 
-def switch_current(time, start, forward_ns, reverse_ns, peak=16e-3, back=3e-3):
-    """A conduction pulse, then reverse current while the gate stays on."""
-    current = np.zeros_like(time)
-    forward = (time >= start) & (time < start + forward_ns * 1e-9)
-    current[forward] = peak * np.sin(np.pi * (time[forward] - start) / (forward_ns * 1e-9))
-    late = (time >= start + forward_ns * 1e-9) & (time < start + (forward_ns + reverse_ns) * 1e-9)
-    current[late] = -back
-    gate = 2.6 * ((time >= start) & (time < start + (forward_ns + reverse_ns) * 1e-9))
-    return current, gate
+THRESHOLDS = {"n": 0.72, "p": 0.95}
+
+
+def late_turn_off(time, start, forward_ns, late_ns, gate_high=2.6, slope=16e6, ron=8.0, peak=16e-3):
+    """Drain voltage and gate of an NMOS that closes as its drain falls
+    through zero and opens late_ns after the current's zero crossing. The
+    drain rises at slope (V/s) while the switch
+    stays closed, and flies up at 2 V/ns from 0.2 ns after it opens."""
+    zero = start + forward_ns * 1e-9
+    opened = zero + late_ns * 1e-9
+    forward = (time >= start) & (time < zero)
+    late = (time >= zero) & (time < opened)
+    drain = np.where(time < start, np.clip(0.19e9 * (start - time), 0, 1.0),
+                     slope * late_ns * 1e-9 + np.clip(2e9 * (time - opened - 0.2e-9), 0, 1.0))
+    drain[forward] = -ron * peak * np.sin(np.pi * (time[forward] - start) / (forward_ns * 1e-9))
+    drain[late] = slope * (time[late] - zero)
+    gate = gate_high * ((time >= start) & (time < opened))
+    return drain, gate
 
 
 def test_reverse_time_known_answer():
     time = np.linspace(0, PERIOD, 20001)
-    current, gate = switch_current(time, 20e-9, 10, 1.2)
-    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == pytest.approx(1.2e-9, abs=0.02e-9)
+    drain, gate = late_turn_off(time, 20e-9, 10, 1.2)
+    margin_ns = rectifier.REVERSE_MARGIN / 16e6 * 1e9
+    assert rectifier.reverse_time(time, drain, gate, 0, PERIOD, 0.72) == pytest.approx((1.2 - margin_ns) * 1e-9, abs=5e-12)
 
 
-def test_junction_charging_is_not_reverse_conduction():
+def test_doubled_late_time_doubles_the_figure():
     time = np.linspace(0, PERIOD, 20001)
-    current, gate = switch_current(time, 20e-9, 10, 5, back=0.1e-3)
-    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
+    once = rectifier.reverse_time(time, *late_turn_off(time, 20e-9, 10, 1.0), 0, PERIOD, 0.72)
+    twice = rectifier.reverse_time(time, *late_turn_off(time, 20e-9, 10, 2.0 - 0.125), 0, PERIOD, 0.72)
+    assert twice == pytest.approx(2 * once, abs=1e-11)
 
 
-def test_reverse_current_with_the_gate_off_is_not_reverse_conduction():
+def test_gate_charge_spike_is_not_reverse_conduction():
+    # The gate slews at 5 V/ns with the drain below ground, and the switch
+    # opens as the drain crosses zero, so the channel never reverses.
     time = np.linspace(0, PERIOD, 20001)
-    current, gate = switch_current(time, 20e-9, 10, 0)
-    current[(time > 40e-9) & (time < 60e-9)] = -0.5e-3
-    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
+    drain, _ = late_turn_off(time, 20e-9, 10, 0)
+    gate = np.clip(5e9 * (time - 20e-9), 0, 2.6) * (time < 30e-9)
+    assert rectifier.reverse_time(time, drain, gate, 0, PERIOD, 0.72) == 0
 
 
-def test_forward_current_is_not_reverse_conduction():
+def test_gate_between_threshold_and_a_third_of_the_supply_counts():
     time = np.linspace(0, PERIOD, 20001)
-    current, gate = switch_current(time, 20e-9, 10, 0)
-    assert rectifier.reverse_time(time, -current, gate, 0, PERIOD, 0.8) > 9e-9
-    assert rectifier.reverse_time(time, current, gate, 0, PERIOD, 0.8) == 0
+    drain, gate = late_turn_off(time, 20e-9, 10, 1.5, gate_high=0.8)
+    assert rectifier.reverse_time(time, drain, gate, 0, PERIOD, 0.72) > 1.3e-9
+    assert rectifier.reverse_time(time, drain, gate, 0, PERIOD, 0.85) == 0
+
+
+def test_reversed_drain_with_the_gate_off_is_not_reverse_conduction():
+    time = np.linspace(0, PERIOD, 20001)
+    drain, gate = late_turn_off(time, 20e-9, 10, 0)
+    assert np.max(drain) > 0.5
+    assert rectifier.reverse_time(time, drain, gate, 0, PERIOD, 0.72) == 0
+
+
+def test_pmos_held_on_past_the_output_reads_its_length():
+    # MP1 joins AC1 to VRECT with AC2 as gate. AC2 stays at ground for 1.5 ns
+    # after AC1 has fallen 50 mV below VRECT.
+    time = np.linspace(0, PERIOD, 20001)
+    vout = np.full_like(time, 2.6)
+    ac1 = np.where((time > 20e-9) & (time < 30e-9), 2.65, 2.55)
+    ac2 = np.where((time > 20e-9) & (time < 31.5e-9), 0.0, 2.0)
+    columns = {"ac1": ac1, "ac2": ac2, "vout": vout, "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time)}
+    found = {name: rectifier.reverse_time(time, voltage, drive, 0, PERIOD, THRESHOLDS[kind])
+             for name, (voltage, drive, kind) in rect.channels(columns).items()}
+    assert found["pmos_1"] == pytest.approx(1.5e-9, abs=5e-12)
+    assert found["pmos_2"] == found["nmos_a"] == found["nmos_b"] == 0
 
 
 def test_pulse_count_with_a_double_pulse():
@@ -154,7 +193,7 @@ def test_runt_that_half_opens_the_switch_is_a_pulse(tmp_path, capsys):
     for start in (np.arange(20) + 0.6) * PERIOD:
         gate[(time > start) & (time < start + 10e-9)] = 2.55
         gate[(time > start + 30e-9) & (time < start + 31e-9)] = 0.35 * 2.55
-    found = rect.figures(columns | {"gate_a": gate, "gate_b": np.roll(gate, 200)}, 3.0, 16)
+    found = rect.figures(columns | {"gate_a": gate, "gate_b": np.roll(gate, 200)}, 3.0, 16, THRESHOLDS)
     assert found["gate_pulses_per_cycle"] == [2, 2]
 
 
@@ -189,7 +228,7 @@ def test_rect_figures_from_a_file(tmp_path, capsys):
         gate[(time > start) & (time < start + 10e-9)] = 2.55
     path = tmp_path / "rect.txt"
     write_table(path, columns | {"gate_a": gate, "gate_b": np.roll(gate, 200)})
-    assert rect.main([str(path), "--vpk", "3.0"]) == 0
+    assert rect.main([str(path), "--vpk", "3.0", "--thresholds", write_thresholds(tmp_path / "vth.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
     assert float(printed["pce_pct"]) == pytest.approx(100 * 2.55 ** 2 / 1000 / 12e-3, rel=1e-3)
     assert float(printed["vcr"]) == pytest.approx(0.85, rel=1e-3)
@@ -200,11 +239,21 @@ def test_rect_figures_from_a_file(tmp_path, capsys):
 def test_level_outside_one_percent_is_rejected():
     columns = table()
     with pytest.raises(MeasurementError, match="rejected"):
-        rect.figures(columns | {"vin": 1.02 * columns["vin"]}, 3.0, 16)
+        rect.figures(columns | {"vin": 1.02 * columns["vin"]}, 3.0, 16, THRESHOLDS)
 
 
 def test_missing_file_fails(tmp_path):
-    assert rect.main([str(tmp_path / "absent.txt"), "--vpk", "3.0"]) == 1
+    assert rect.main([str(tmp_path / "absent.txt"), "--vpk", "3.0", "--thresholds", write_thresholds(tmp_path / "vth.txt")]) == 1
+
+
+def test_missing_threshold_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no vth_p"):
+        rect.read_thresholds(write_thresholds(tmp_path / "vth.txt", "vth_n = 0.72\n"))
+
+
+def test_garbled_threshold_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="unreadable"):
+        rect.read_thresholds(write_thresholds(tmp_path / "vth.txt", "vth_n = 0.72\nvth_p = -0.9x5\n"))
 
 
 def test_missing_column_fails(tmp_path):

@@ -9,7 +9,7 @@ CONFIG   := signoff/pirogue_rect.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists sim test plots clean
+.PHONY: all netlists sim test plots crossings clean
 
 all: netlists
 
@@ -37,6 +37,26 @@ sim: netlists
 test: netlists
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_2v8 ss_passive_low_2v8 ss_passive_low_3v6 \
+                    ff_passive_high_2v8 ff_passive_high_3v6
+CROSSING_BENCHES := comparator sequencer gate_driver sampling bias level_up power_stage
+
+# Each bench runs alone, so its folder under build/signoff holds every corner's
+# table once the loop has passed it; failures are kept in the log, not fatal.
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    echo "== $$bench $$corner"; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || echo "signoff sim exited $$?"; \
+	  done; \
+	done 2>&1 | tee build/crossings/crossings.log
 
 # ---------------------------------------------------------------------------
 # Datasheet plots, from the tables of the last signoff run

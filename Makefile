@@ -2,16 +2,18 @@
 # Makefile  build, simulate and test pirogue-rect
 # ============================================================================
 
-XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC ?= xschem/xschemrc
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LYP      ?= $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON   ?= python3
 CONFIG   := signoff/pirogue_rect.toml
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists sim test plots clean
+.PHONY: all netlists layout picture sim test plots clean
 
-all: netlists
+all: netlists layout
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from the schematics
@@ -28,14 +30,33 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # ---------------------------------------------------------------------------
+# Drawn half core
+# ---------------------------------------------------------------------------
+
+layout: build/layout/half_core.gds
+
+build/layout/half_core.gds: layout/half_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/half_core.log 2>&1
+	@grep "^half_core:" build/layout/half_core.log
+	@test -s $@
+
+# Datasheet picture, committed with this rule
+picture: doc/half_core_layout.png
+
+doc/half_core_layout.png: build/layout/half_core.gds layout/half_core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(LYP) -r layout/half_core_png.py
+
+# ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) rect --corner tt
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/half_core.toml
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------

@@ -183,3 +183,42 @@ are from schematic simulations of the block bench named, at tt unless stated.
    current followed VRECT's ripple and drift by up to 10% and never settled
    to 5%. The probe's drain now sits 1.2 V below VCTL and the current is
    averaged over each input cycle.
+
+7. Drawn half core
+==================
+
+7.1 Comparator slowed by its own wiring
+   In the first floorplan the turn-off ladder sat between the input pair and
+   the rest of the comparator, so the VP, Y, Z and CMP tracks ran 80 to
+   100 um and carried 35 to 50 fF each. The ramp delay with no offset grew
+   from 1.77 ns (schematic) to 5.34 ns, the turn-on at code 4 moved from
+   1.41 ns early to 0.74 ns late (half_core bench, tt), and the rect run at
+   3.0 V lost regulation with up to 17 mA of reverse current. The turn-off
+   ladder now has its own deep n-well at the far end, the bias and G and K
+   devices sit left of the pair and the VP, Y and output devices right of
+   it, and the switch block is lowered so that the channel sits just above
+   the row. VP, Y, Z and CMP now carry 24, 19, 10 and 13 fF, and the delay
+   is 3.37 ns with the turn-on 0.23 ns early (extracted, tt).
+
+7.2 Switch body on its own ground
+   The switch's body is PGND in its schematic, and a p+ ring at PGND in the
+   common substrate shorts PGND to GND in extraction. The switch and its
+   p+ ring sit over an isolated-substrate marker (81/53), inside an n-well
+   ring at VCTL and an outer p+ ring at GND.
+
+7.3 Layout rules met on the first run
+   Devices each in their own guard ring violated the 2.0 um spacing of
+   5 V n-wells (nwell.8) and the pair's deep n-well stood 3 um from the next
+   n-well against 4.5 um (nwell.7): the gaps are now 2.0 um and 5.0 um.
+   Single-pin tracks and the MIM top-plate landing were under the 0.24 um2
+   area of metal3 (m3.6), and two pins of one net 0.395 um apart put their
+   via2 cuts too close (via2.2): tracks are now at least 0.8 um long, the
+   landing pad larger, and a pin next to a via of its own net joins it on
+   metal2.
+
+7.4 Schematic symbols and duplicate subcircuits
+   The kit's xschemrc empties the symbol path, so half_core's leaf symbols
+   were not found (make netlists failed). xschem/xschemrc now sources the
+   kit's file and adds the project's xschem folder. The leaf symbols are
+   primitives, so half_core's netlist holds only its five instances and the
+   leaves keep one definition each.

@@ -5,15 +5,12 @@
 .subckt rect_half AC PGND GATE_L SIGN_L ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2
 + VBP PD EN VCTL VDD GND
 
-* offset ladders
-xon      inn  GND ON_BY0  ON_BY1  ON_BY2  short_on  offset_ladder_on
-xoff     inp  AC  OFF_BY0 OFF_BY1 OFF_BY2 short_off offset_ladder_off
+* comparator, offset ladders, driver and switch, drawn as one cell
+xcore    AC PGND gate ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2 short_on short_off
++        lockb EN VBP PD VCTL GND half_core
 
-* comparator, sequencer and driver
-xcomp    inp inn cmp VBP PD VCTL GND comparator
+* offset sequencer
 xseq     gate AC short_on short_off lockb VCTL GND offset_sequencer
-xdrv     cmp EN lockb gate VCTL GND gate_driver
-xswitch  AC gate PGND power_nmos
 
 * sign path to the calibration logic
 xsign    AC sign VBP PD VCTL GND sign_detector
@@ -21,11 +18,10 @@ xdelay   gate gate_delayed VBP PD VCTL GND sample_delay
 xgate_l  gate_delayed GATE_L VDD GND level_down
 xsign_l  sign SIGN_L VDD GND level_down
 
-* wire load estimates
-cw_ac    AC   GND 150f
-cw_gate  gate GND 80f
-cw_inp   inp  GND 8f
-cw_inn   inn  GND 8f
-cw_cmp   cmp  GND 6f
+* wire load estimates outside half_core
+* AC keeps the run to the PMOS pair, the sign detector and the sequencer, gate the run
+* to the sequencer and the sample delay. Wiring inside half_core comes from its extraction.
+cw_ac    AC   GND 100f
+cw_gate  gate GND 30f
 cw_sign  sign GND 6f
 .ends rect_half

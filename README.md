@@ -22,7 +22,7 @@ pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively 
 
 ## Status
 
-The whole circuit is built as schematic transistors and rectifies actively. The calibration logic, the Verilog-A model and the drawn half are not built yet, so the trim codes are bench parameters (on code 4, off code 1 unless a row says otherwise), and every figure below is **before calibration** and from the **schematic**. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The whole circuit is built as schematic transistors and rectifies actively. The comparator, both offset ladders, the driver and the power NMOS of each half are drawn as one cell, half_core, whose extraction every bench above rect_half now simulates (section Drawn half core). The calibration logic and the Verilog-A model are not built yet, so the trim codes are bench parameters (on code 4, off code 1 unless a row says otherwise), and every figure below is **before calibration** and from the **schematic**, taken before the half was drawn. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 The results below come from `signoff run signoff/pirogue_rect.toml` on the schematic (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), with the trim codes fixed.
 
@@ -48,6 +48,14 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 ![rect bench at tt](doc/rect_tt.png)
 
 One rect run (7 us of transient, 100 ps largest step) takes 4.3 CPU minutes at tt, timed by hand on the deck that signoff writes. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
+
+## Drawn half core
+
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. Every device sits in its own guard ring along one row, and each net rises on metal2 to its own metal3 track in the channel above the row. The input pair is in common centroid: MN1 in two INN wells at the sides, MN2 and MNX in the INP well between them, all with dummy fingers and the body at the source, in one deep n-well at VCTL. The turn-off ladder and its switches sit in a second deep n-well with their p-well at AC, and each ladder has a dummy resistor at both ends. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND, with the gate driver beside its gate strip.
+
+![half_core layout](doc/half_core_layout.png)
+
+`signoff run signoff/half_core.toml` checks DRC (KLayout and Magic), LVS, the planted open finger, and the turn-on on a 0.19 V/ns drain ramp at tt, ss_cold and ff_hot. `make picture` redraws the picture above.
 
 ## Ports
 
@@ -103,4 +111,5 @@ make test    # netlists, measurement tests, then signoff run on signoff/pirogue_
 | pirogue_meas/ | waveform measurement called by the benches (numpy, scipy) |
 | tests/ | measurement tests, planted faults in tests/faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic script of the drawn half core and its picture script |
+| doc/ | design review, design notes and the layout picture |

@@ -6,11 +6,12 @@
 # Sizes, from the leaf schematics
 # ---------------------------------------------------------------------------
 
-# MOSFETs drawn one to a guard ring. Drawn fingers alternate source and drain
-# from the left; W is the schematic's total width.
+# MOSFETs drawn one to a guard ring, in placement order. Drawn fingers
+# alternate source and drain from the left, and W is the schematic's total.
+# The comparator is split round the input pair (bias, power-down, K and G on
+# the left, the VP mirror, gain node Y and output on the right), which keeps
+# its fast nodes short.
 #   name    type  W      L     fingers  drain     gate      source    body
-# Placed left of the pair (bias, power-down, K and G) and right of it
-# (VP mirror, gain node Y, output stage), so the fast nodes stay short.
 set comparator_left {
     MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL
     MNB     n     1      1     1        c_NB      c_NB      GND       GND
@@ -63,10 +64,11 @@ set pair_fingers 4
 
 # Offset ladders: unit res_high_po, a fixed part of units, then the 4R, 2R and
 # 1R segments bypassed by BY2, BY1 and BY0, and the mode switch across all.
-#   ladder  model                       unit L  fixed  top   bottom  prefix
+# A body other than GND puts the ladder in its own deep n-well.
+#   ladder  model                           unit L  fixed  top   bottom  body  prefix
 set ladders {
-    on      sky130_fd_pr__res_high_po_0p35  6.07  6      INN   GND     on
-    off     sky130_fd_pr__res_high_po_1p41  2.27  8      INP   AC      off
+    on      sky130_fd_pr__res_high_po_0p35  6.07    6      INN   GND     GND   on
+    off     sky130_fd_pr__res_high_po_1p41  2.27    8      INP   AC      AC    off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {
@@ -268,10 +270,17 @@ proc res_row {name model l nodes body left} {
     return [expr {$x + $rx2 + $margin + $gap}]
 }
 
+proc ladder_body {which} {
+    global ladders
+    foreach {key model l fixed top bottom body prefix} $ladders {
+        if {$key eq $which} {return $body}
+    }
+}
+
 # One offset ladder: resistor row, then its switches
 proc ladder {which left} {
     global ladders ladder_switches
-    foreach {key model l fixed top bottom prefix} $ladders {
+    foreach {key model l fixed top bottom body prefix} $ladders {
         if {$key eq $which} break
     }
     set nodes [list $top]
@@ -285,7 +294,7 @@ proc ladder {which left} {
         }
         lappend nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
     }
-    set x [res_row ${prefix}_R $model $l $nodes $bottom $left]
+    set x [res_row ${prefix}_R $model $l $nodes $body $left]
 
     foreach {key switch w sl nf gate} $ladder_switches {
         if {$key ne $which} continue
@@ -295,7 +304,7 @@ proc ladder {which left} {
             MB0    {set d ${prefix}_T0; set s $bottom}
             MSHORT {set d $top;         set s $bottom}
         }
-        set x [mos ${prefix}_$switch n $w $sl $nf $d $gate $s $bottom $x]
+        set x [mos ${prefix}_$switch n $w $sl $nf $d $gate $s $body $x]
     }
     return $x
 }
@@ -326,12 +335,16 @@ set well_margin 3.0
 set well_gap 3.2
 set dnw_y 7.0
 
-# turn-off ladder in its own deep n-well, body and resistors at AC
-set dnw_x1 $x
-set x [ladder off [expr {$x + $well_margin}]]
-set dnw_x2 [expr {$x - $gap + $well_margin}]
-deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y {}
-set x [expr {$dnw_x2 + 5.0}]
+# turn-off ladder, in its own deep n-well while its body is not GND
+if {[ladder_body off] ne "GND"} {
+    set dnw_x1 $x
+    set x [ladder off [expr {$x + $well_margin}]]
+    set dnw_x2 [expr {$x - $gap + $well_margin}]
+    deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y {}
+    set x [expr {$dnw_x2 + 5.0}]
+} else {
+    set x [ladder off $x]
+}
 
 # turn-on ladder, body on the substrate
 set x [ladder on $x]

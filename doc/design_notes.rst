@@ -198,7 +198,12 @@ are from schematic simulations of the block bench named, at tt unless stated.
    devices sit left of the pair and the VP, Y and output devices right of
    it, and the switch block is lowered so that the channel sits just above
    the row. VP, Y, Z and CMP now carry 24, 19, 10 and 13 fF, and the delay
-   is 3.37 ns with the turn-on 0.23 ns early (extracted, tt).
+   is 3.37 ns with the turn-on 0.23 ns early (extracted, tt). The turn-off
+   is still about 1.6 ns late against the schematic: the rect run at tt and
+   3.0 V gives 2.6 ns of reverse conduction against 0.21 ns, and a PCE of
+   82.2% against 84.7% (extracted and schematic, codes 4 and 1). The
+   comparator's high-impedance nodes need wiring local to their devices,
+   under the channel, rather than a track each in the shared channel.
 
 7.2 Switch body on its own ground
    The switch's body is PGND in its schematic, and a p+ ring at PGND in the

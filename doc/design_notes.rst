@@ -184,6 +184,29 @@ are from schematic simulations of the block bench named, at tt unless stated.
    to 5%. The probe's drain now sits 1.2 V below VCTL and the current is
    averaged over each input cycle.
 
+6.5 Gate charge read as reverse conduction
+   The switch's source current, which the first measure read, carries the
+   gate's charging current: at tt it reached -1.5 mA 0.25 ns after the gate
+   began to rise, while the gate slewed at about 5 V/ns. A gate condition
+   of 0.3 of VCTL also missed channel current with the gate between the
+   threshold and that level (0.72 V and 0.94 V at ff_hot). Reverse
+   conduction is now read from each switch's terminals: the channel is on
+   while its drive is above the threshold of a probe device of the same
+   kind at the run's corner, and reversed while its drain-source voltage is
+   reversed by more than 2 mV, about 0.3 mA at full drive.
+
+6.6 PMOS pair held on past the output
+   Read this way, the PMOS pair conducts in reverse for about 7 ns a cycle
+   at tt (rect deck at 3.0 V peak, codes 4 and 1, schematic), both
+   NMOS for none. Once an NMOS opens, its terminal rises only as the tank
+   swings, so the cross-coupled PMOS on the other side stays on while its
+   own terminal sits a few millivolts below VRECT. Its channel then returns
+   0.2 to 0.45 mA from VRECT into the tank, which charges the rising
+   terminal's 3 to 4 pF (mostly the opposite PMOS gate). The device
+   current from the schematic run exceeds 2% of the peak for about 5 ns of
+   that window. A fix needs the PMOS gates driven apart from the opposite
+   terminal, which the architecture does not provide.
+
 7. Drawn half core
 ==================
 

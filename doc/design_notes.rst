@@ -202,7 +202,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
    swings, so the cross-coupled PMOS on the other side stays on while its
    own terminal sits a few millivolts below VRECT. Its channel then returns
    0.2 to 0.45 mA from VRECT into the tank, which charges the rising
-   terminal's 3 to 4 pF (mostly the opposite PMOS gate). The device
+   terminal, about 2 pF by that current and the terminal's slope of
+   0.22 V/ns (the opposite PMOS gate is most of it). The device
    current from the schematic run exceeds 2% of the peak for about 5 ns of
    that window. A fix needs the PMOS gates driven apart from the opposite
    terminal, which the architecture does not provide.

@@ -22,7 +22,10 @@ gpeak    0 env cur='1m*max(abs(v(OUT1,OUT2))-v(env),0)'
 cenv     env 0 {cenv}
 renv     env 0 {rleak}
 berror   error 0 v='({vpk}*(1-{droop})-v(env))*((time<{tfreeze})+{lowpd}*(time>{tpd})*(time<{trelease}))'
-gloop    0 amp cur='{ki}*v(error)'
+* The amplitude is clamped at zero, and the integrator stops there, so an
+* overshoot cannot wind it through zero to a growing negative amplitude.
+* A disturbed start then fails the level check instead of running away.
+gloop    0 amp cur='{ki}*(v(amp) > 0 ? v(error) : max(v(error), 0))'
 camp     amp 0 1
 ramp     amp 0 1e12
 ghold    0 hold cur='1e9*(v(amp)-v(hold))*(time<{tpd})'
@@ -30,7 +33,7 @@ chold    hold 0 1
 rhold    hold 0 1e12
 
 * EMF behind the source impedance and coil
-bemf     e1 OUT2 v='({lowpd}*(time>{trelease})*v(hold)+(1-{lowpd}*(time>{trelease}))*(v(amp)+{kp}*v(error)))*sin(2*pi*{f0}*time)'
+bemf     e1 OUT2 v='max({lowpd}*(time>{trelease})*v(hold)+(1-{lowpd}*(time>{trelease}))*(v(amp)+{kp}*v(error)), 0)*sin(2*pi*{f0}*time)'
 rs       e1 n1 {rs}
 rcoil    n1 n2 {rcoil}
 lcoil    n2 OUT1 {lcoil}

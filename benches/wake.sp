@@ -6,10 +6,11 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pirogue_rect.spice
 .include coil_source.spice
+.include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 code_on=4 code_off=1 lowpd=0
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=1 lowpd=0
 .param emf0={0.33*vpk} vrect0={0.93*vpk}
-.param tfreeze=4.9u tpd=5u trelease=8u tstop=12.5u tsave=3.8u
+.param tfreeze=5.1u tpd=5.2u trelease=8.2u tstop=12.7u tmax=100p
 
 * source and terminal probe
 xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}
@@ -39,26 +40,27 @@ vvdd     vdd_s 0 {vdd}
 rvdd     vdd_s vdd 1
 vpd      pd_s 0 pwl(0 0 {tpd} 0 {tpd+1n} {vdd} {trelease} {vdd} {trelease+1n} 0)
 rpd      pd_s pd 2k
-vcon0    con0_s  0 pwl(0 0 10n 0 11n {vdd*(code_on-2*floor(code_on/2))})
-vcon1    con1_s  0 pwl(0 0 10n 0 11n {vdd*(floor(code_on/2)-2*floor(code_on/4))})
-vcon2    con2_s  0 pwl(0 0 10n 0 11n {vdd*floor(code_on/4)})
-vcoff0   coff0_s 0 pwl(0 0 10n 0 11n {vdd*(code_off-2*floor(code_off/2))})
-vcoff1   coff1_s 0 pwl(0 0 10n 0 11n {vdd*(floor(code_off/2)-2*floor(code_off/4))})
-vcoff2   coff2_s 0 pwl(0 0 10n 0 11n {vdd*floor(code_off/4)})
-rcon0    con0_s  con0  2k
-rcon1    con1_s  con1  2k
-rcon2    con2_s  con2  2k
-rcoff0   coff0_s coff0 2k
-rcoff1   coff1_s coff1 2k
-rcoff2   coff2_s coff2 2k
+vrst     rst_s 0 pwl(0 0 20n 0 21n {vdd})
+vrecal   recal_s 0 0
+
+* calibration logic, or fixed codes with cal=0
+xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b con0 con1 con2 coff0 coff1 coff2 cal_busy
++        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
 .ic v(vrect)={vrect0} v(xsource.amp)={emf0} v(xsource.hold)={emf0}
-.save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias)
-.tran 50p {tstop} {tsave} 100p
+
+* ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
+* here takes four times the timepoints for the same waveform. xtrtol keeps
+* the usual 7.
+.option xtrtol=7
+
+.save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias) v(cal_busy) v(vdd)
++     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2)
+.tran 50p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
@@ -69,6 +71,12 @@ let vin = v(ac1) - v(ac2)
 let iin = i(viin)
 let vout = v(vrect)
 let ibias = i(vibias)
-wrdata wake.txt vin iin vout ibias
+let cal_busy = v(cal_busy)
+let last = length(time) - 1
+let half = v(vdd)[last] / 2
+let code_on = (v(con0)[last] gt half) + 2*(v(con1)[last] gt half) + 4*(v(con2)[last] gt half)
+let code_off = (v(coff0)[last] gt half) + 2*(v(coff1)[last] gt half) + 4*(v(coff2)[last] gt half)
+print code_on code_off
+wrdata wake.txt vin iin vout ibias cal_busy
 .endc
 .end

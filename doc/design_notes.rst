@@ -183,3 +183,48 @@ are from schematic simulations of the block bench named, at tt unless stated.
    current followed VRECT's ripple and drift by up to 10% and never settled
    to 5%. The probe's drain now sits 1.2 V below VCTL and the current is
    averaged over each input cycle.
+
+6.5 XSPICE devices cut the transient tolerance
+   With rect_cal in the rect bench through d_cosim, one microsecond at tt
+   took 14,300 timepoints against 3,800 without the bridges. ngspice lowers
+   trtol from 7 to 1 as soon as any XSPICE device is in the deck, and a
+   single adc_bridge on the static PD node gave the same count. The rect
+   and wake benches set xtrtol=7, which keeps the usual tolerance.
+
+6.6 Large steps corrupt the calibrated run
+   With trtol at 7 and a 1 ns largest step, the rect run at tt (about
+   2 CPU minutes for 6.2 us) showed terminal spikes of 3.4 to 3.55 V in
+   single cycles that the 50 ps reference run does not show, and the level
+   loop then drove the terminals down to 2.2 V. Gear integration and a
+   trtol of 3 removed the spikes at 4.5 to 5 CPU minutes. The largest step
+   is held at the value that the reference supports (see the rect bench).
+
+6.7 Comparison in a control-block let
+   A let with ">" in the control block is read as an output redirect. It
+   printed "ambiguous output redirect", left the code figures undefined and
+   raised a checkvalid warning, which voids a signoff run. The benches use
+   the operator gt.
+
+6.8 Peak detector holds an overshoot
+   The level loop's peak detector decays with a 10 us time constant, so a
+   terminal overshoot at the start or during the search is held for
+   microseconds while the integrator winds the amplitude down, and the
+   terminals then sit several percent low. The amplitude is now clamped at
+   zero so that a disturbed start fails the 1% check instead of running
+   away. VRECT still drifts by about 0.1% across 0.6 us some 1.3 us after
+   the search has ended (rect, tt, 50 ps step), which sets the run length.
+
+7. Calibration logic
+====================
+
+7.1 First pulse of one half not seen by the logic
+   At the start of the rect run at tt, switch B pulses at 27 ns but the
+   first GATE_B edge that rect_cal sees follows GATE_A's first edge at
+   59 ns. The search then ends 59 cycles after GATE_A's first edge, which
+   is 59.5 cycles after the first switch pulse. cal_end_cycle is counted
+   from the first edge on GATE_A or GATE_B, the logic's own inputs.
+
+7.2 Unknown check in Icarus
+   Icarus 13 returns 1 from $isunknown of a concatenation even when every
+   bit is known. The sequence bench checks the reduction XOR of the
+   outputs against x instead.

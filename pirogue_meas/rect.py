@@ -5,9 +5,10 @@
 import argparse
 import sys
 
-from . import MeasurementError, rectifier, report, waveform
+from . import MeasurementError, calibration, rectifier, report, waveform
 
-COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "iswitch_a", "iswitch_b"]
+COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "iswitch_a", "iswitch_b", "cal_busy",
+           "clock_a", "clock_b"]
 LEVEL_TOLERANCE = 0.01
 
 
@@ -20,6 +21,10 @@ def figures(columns, vpk, cycles):
     peak = rectifier.input_peak(time, columns["vin"], edges)
     if abs(peak - vpk) > LEVEL_TOLERANCE * vpk:
         raise MeasurementError(f"input peak {peak:.3f} V is not within 1% of {vpk:g} V, so the run is rejected")
+
+    # Search ended and output settled
+    search_end, drift = calibration.check_window(time, columns["cal_busy"], columns["vout"], edges)
+    first_edge = calibration.first_edge(time, (columns["clock_a"], columns["clock_b"]))
 
     # Conversion
     pce, pin, pout = rectifier.efficiency(time, columns["vin"], columns["iin"], columns["vout"], edges)
@@ -49,6 +54,8 @@ def figures(columns, vpk, cycles):
         "input_resistance_ohm": resistance,
         "input_capacitance_pf": capacitance * 1e12,
         "gate_pulses_per_cycle": [rectifier.worst_case(pulses, False).value, rectifier.worst_case(pulses).value],
+        "cal_end_cycle": (search_end - first_edge) * rectifier.FREQUENCY,
+        "vout_drift_pct": drift * 100,
     }
 
 
@@ -56,7 +63,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the rect bench")
     parser.add_argument("table", help="wrdata file of the run")
     parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
-    parser.add_argument("--cycles", type=int, default=16, help="whole cycles measured at the end of the run")
+    parser.add_argument("--cycles", type=int, default=8, help="whole cycles measured at the end of the run, after the search")
     args = parser.parse_args(argv)
     return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles))
 

@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, rectifier, report, waveform
+from . import MeasurementError, calibration, rectifier, report, waveform
 
-COLUMNS = ["time", "vin", "iin", "vout", "ibias"]
+COLUMNS = ["time", "vin", "iin", "vout", "ibias", "cal_busy"]
 SETTLED_CYCLES = 8
 PCE_BAND = 2.0
 BIAS_BAND = 0.05
@@ -48,6 +48,9 @@ def figures(columns, t_pd, t_release):
     before = crossings[crossings < t_pd][-(SETTLED_CYCLES + 1):]
     if len(before) < SETTLED_CYCLES + 1:
         raise MeasurementError("too few cycles before power-down")
+    search_end = calibration.search_end(time, columns["cal_busy"])
+    if before[0] < search_end:
+        raise MeasurementError(f"the settled cycles start at {before[0] * 1e6:.3f} us, before the search ended at {search_end * 1e6:.3f} us")
     settled = float(np.mean(cycle_efficiency(time, columns, before)))
 
     # Recovery after release, cycle by cycle

@@ -21,7 +21,8 @@ def table(**columns):
     time, vin, iin, vout = sine_run()
     base = {"time": time, "vin": vin, "iin": iin, "vout": vout, "vctl": vout, "ictl": np.full_like(time, 0.2e-3),
             "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
-            "iswitch_a": np.zeros_like(time), "iswitch_b": np.zeros_like(time)}
+            "iswitch_a": np.zeros_like(time), "iswitch_b": np.zeros_like(time),
+            "cal_busy": 1.8 * (time < 2 * PERIOD), "clock_a": 1.8 * (time > 0.5 * PERIOD), "clock_b": np.zeros_like(time)}
     return base | columns
 
 

@@ -12,7 +12,7 @@ OMEGA  = 2 * np.pi * rectifier.FREQUENCY
 T_PD, T_RELEASE, TAU = 2e-6, 4e-6, 0.5e-6
 
 
-def wake_run(tau=TAU, bias_tau=100e-9, stop=8e-6):
+def wake_run(tau=TAU, bias_tau=100e-9, stop=8e-6, search_end=1.2e-6):
     time = np.linspace(1e-6, stop, int((stop - 1e-6) / PERIOD * 200))
     vin = 3.0 * np.sin(OMEGA * time + 0.3)
     iin = 2 * 8e-3 / 3.0 * np.sin(OMEGA * time + 0.3)
@@ -21,7 +21,8 @@ def wake_run(tau=TAU, bias_tau=100e-9, stop=8e-6):
     ripple = 1 + 0.1 * np.sin(2 * OMEGA * time)
     ibias = np.where(time < T_RELEASE, 0, 10e-6 * (1 - np.exp(-since / bias_tau)) * ripple)
     ibias = np.where(time < T_PD, 10e-6, ibias)
-    return {"time": time, "vin": vin, "iin": iin, "vout": vout, "ibias": ibias}
+    busy = np.where(time < search_end, 1.8, 0.0)
+    return {"time": time, "vin": vin, "iin": iin, "vout": vout, "ibias": ibias, "cal_busy": busy}
 
 
 def test_wake_known_answer():
@@ -41,6 +42,11 @@ def test_slower_recovery_takes_longer():
 def test_no_recovery_fails():
     with pytest.raises(MeasurementError, match="not back"):
         wake.figures(wake_run(tau=20e-6), T_PD, T_RELEASE)
+
+
+def test_search_ending_in_the_settled_cycles_fails():
+    with pytest.raises(MeasurementError, match="before the search ended"):
+        wake.figures(wake_run(search_end=T_PD - 3 * PERIOD), T_PD, T_RELEASE)
 
 
 def test_wake_truncated_fails():

@@ -185,8 +185,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
    averaged over each input cycle.
 
 6.5 XSPICE devices cut the transient tolerance
-   With rect_cal in the rect bench through d_cosim, one microsecond at tt
-   took 14,300 timepoints against 3,800 without the bridges. ngspice lowers
+   With rect_cal in the rect bench through d_cosim, the first 1.5 us at tt
+   took 14,300 accepted timepoints against 3,800 without the bridges. ngspice lowers
    trtol from 7 to 1 as soon as any XSPICE device is in the deck, and a
    single adc_bridge on the static PD node gave the same count. The rect
    and wake benches set xtrtol=7, which keeps the usual tolerance.
@@ -217,14 +217,7 @@ are from schematic simulations of the block bench named, at tt unless stated.
 7. Calibration logic
 ====================
 
-7.1 First pulse of one half not seen by the logic
-   At the start of the rect run at tt, switch B pulses at 27 ns but the
-   first GATE_B edge that rect_cal sees follows GATE_A's first edge at
-   59 ns. The search then ends 59 cycles after GATE_A's first edge, which
-   is 59.5 cycles after the first switch pulse. cal_end_cycle is counted
-   from the first edge on GATE_A or GATE_B, the logic's own inputs.
-
-7.2 Unknown check in Icarus
+7.1 Unknown check in Icarus
    Icarus 13 returns 1 from $isunknown of a concatenation even when every
    bit is known. The sequence bench checks the reduction XOR of the
    outputs against x instead.

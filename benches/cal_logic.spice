@@ -34,12 +34,14 @@ voff1    off1_f 0 pwl(0 0 10n 0 11n {vdd*(floor(code_off/2)-2*floor(code_off/4))
 voff2    off2_f 0 pwl(0 0 10n 0 11n {vdd*floor(code_off/4)})
 
 * choice of source, then 2 kOhm into the macro
-bon0     on0_s  0 v={cal}*v(on0_l)+{1-cal}*v(on0_f)
-bon1     on1_s  0 v={cal}*v(on1_l)+{1-cal}*v(on1_f)
-bon2     on2_s  0 v={cal}*v(on2_l)+{1-cal}*v(on2_f)
-boff0    off0_s 0 v={cal}*v(off0_l)+{1-cal}*v(off0_f)
-boff1    off1_s 0 v={cal}*v(off1_l)+{1-cal}*v(off1_f)
-boff2    off2_s 0 v={cal}*v(off2_l)+{1-cal}*v(off2_f)
+* The weights stay inside the quoted expression, because numparam pastes
+* a braced term such as {1-cal} into a B-source without parentheses.
+bon0     on0_s  0 v='cal*v(on0_l)+(1-cal)*v(on0_f)'
+bon1     on1_s  0 v='cal*v(on1_l)+(1-cal)*v(on1_f)'
+bon2     on2_s  0 v='cal*v(on2_l)+(1-cal)*v(on2_f)'
+boff0    off0_s 0 v='cal*v(off0_l)+(1-cal)*v(off0_f)'
+boff1    off1_s 0 v='cal*v(off1_l)+(1-cal)*v(off1_f)'
+boff2    off2_s 0 v='cal*v(off2_l)+(1-cal)*v(off2_f)'
 ron0     on0_s  CODE_ON0  2k
 ron1     on1_s  CODE_ON1  2k
 ron2     on2_s  CODE_ON2  2k

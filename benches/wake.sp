@@ -10,7 +10,7 @@
 
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=1 lowpd=0
 .param emf0={0.33*vpk} vrect0={0.93*vpk}
-.param tfreeze=5.1u tpd=5.2u trelease=8.2u tstop=12.7u tmax=100p
+.param tfreeze=5.1u tpd=5.2u trelease=8.2u tstop=12.7u tmax=200p
 
 * source and terminal probe
 xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}

@@ -221,3 +221,11 @@ are from schematic simulations of the block bench named, at tt unless stated.
    Icarus 13 returns 1 from $isunknown of a concatenation even when every
    bit is known. The sequence bench checks the reduction XOR of the
    outputs against x instead.
+
+7.2 Code source weights pasted without parentheses
+   The bench's choice between rect_cal and fixed codes was first written as
+   v={cal}*v(on0_l)+{1-cal}*v(on0_f). numparam pastes {1-cal} into the
+   B-source as bare text, so the code pins sat at 1.0 V for a low bit and
+   2.8 V for a high one, every code read 7 with cal=0, and the first
+   calibrated runs were void. The weights now stay inside one quoted
+   expression, and the cal=0 run at tt reads codes 4 and 0 as asked.

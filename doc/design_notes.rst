@@ -211,8 +211,9 @@ are from schematic simulations of the block bench named, at tt unless stated.
    microseconds while the integrator winds the amplitude down, and the
    terminals then sit several percent low. The amplitude is now clamped at
    zero so that a disturbed start fails the 1% check instead of running
-   away. VRECT still drifts by about 0.1% across 0.6 us some 1.3 us after
-   the search has ended (rect, tt, 50 ps step), which sets the run length.
+   away. The loop's slow tail sets the run length: over the last eight
+   cycles of a 6.2 us run VRECT drifts by 0.07% at tt and 0.02% at
+   ss_cold, but by 0.22% at ff_hot and 3.6 V, so that run is rejected.
 
 7. Calibration logic
 ====================

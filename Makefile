@@ -10,8 +10,10 @@ CONFIG   := signoff/pirogue_rect.toml
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
+COSIM    := build/cosim/rect_cal_cosim.vvp
+LOGIC_TB := build/logic/rect_cal_tb.vvp
 
-.PHONY: all netlists layout picture sim test plots crossings clean
+.PHONY: all netlists layout picture sim test logic-sim logic-synth plots crossings clean
 
 all: netlists layout
 
@@ -19,7 +21,7 @@ all: netlists layout
 # Leaf netlists from the schematics
 # ---------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(COSIM)
 
 # xschem exits 1 with no netlist where HOME has no .xschem, and parallel
 # starts need the undo buffer in memory.
@@ -48,13 +50,34 @@ doc/half_core_layout.png: build/layout/half_core.gds layout/half_core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(LYP) -r layout/half_core_png.py
 
 # ---------------------------------------------------------------------------
+# Calibration logic
+# ---------------------------------------------------------------------------
+
+# Image that d_cosim loads in the rect and wake benches
+$(COSIM): rtl/rect_cal.sv benches/rect_cal_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(LOGIC_TB): rtl/rect_cal.sv tests/logic/rect_cal_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+logic-sim: $(LOGIC_TB)
+	vvp -n $(LOGIC_TB)
+
+# Synthesis with no latch
+logic-synth:
+	yosys -q -p "read_slang rtl/rect_cal.sv; synth -top rect_cal; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH*"
+
+# ---------------------------------------------------------------------------
 # Main job and tests
 # ---------------------------------------------------------------------------
 
 sim: netlists layout
 	signoff sim $(CONFIG) rect --corner tt
 
-test: netlists layout
+test: netlists layout logic-synth logic-sim
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/half_core.toml
 	signoff run $(CONFIG)

@@ -208,6 +208,37 @@ are from schematic simulations of the block bench named, at tt unless stated.
    that window. A fix needs the PMOS gates driven apart from the opposite
    terminal, which the architecture does not provide.
 
+6.7 XSPICE devices cut the transient tolerance
+   With rect_cal in the rect bench through d_cosim, the first 1.5 us at tt
+   took 14,300 accepted timepoints against 3,800 without the bridges. ngspice lowers
+   trtol from 7 to 1 as soon as any XSPICE device is in the deck, and a
+   single adc_bridge on the static PD node gave the same count. The rect
+   and wake benches set xtrtol=7, which keeps the usual tolerance.
+
+6.8 Large steps corrupt the calibrated run
+   With trtol at 7 and a 1 ns largest step, the rect run at tt (about
+   2 CPU minutes for 6.2 us) showed terminal spikes of 3.4 to 3.55 V in
+   single cycles that the 50 ps reference run does not show, and the level
+   loop then drove the terminals down to 2.2 V. Gear integration and a
+   trtol of 3 removed the spikes at 4.5 to 5 CPU minutes. The largest step
+   is held at the value that the reference supports (see the rect bench).
+
+6.9 Comparison in a control-block let
+   A let with ">" in the control block is read as an output redirect. It
+   printed "ambiguous output redirect", left the code figures undefined and
+   raised a checkvalid warning, which voids a signoff run. The benches use
+   the operator gt.
+
+6.10 Peak detector holds an overshoot
+   The level loop's peak detector decays with a 10 us time constant, so a
+   terminal overshoot at the start or during the search is held for
+   microseconds while the integrator winds the amplitude down, and the
+   terminals then sit several percent low. The amplitude is now clamped at
+   zero so that a disturbed start fails the 1% check instead of running
+   away. The loop's slow tail sets the run length: over the last eight
+   cycles of a 6.2 us run VRECT drifts by 0.07% at tt and 0.02% at
+   ss_cold, but by 0.22% at ff_hot and 3.6 V, so that run is rejected.
+
 7. Drawn half core
 ==================
 
@@ -251,3 +282,19 @@ are from schematic simulations of the block bench named, at tt unless stated.
    kit's file and adds the project's xschem folder. The leaf symbols are
    primitives, so half_core's netlist holds only its five instances and the
    leaves keep one definition each.
+
+8. Calibration logic
+====================
+
+8.1 Unknown check in Icarus
+   Icarus 13 returns 1 from $isunknown of a concatenation even when every
+   bit is known. The sequence bench checks the reduction XOR of the
+   outputs against x instead.
+
+8.2 Code source weights pasted without parentheses
+   The bench's choice between rect_cal and fixed codes was first written as
+   v={cal}*v(on0_l)+{1-cal}*v(on0_f). numparam pastes {1-cal} into the
+   B-source as bare text, so the code pins sat at 1.0 V for a low bit and
+   2.8 V for a high one, every code read 7 with cal=0, and the first
+   calibrated runs were void. The weights now stay inside one quoted
+   expression, and the cal=0 run at tt reads codes 4 and 0 as asked.

@@ -189,21 +189,64 @@ are from schematic simulations of the block bench named, at tt unless stated.
 
 7.1 Comparator slowed by its own wiring
    In the first floorplan the turn-off ladder sat between the input pair and
-   the rest of the comparator, so the VP, Y, Z and CMP tracks ran 80 to
-   100 um and carried 35 to 50 fF each. The ramp delay with no offset grew
-   from 1.77 ns (schematic) to 5.34 ns, the turn-on at code 4 moved from
-   1.41 ns early to 0.74 ns late (half_core bench, tt), and the rect run at
-   3.0 V lost regulation with up to 17 mA of reverse current. The turn-off
-   ladder now has its own deep n-well at the far end, the bias and G and K
-   devices sit left of the pair and the VP, Y and output devices right of
-   it, and the switch block is lowered so that the channel sits just above
-   the row. VP, Y, Z and CMP now carry 24, 19, 10 and 13 fF, and the delay
-   is 3.37 ns with the turn-on 0.23 ns early (extracted, tt). The turn-off
-   is still about 1.6 ns late against the schematic: the rect run at tt and
-   3.0 V gives 2.6 ns of reverse conduction against 0.21 ns, and a PCE of
-   82.2% against 84.7% (extracted and schematic, codes 4 and 1). The
-   comparator's high-impedance nodes need wiring local to their devices,
-   under the channel, rather than a track each in the shared channel.
+   the rest of the comparator, and with every device in its own guard ring
+   and every net on its own metal3 track in the shared channel, VP, Y, Z and
+   CMP still carried 24, 19, 10 and 13 fF once the ladder had moved. The
+   ramp delay with no offset was 3.37 ns against 1.77 ns on the schematic
+   (half_core bench, tt), and in the rect run at 3.0 V the NMOS switches
+   conducted in reverse for 2.8 ns a cycle, with a PCE of 82.2% against
+   84.7% (second table below).
+
+   The devices right of the pair now share guard rings in the order of the
+   signal path: the VP mirror, the Y sinks and MNI, MPI and MPO, MNO with the
+   NAND's series stack, then the driver, with the driver's output stage next
+   to the switch. Devices of one type and one finger size that share a net
+   are drawn as fingers of one strip on a shared column. The fast nets run
+   on metal1 tracks just above the devices, each at the lowest level that
+   clears the devices under it, with an empty level between two fast nets
+   to avoid Miller coupling. The comparator's sources drop to a metal2 rail
+   over the lower side of their ring, its source and drain columns are li
+   with one contact at the pin, and the mirror's n-well joins the pair's
+   deep n-well ring. The table below compares the two layouts and the
+   schematic (half_core bench, codes shorted for the ramp delay).
+
+   ===================  ==========  ==========  =========
+   figure               first cut   now         schematic
+   ===================  ==========  ==========  =========
+   VP wiring, fF        24.2        8.9
+   Y wiring, fF         18.9        4.2
+   Z wiring, fF         10.2        3.4
+   CMP wiring, fF       13.2        4.9
+   ramp delay tt, ns    3.37        2.26        1.77
+   ramp delay ss_cold   3.36        2.25        1.77
+   ramp delay ff_hot    3.48        2.36        1.84
+   turn-on code 4, tt   -0.23       -0.97       -1.41
+   ===================  ==========  ==========  =========
+
+   The extraction is still 0.49 ns slower than the schematic at tt, against
+   the 0.3 ns aimed at, and VP stays above 8 fF because its track must cross
+   the half of the pair's deep n-well that lies right of MN2. With all
+   wiring removed the extraction gives 1.70 ns, and adding each net's wiring
+   alone adds 0.19 ns for Y, 0.12 ns for Z, 0.10 ns for VP, 0.09 ns for CMP,
+   0.09 ns for the driver's inner stages, 0.08 ns for G and 0.07 ns for the
+   NAND output. Y costs 0.044 ns a femtofarad, so the gain node cannot take
+   even the few femtofarads of its own contacts and shortest track. The
+   comparator's sizes must allow for about 4 fF on Y and Z, 5 fF on CMP and
+   9 fF on VP, which the leaf schematic does not carry yet.
+
+   In the rect loop the NMOS switches no longer conduct in reverse. The
+   table below gives the 3.0 V run at tt with codes 4 and 1, the same deck
+   for all three columns and only half_core's netlist changed. The run on
+   the new extraction took 7.6 CPU minutes.
+
+   ==========================  ==========  ==========  =========
+   figure (rect bench)         first cut   now         schematic
+   ==========================  ==========  ==========  =========
+   PCE, %                      82.2        84.4        84.7
+   reverse, NMOS a and b, ns   2.84        0           0.09
+   reverse, PMOS 1 and 2, ns   10.7        7.9         7.0
+   gate pulses per cycle       1           1           1
+   ==========================  ==========  ==========  =========
 
 7.2 Switch body on its own ground
    The switch's body is PGND in its schematic, and a p+ ring at PGND in the
@@ -214,12 +257,18 @@ are from schematic simulations of the block bench named, at tt unless stated.
 7.3 Layout rules met on the first run
    Devices each in their own guard ring violated the 2.0 um spacing of
    5 V n-wells (nwell.8) and the pair's deep n-well stood 3 um from the next
-   n-well against 4.5 um (nwell.7): the gaps are now 2.0 um and 5.0 um.
+   n-well against 4.5 um (nwell.7). Shared rings now stand 0.5 um apart,
+   which meets the 0.76 um from an n-tap in an n-well to a p-tap
+   (diff/tap.20) with the 0.34 um of n-well round a PMOS ring, and a ring's
+   tap stands 0.38 um from its devices for the 0.37 um from p-diffusion to
+   n-tap (diff/tap.15b). A ring before the pair keeps 2.0 um, because the
+   deep n-well's own n-well ring reaches 0.55 um beyond it, and the mirror's
+   n-well overlaps that ring, since nwell.7 spaces only separate n-wells.
    Single-pin tracks and the MIM top-plate landing were under the 0.24 um2
    area of metal3 (m3.6), and two pins of one net 0.395 um apart put their
    via2 cuts too close (via2.2): tracks are now at least 0.8 um long, the
-   landing pad larger, and a pin next to a via of its own net joins it on
-   metal2.
+   landing pad larger, and a pin next to a via of its own net, with no
+   other pin between them, joins it on metal2.
 
 7.4 Schematic symbols and duplicate subcircuits
    The kit's xschemrc empties the symbol path, so half_core's leaf symbols
@@ -227,3 +276,31 @@ are from schematic simulations of the block bench named, at tt unless stated.
    kit's file and adds the project's xschem folder. The leaf symbols are
    primitives, so half_core's netlist holds only its five instances and the
    leaves keep one definition each.
+
+7.5 Top gate contacts alone moved the device
+   Drawn with no bottom gate contact, the kit's generator centres the device
+   on its new outline, so the diffusion of a 0.42 um device sat 0.155 um
+   below the row and the pins drawn on the row touched its gate contacts
+   (m1.2). The script now reads the diffusion's centre from each device cell
+   and places the cell so that the diffusion sits on the row.
+
+7.6 Turn-on range missed once the comparator got faster
+   With the comparator within 0.5 ns of its schematic, the turn-on at on
+   code 4 moved from -0.40 ns to -1.20 ns at ss_cold (half_core bench,
+   extracted), beyond the -1.1 ns that three codes can bring back, and row
+   turn_on_reach fails there. The schematic itself gives -1.64 ns at
+   ss_cold. The on ladder's fixed part was set on the slow first layout.
+   With one fixed unit shorted in the extraction the turn-on moves 0.32 ns
+   later at tt, so a fixed part of 5 units instead of 6 would give about
+   -0.9 ns at ss_cold and -0.3 ns at ff_hot. The fixed part is to be set
+   with the ladder's other changes (row dr4_on_code_range).
+
+7.7 PMOS reverse time after the NMOS opens
+   Measured per switch, the cross-coupled PMOS pair conducts in reverse for
+   7.0 ns a cycle at tt and 3.0 V on the schematic (rect bench, codes 4 and
+   1), and 7.9 ns on the extraction. Once the NMOS opens near zero current,
+   little current is left to lift its terminal, which rises over about 12 ns
+   while the other terminal stays within 1 to 17 mV below VRECT. The PMOS
+   gated by the rising terminal stays on through that time with a fraction
+   of a milliamp flowing back. The fix is not found yet, and row
+   reverse_conduction counts these nanoseconds.

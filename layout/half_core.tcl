@@ -6,55 +6,65 @@
 # Sizes, from the leaf schematics
 # ---------------------------------------------------------------------------
 
-# MOSFETs drawn one to a guard ring, in placement order. Drawn fingers
-# alternate source and drain from the left, and W is the schematic's total.
-# The comparator is split round the input pair (bias, power-down, K and G on
-# the left, the VP mirror, gain node Y and output on the right), which keeps
-# its fast nodes short.
-#   name    type  W      L     fingers  drain     gate      source    body
+# MOSFETs in placement order. Consecutive rows with the same ring share one
+# guard ring (p: one n-well with an n+ ring at the body, n: one p+ ring), so
+# a ring's rows must agree in type and body. Neighbours in a ring with one
+# finger width and L and a net in common are drawn as fingers of one strip
+# on a shared column (MPM1 and MPM2 round Y, the NAND's series stack). W is
+# the schematic's total. The bias devices sit left of the input pair, and
+# the VP mirror, gain node Y and output stage right of it, next to the
+# driver's NAND.
+#   name    type  W      L     fingers  drain     gate      source    body   ring
 set comparator_left {
-    MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL
-    MNB     n     1      1     1        c_NB      c_NB      GND       GND
-    MNPB    n     0.42   0.5   1        c_NB      PD        GND       GND
-    MPPI    p     0.42   0.5   1        c_PDB     PD        VCTL      VCTL
-    MNPI    n     0.42   0.5   1        c_PDB     PD        GND       GND
-    MNK     n     1      1     1        c_K       c_NB      GND       GND
-    MPK     p     4      2     1        c_K       c_K       VCTL      VCTL
-    MPPK    p     0.42   0.5   1        c_K       c_PDB     VCTL      VCTL
-    MNG     n     1      1     1        c_G       c_NB      GND       GND
-    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND
-    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL
-    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL
+    MPPI    p     0.42   0.5   1        c_PDB     PD        VCTL      VCTL   bias_p
+    MPPK    p     0.42   0.5   1        c_K       c_PDB     VCTL      VCTL   bias_p
+    MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL   bias_p
+    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   bias_p
+    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   bias_p
+    MPK     p     4      2     1        c_K       c_K       VCTL      VCTL   bias_p
+    MNPI    n     0.42   0.5   1        c_PDB     PD        GND       GND    bias_n
+    MNPB    n     0.42   0.5   1        c_NB      PD        GND       GND    bias_n
+    MNB     n     1      1     1        c_NB      c_NB      GND       GND    bias_n
+    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    bias_n
+    MNG     n     1      1     1        c_G       c_NB      GND       GND    bias_n
+    MNK     n     1      1     1        c_K       c_NB      GND       GND    bias_n
 }
 
 set comparator_right {
-    MPD     p     2      0.5   1        c_VP      c_VP      VCTL      VCTL
-    MPPV    p     0.42   0.5   1        c_VP      c_PDB     VCTL      VCTL
-    MPM1    p     2      0.5   1        c_Y       c_VP      VCTL      VCTL
-    MPM2    p     2      0.5   1        c_Y       c_VP      VCTL      VCTL
-    MNS1    n     1      1     1        c_Y       c_NB      GND       GND
-    MNS2    n     1      1     1        c_Y       c_NB      GND       GND
-    MNPD    n     0.42   0.5   1        c_Y       PD        GND       GND
-    MPI     p     1      0.5   1        c_Z       c_Y       VCTL      VCTL
-    MNI     n     0.42   0.5   1        c_Z       c_Y       GND       GND
-    MPO     p     2      0.5   1        CMP       c_Z       VCTL      VCTL
-    MNO     n     1      0.5   1        CMP       c_Z       GND       GND
+    MPPV    p     0.42   0.5   1        c_VP      c_PDB     VCTL      VCTL   mirror_p
+    MPD     p     2      0.5   1        c_VP      c_VP      VCTL      VCTL   mirror_p
+    MPM1    p     2      0.5   1        c_Y       c_VP      VCTL      VCTL   mirror_p
+    MPM2    p     2      0.5   1        c_Y       c_VP      VCTL      VCTL   mirror_p
+    MNS1    n     1      1     1        c_Y       c_NB      GND       GND    gain_n
+    MNS2    n     1      1     1        c_Y       c_NB      GND       GND    gain_n
+    MNPD    n     0.42   0.5   1        c_Y       PD        GND       GND    gain_n
+    MNI     n     0.42   0.5   1        c_Z       c_Y       GND       GND    gain_n
+    MPI     p     1      0.5   1        c_Z       c_Y       VCTL      VCTL   output_p
+    MPO     p     2      0.5   1        CMP       c_Z       VCTL      VCTL   output_p
+    MNO     n     1      0.5   1        CMP       c_Z       GND       GND    output_n
 }
 
+# The NAND's NMOS stack shares the output NMOS ring, so that CMP runs from
+# MPO and MNO straight into MNA and MPA.
 set driver_devices {
-    MPA     p     2      0.5   1        d_NAND    CMP       VCTL      VCTL
-    MPB     p     2      0.5   1        d_NAND    EN        VCTL      VCTL
-    MPC     p     2      0.5   1        d_NAND    LOCKB     VCTL      VCTL
-    MNA     n     3      0.5   1        d_NAND    CMP       d_STACK1  GND
-    MNB     n     3      0.5   1        d_STACK1  EN        d_STACK2  GND
-    MNC     n     3      0.5   1        d_STACK2  LOCKB     GND       GND
-    MPI1    p     4      0.5   1        d_STAGE1  d_NAND    VCTL      VCTL
-    MNI1    n     2      0.5   1        d_STAGE1  d_NAND    GND       GND
-    MPI2    p     16     0.5   2        d_STAGE2  d_STAGE1  VCTL      VCTL
-    MNI2    n     8      0.5   1        d_STAGE2  d_STAGE1  GND       GND
-    MPI3    p     64     0.5   8        GATE      d_STAGE2  VCTL      VCTL
-    MNI3    n     32     0.5   4        GATE      d_STAGE2  GND       GND
+    MNA     n     3      0.5   1        d_NAND    CMP       d_STACK1  GND    output_n
+    MNB     n     3      0.5   1        d_STACK1  EN        d_STACK2  GND    output_n
+    MNC     n     3      0.5   1        d_STACK2  LOCKB     GND       GND    output_n
+    MPA     p     2      0.5   1        d_NAND    CMP       VCTL      VCTL   nand_p
+    MPB     p     2      0.5   1        d_NAND    EN        VCTL      VCTL   nand_p
+    MPC     p     2      0.5   1        d_NAND    LOCKB     VCTL      VCTL   nand_p
+    MPI1    p     4      0.5   1        d_STAGE1  d_NAND    VCTL      VCTL   nand_p
+    MNI1    n     2      0.5   1        d_STAGE1  d_NAND    GND       GND    stage_n
+    MNI2    n     8      0.5   1        d_STAGE2  d_STAGE1  GND       GND    stage_n
+    MPI2    p     16     0.5   2        d_STAGE2  d_STAGE1  VCTL      VCTL   stage_p
+    MPI3    p     64     0.5   8        GATE      d_STAGE2  VCTL      VCTL   stage_p
+    MNI3    n     32     0.5   4        GATE      d_STAGE2  GND       GND    final_n
 }
+
+# Nets wired on metal1 just above the devices instead of the channel, the
+# fastest first. The fast nets keep an empty track level to either side.
+set local_nets {c_Y c_Z c_VP CMP d_NAND c_K c_G d_STAGE1 d_STAGE2 d_STACK1 d_STACK2}
+set fast_nets  {c_VP c_Y c_Z CMP d_NAND}
 
 # Input pair (MN1, MN2 and MNX): each W split into equal fingers. MN1 sits in
 # two INN wells at the sides, MN2 and MNX share the INP well in the middle.
@@ -133,7 +143,8 @@ proc mcon_pad {x y} {
 }
 
 # Every connection leaves its device as a metal2 stub rising to its net's
-# track in the channel above the row. base: m1 (via1 at the foot), m3 (via2).
+# track, on metal1 just above the devices for a local net and in the channel
+# otherwise. base: m1 (via1 at the foot), m3 (via2).
 set pins {}
 set yoff 0.0
 proc pin {net x y {base m1} {orient v}} {
@@ -146,14 +157,28 @@ proc pin {net x y {base m1} {orient v}} {
     lappend pins [list $net [q $x] [q [expr {$y + $yoff}]]]
 }
 
-# Device cells are drawn at their own origin by the generators
+# Device cells are drawn at their own origin by the generators. Returns the
+# ring's centre line, or for a device with no ring the cell's extent and the
+# centre of its diffusion, which a missing bottom contact moves.
 set parent half_core
+set skyline {}
 proc devcell {name device params} {
     global parent
     load hc_$name
     box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $params]
-    set ring [property FIXED_BBOX]
+    set params [dict merge [sky130::${device}_defaults] $params]
+    sky130::${device}_draw $params
+    if {![dict exists $params guard] || [dict get $params guard]} {
+        set ring [property FIXED_BBOX]
+    } else {
+        select top cell
+        set ring [box values]
+        box values -100000 -100000 100000 100000
+        select area mvndiff,mvpdiff
+        lassign [select bbox] dx1 dy1 dx2 dy2
+        select clear
+        lappend ring [expr {($dy1 + $dy2) / 2.0}]
+    }
     set ring_um {}
     foreach v $ring {lappend ring_um [magic::i2u $v]}
     load $parent
@@ -165,24 +190,27 @@ proc place {name x y} {
     getcell hc_$name child 0 0 parent [q $x]um [q $y]um
 }
 
+# The comparator's devices carry microamps, so their source and drain
+# columns stay on li with one contact at the pin: full metal1 columns would
+# add their side coupling to the fast nodes.
+proc li_only {name} {
+    return [expr {[string match c_* $name] || [string match pair_* $name]}]
+}
+
+proc mos_model {type} {
+    return [expr {$type eq "p" ? "sky130_fd_pr__pfet_g5v0d10v5" : "sky130_fd_pr__nfet_g5v0d10v5"}]
+}
+
 # ---------------------------------------------------------------------------
 # MOSFET strip: one generator device, nets per column and per finger
 # ---------------------------------------------------------------------------
 
 # columns: nf+1 nets; gates: nf nets; sides: nf of t or b (contact bar side).
-# Returns the right edge of the ring's keep-out.
-set gap 2.0
-proc mos_strip {name type w l columns gates sides body left {y 0}} {
-    global gap
+# Columns on rail_net drop to a metal2 rail at rail_y instead of rising, and
+# local nets leave from the top of their columns.
+proc mos_pins {type w l x y columns gates sides {li_only 0} {rail_net ""} {rail_y 0}} {
+    global local_nets
     set nf [llength $gates]
-    set device [expr {$type eq "p" ? "sky130_fd_pr__pfet_g5v0d10v5" : "sky130_fd_pr__nfet_g5v0d10v5"}]
-    set ring [devcell $name $device [list w $w l $l nf $nf guard 1 topc 1 botc 1 \
-        viagl 100 viagt 0 viagb 0 viagr 0 viasrc 100 viadrn 100 viagate 100]]
-    lassign $ring rx1 ry1 rx2 ry2
-    set margin 0.6
-    set x [expr {$left + $margin - $rx1}]
-    place $name $x $y
-
     set dx [expr {$l + 0.29}]
     set g2pc [expr {$type eq "p" ? 0.32 : 0.275}]
     set pad_half [expr {($l - 0.16) / 2.0 + 0.06}]
@@ -190,7 +218,18 @@ proc mos_strip {name type w l columns gates sides body left {y 0}} {
     # source and drain columns
     for {set i 0} {$i <= $nf} {incr i} {
         set cx [expr {$x + ($i - $nf / 2.0) * $dx}]
-        pin [lindex $columns $i] $cx $y
+        set net [lindex $columns $i]
+        set cy $y
+        if {$net in $local_nets && $w >= 1.0} {
+            set cy [expr {$y + $w / 2.0 - 0.25}]
+        }
+        if {$li_only} {mcon_pad $cx $cy}
+        if {$net eq $rail_net} {
+            via1 $cx $cy
+            rect m2 [expr {$cx - 0.07}] $rail_y [expr {$cx + 0.07}] $cy
+        } else {
+            pin $net $cx $cy
+        }
     }
 
     # gate bars: adjacent fingers on one net and side share a bar
@@ -210,25 +249,192 @@ proc mos_strip {name type w l columns gates sides body left {y 0}} {
         pin [lindex $gates $start] [expr {$x + ($mid + 0.5 - $nf / 2.0) * $dx}] $gy m1 h
         set start $i
     }
+}
 
-    # body: the ring's left side carries metal1
+# Device in its own guard ring. Returns the right edge of the ring's keep-out.
+set gap 2.0
+proc mos_strip {name type w l columns gates sides body left {y 0} {rail_net ""}} {
+    global gap skyline
+    set nf [llength $gates]
+    set cover [expr {[li_only $name] ? 0 : 100}]
+    set ring [devcell $name [mos_model $type] [list w $w l $l nf $nf guard 1 topc 1 botc 1 \
+        viagl 100 viagt 0 viagb 0 viagr 0 viasrc $cover viadrn $cover viagate 100]]
+    lassign $ring rx1 ry1 rx2 ry2
+    set margin 0.6
+    set x [expr {$left + $margin - $rx1}]
+    place $name $x $y
+    set rail_y [expr {$y + $ry1}]
+    mos_pins $type $w $l $x $y $columns $gates $sides [li_only $name] $rail_net $rail_y
+    lappend skyline [list [expr {$x + $rx1 - 0.3}] [expr {$x + $rx2 + 0.3}] [expr {$y + $ry2 + 0.5}]]
+
+    # body: the ring's left side carries metal1, and the rail joins it
     pin $body [expr {$x + $rx1}] $y
+    if {$rail_net ne ""} {
+        rect m2 [expr {$x + $rx1 - 0.07}] $rail_y [expr {$x + $rx1 + 0.07}] $y
+        rect m2 [expr {$x + $rx1 - 0.07}] [expr {$rail_y - 0.15}] [expr {$x + $rx2}] [expr {$rail_y + 0.15}]
+    }
     return [expr {$x + $rx2 + $margin + $gap}]
 }
 
-# Plain device: fingers alternate source and drain, one gate net on top
+# Tap ring: li outline x1 y1 x2 y2, diffusion 0.1 um beyond it
+proc tap_ring {x1 y1 x2 y2 diff cont} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
+        rect $diff [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
+        rect li $a $b $c $d
+    }
+    foreach {a b c d} [list [expr {$x1 + 0.47}] $y1 [expr {$x2 - 0.47}] [expr {$y1 + 0.17}] \
+                            [expr {$x1 + 0.47}] [expr {$y2 - 0.17}] [expr {$x2 - 0.47}] $y2 \
+                            $x1 [expr {$y1 + 0.47}] [expr {$x1 + 0.17}] [expr {$y2 - 0.47}] \
+                            [expr {$x2 - 0.17}] [expr {$y1 + 0.47}] $x2 [expr {$y2 - 0.47}]] {
+        rect $cont $a $b $c $d
+    }
+}
+
+# One ring of devices: rows of a size table (name type w l nf drain gate
+# source body) drawn with no rings of their own, side by side, inside one
+# tap ring (and for p one n-well). Gates are contacted on top only. Returns
+# the right edge of the keep-out.
+set device_space  0.35
+set ring_gap      0.5
+set ring_space    0.38
+set well_surround 0.34
+proc mos_ring {rows left} {
+    global ring_gap device_space ring_space well_surround skyline
+
+    # strips: columns and finger gates, neighbours joined on a shared column
+    set type [lindex $rows 1]
+    set body [lindex $rows 8]
+    set strips {}
+    foreach {name dtype w l nf drain gate source dbody} $rows {
+        if {$dtype ne $type || $dbody ne $body} {
+            error "ring of $name mixes types or bodies"
+        }
+        set fw [expr {double($w) / $nf}]
+        if {$strips ne {}} {
+            lassign [lindex $strips end] sname sw sl columns gates
+            set end [lindex $columns end]
+            if {$nf == 1 && $sw == $fw && $sl == $l} {
+                if {$end eq $drain || $end eq $source} {
+                    lappend columns [expr {$end eq $drain ? $source : $drain}]
+                    lappend gates $gate
+                    lset strips end [list $sname $sw $sl $columns $gates]
+                    continue
+                }
+                set first [lindex $columns 0]
+                if {[llength $gates] == 1 && ($first eq $drain || $first eq $source)} {
+                    set columns [lreverse $columns]
+                    lappend columns [expr {$first eq $drain ? $source : $drain}]
+                    lappend gates $gate
+                    lset strips end [list $sname $sw $sl $columns $gates]
+                    continue
+                }
+            }
+        }
+        set columns {}
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend columns [expr {$i % 2 ? $drain : $source}]
+        }
+        lappend strips [list $name $fw $l $columns [lrepeat $nf $gate]]
+    }
+
+    # device cells and their extents
+    set cells {}
+    set y1 0.0
+    set y2 0.0
+    foreach strip $strips {
+        lassign $strip name fw l columns gates
+        set nf [llength $gates]
+        set cover [expr {[li_only $name] ? 0 : 100}]
+        lassign [devcell $name [mos_model $type] [list w $fw l $l nf $nf guard 0 \
+            topc 1 botc 0 viasrc $cover viadrn $cover viagate 100]] bx1 by1 bx2 by2 centre
+        set box [list $bx1 [expr {$by1 - $centre}] $bx2 [expr {$by2 - $centre}] $centre]
+        lappend cells [list $name $fw $l $columns $gates $box]
+        set y1 [expr {min($y1, [lindex $box 1])}]
+        set y2 [expr {max($y2, [lindex $box 3])}]
+    }
+
+    # ring outline on li, the well round it
+    set outer [expr {$ring_space + 0.27 + ($type eq "p" ? 0.1 + $well_surround : 0.1)}]
+    set cursor [expr {$left + $outer}]
+    set lx1 [expr {$cursor - $ring_space - 0.27}]
+    set ly1 [expr {$y1 - $ring_space - 0.27}]
+    set ly2 [expr {$y2 + $ring_space + 0.27}]
+
+    # Comparator sources join a metal2 rail over the ring's lower side, which
+    # keeps their supply stubs away from the fast nodes. The driver's
+    # sources carry its output current and rise to the channel each.
+    set rail [li_only [lindex $rows 0]]
+    set rail_y [expr {$ly1 + 0.085}]
+    set rail_net [expr {$rail ? $body : ""}]
+
+    # devices
+    foreach cell $cells {
+        lassign $cell name fw l columns gates box
+        lassign $box bx1 by1 bx2 by2 centre
+        set x [expr {$cursor - $bx1}]
+        place $name $x [expr {-$centre}]
+        lappend skyline [list [expr {$x + $bx1}] [expr {$x + $bx2}] $by2]
+        mos_pins $type $fw $l $x 0 $columns $gates [lrepeat [llength $gates] t] [li_only $name] \
+            $rail_net $rail_y
+        set cursor [expr {$x + $bx2 + $device_space}]
+    }
+    set lx2 [expr {$cursor - $device_space + $ring_space + 0.27}]
+
+    if {$type eq "p"} {
+        tap_ring $lx1 $ly1 $lx2 $ly2 mvnsd mvnsc
+        set grow [expr {0.1 + $well_surround}]
+        rect nwell [expr {$lx1 - $grow}] [expr {$ly1 - $grow}] [expr {$lx2 + $grow}] [expr {$ly2 + $grow}]
+    } else {
+        tap_ring $lx1 $ly1 $lx2 $ly2 mvpsd mvpsc
+    }
+    set tx [expr {$lx1 + 0.085}]
+    mcon_pad $tx 0
+    pin $body $tx 0
+    if {$rail} {
+        rect m2 [expr {$tx - 0.07}] $rail_y [expr {$tx + 0.07}] 0
+        rect m2 [expr {$tx - 0.07}] [expr {$rail_y - 0.15}] [expr {$lx2 - 0.085}] [expr {$rail_y + 0.15}]
+    }
+    return [expr {$lx2 + $outer - $ring_space - 0.27 + $ring_gap}]
+}
+
+# Rows of a size table, one ring for each run of rows with one ring name
+proc mos_rings {table left} {
+    set x $left
+    set rows {}
+    set current ""
+    foreach {name type w l nf d g s b ring} $table {
+        if {$ring ne $current && $rows ne {}} {
+            set x [mos_ring $rows $x]
+            set rows {}
+        }
+        set current $ring
+        lappend rows $name $type $w $l $nf $d $g $s $b
+    }
+    if {$rows ne {}} {
+        set x [mos_ring $rows $x]
+    }
+    return $x
+}
+
+# A size table with its device names prefixed
+proc prefixed {prefix table} {
+    set rows {}
+    foreach {name type w l nf d g s b ring} $table {
+        lappend rows ${prefix}_$name $type $w $l $nf $d $g $s $b $ring
+    }
+    return $rows
+}
+
+# Plain device in its own ring: fingers alternate source and drain, one gate
+# net on top
 proc mos {name type w l nf drain gate source body left {y 0}} {
     set columns {}
-    set gates {}
-    set sides {}
     for {set i 0} {$i <= $nf} {incr i} {
         lappend columns [expr {$i % 2 ? $drain : $source}]
     }
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend gates $gate
-        lappend sides t
-    }
-    return [mos_strip $name $type [expr {double($w) / $nf}] $l $columns $gates $sides $body $left $y]
+    return [mos_strip $name $type [expr {double($w) / $nf}] $l $columns [lrepeat $nf $gate] \
+        [lrepeat $nf t] $body $left $y]
 }
 
 # ---------------------------------------------------------------------------
@@ -331,9 +537,10 @@ proc deep_well {x1 y1 x2 y2 walls} {
 load half_core
 snap internal
 set x 0.0
-set well_margin 3.0
-set well_gap 3.2
-set dnw_y 7.0
+set well_margin    1.8
+set well_gap       2.4
+set dnw_y          7.0
+set mirror_overlap 0.3
 
 # turn-off ladder, in its own deep n-well while its body is not GND
 if {[ladder_body off] ne "GND"} {
@@ -348,11 +555,6 @@ if {[ladder_body off] ne "GND"} {
 
 # turn-on ladder, body on the substrate
 set x [ladder on $x]
-
-# comparator bias, power-down, K and G devices
-foreach {name type w l nf d g s b} $comparator_left {
-    set x [mos c_$name $type $w $l $nf $d $g $s $b $x]
-}
 
 # MIM: bottom plate tab to the right, top plate brought out to the left on m4
 devcell c_CG sky130_fd_pr__cap_mim_m3_1 [list w $cg_w l $cg_l]
@@ -371,14 +573,20 @@ rect m3 [expr {$cap_x + $cx2 - 0.2}] -0.5 [expr {$cap_x + $cx2 + 1.6}] 0.5
 pin GND [expr {$cap_x + $cx2 + 1.1}] 0 m3
 set x [expr {$cap_x + $cx2 + 1.6 + 2.0}]
 
-# input pair: INN | INP | INN wells in one deep n-well
-set dnw_x1 $x
+# comparator bias, power-down, K and G devices
+set x [mos_rings [prefixed c $comparator_left] $x]
+
+# input pair: INN | INP | INN wells in one deep n-well, whose n-well ring
+# reaches 0.55 um beyond it
+set dnw_x1 [expr {$x - $ring_gap + $gap}]
 set x [expr {$dnw_x1 + $well_margin}]
 set unit_w [expr {double($pair_w) / $pair_fingers}]
 set half [expr {$pair_fingers / 2}]
 set walls {}
 
-# Halves must be even so that every well ends on a source column.
+# Halves must be even so that every well ends on a source column. The
+# source columns drop to a rail over the ring's lower side, so that VP and G
+# rise between no input stubs.
 proc pair_side {name left} {
     global unit_w pair_l half
     set columns {INN INN}
@@ -389,7 +597,7 @@ proc pair_side {name left} {
     }
     lappend columns INN
     lappend gates INN
-    return [mos_strip $name n $unit_w $pair_l $columns $gates [lrepeat [llength $gates] t] INN $left]
+    return [mos_strip $name n $unit_w $pair_l $columns $gates [lrepeat [llength $gates] t] INN $left 0 INN]
 }
 
 set x [pair_side pair_inn_left $x]
@@ -418,27 +626,21 @@ for {set i 0} {$i < $half} {incr i} {
 lappend columns INP
 lappend gates INP
 lappend sides t
-set x [mos_strip pair_inp n $unit_w $pair_l $columns $gates $sides INP $x]
+set x [mos_strip pair_inp n $unit_w $pair_l $columns $gates $sides INP $x 0 INP]
 lappend walls [expr {$x - $gap + $well_gap / 2.0}]
 set x [expr {$x - $gap + $well_gap}]
 
 set x [pair_side pair_inn_right $x]
 set dnw_x2 [expr {$x - $gap + $well_margin}]
 deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y $walls
-set x [expr {$dnw_x2 + 5.0}]
 
-# VP mirror, gain node and output stage
-foreach {name type w l nf d g s b} $comparator_right {
-    set x [mos c_$name $type $w $l $nf $d $g $s $b $x]
-}
+# The VP mirror's n-well (VCTL) joins the deep n-well's ring (VCTL), which
+# avoids the 4.5 um from deep n-well to a separate n-well and shortens VP.
+set x [expr {$dnw_x2 + $mirror_overlap}]
 
-# ---------------------------------------------------------------------------
-# Gate driver, output stage next to the switch
-# ---------------------------------------------------------------------------
-
-foreach {name type w l nf d g s b} $driver_devices {
-    set x [mos d_$name $type $w $l $nf $d $g $s $b $x]
-}
+# VP mirror, gain node, output stage and gate driver, the driver's output
+# stage next to the switch
+set x [mos_rings [concat [prefixed c $comparator_right] [prefixed d $driver_devices]] $x]
 
 # ---------------------------------------------------------------------------
 # Power switch: p+ ring at PGND over its own substrate (isosub), n-well ring
@@ -480,20 +682,6 @@ set yoff [expr {$row_top - ($ring_y2 + $nw_in + $nw_width + $pr_gap + 0.17 + $bu
 
 # isolated substrate of the switch body
 rect isosub [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.0}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
-
-proc tap_ring {x1 y1 x2 y2 diff cont} {
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.17}] $x1 [expr {$y2 - 0.17}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + 0.17}] $y2 [expr {$x2 - 0.17}] $y1 $x2 $y2] {
-        rect $diff [expr {$a - 0.1}] [expr {$b - 0.1}] [expr {$c + 0.1}] [expr {$d + 0.1}]
-        rect li $a $b $c $d
-    }
-    foreach {a b c d} [list [expr {$x1 + 0.47}] $y1 [expr {$x2 - 0.47}] [expr {$y1 + 0.17}] \
-                            [expr {$x1 + 0.47}] [expr {$y2 - 0.17}] [expr {$x2 - 0.47}] $y2 \
-                            $x1 [expr {$y1 + 0.47}] [expr {$x1 + 0.17}] [expr {$y2 - 0.47}] \
-                            [expr {$x2 - 0.17}] [expr {$y1 + 0.47}] $x2 [expr {$y2 - 0.47}]] {
-        rect $cont $a $b $c $d
-    }
-}
 
 # n-well ring, its tap down the middle
 set n1x [expr {$ring_x1 - $nw_in - $nw_width}]
@@ -566,58 +754,177 @@ set yoff 0.0
 set parent half_core
 
 # ---------------------------------------------------------------------------
-# Channel: one metal3 track per net over its pins, tracks shared where the
-# spans do not overlap
+# Tracks: the fast comparator and driver nets on metal1 just above the
+# devices, every other net on metal3 in the channel above them. Each net has
+# one track over its pins, tracks shared where the spans do not overlap.
 # ---------------------------------------------------------------------------
 
+# Tracks from y0 up by pitch. Returns each net's track index and span, and
+# the number of tracks.
+proc tracks {pins y0 pitch layer half} {
+    set span [dict create]
+    foreach p $pins {
+        lassign $p net px py
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
+        } else {
+            dict set span $net [list $px $px]
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $span] {list $net {*}[dict get $span $net]}]]
+    set track_end {}
+    set track [dict create]
+    foreach item $order {
+        lassign $item net a b
+        set chosen -1
+        for {set i 0} {$i < [llength $track_end]} {incr i} {
+            if {[lindex $track_end $i] + 1.0 < $a} {set chosen $i; break}
+        }
+        if {$chosen < 0} {
+            set chosen [llength $track_end]
+            lappend track_end $b
+        } else {
+            lset track_end $chosen $b
+        }
+        dict set track $net $chosen
+        set ty [expr {$y0 + $chosen * $pitch}]
+        rect $layer [expr {$a - 0.2}] [expr {$ty - $half}] [expr {max($b + 0.2, $a + 0.6)}] [expr {$ty + $half}]
+    }
+    return [list $track $span [llength $track_end]]
+}
+
+# Metal1 tracks follow the devices under them: each sits on the lowest level
+# of the grid that clears the devices along its span and the tracks already
+# placed, the fastest nets first. A net whose pins stand more than 6 um
+# apart is split there, and each part runs at its own level up to the first
+# pin of the next, whose stub takes both.
+proc band_tracks {pins pitch} {
+    global skyline local_nets fast_nets
+    set xs [dict create]
+    foreach p $pins {
+        dict lappend xs [lindex $p 0] [lindex $p 1]
+    }
+    set placed {}
+    set segments [dict create]
+    foreach net $local_nets {
+        if {![dict exists $xs $net]} continue
+        set sorted [lsort -real -unique [dict get $xs $net]]
+        set parts {}
+        set start [lindex $sorted 0]
+        set last $start
+        foreach px [lrange $sorted 1 end] {
+            if {$px - $last > 6.0} {
+                lappend parts [list $start $px]
+                set start $px
+            }
+            set last $px
+        }
+        lappend parts [list $start $last]
+
+        set fast [expr {$net in $fast_nets}]
+        foreach part $parts {
+            lassign $part a b
+            set x1 [expr {$a - 0.2}]
+            set x2 [expr {max($b + 0.2, $a + 0.6)}]
+            set floor 1.0
+            foreach device $skyline {
+                lassign $device dx1 dx2 dtop
+                if {$dx2 > $x1 - 0.3 && $dx1 < $x2 + 0.3} {
+                    set floor [expr {max($floor, $dtop + 0.3)}]
+                }
+            }
+            set level [expr {int(ceil($floor / $pitch - 1e-6))}]
+            while 1 {
+                set free 1
+                foreach track $placed {
+                    lassign $track tnet tl t1 t2 tfast
+                    if {$tnet eq $net} continue
+                    if {$tl == $level && $t2 + 0.5 > $x1 && $t1 < $x2 + 0.5} {
+                        set free 0
+                        break
+                    }
+                    if {($fast || $tfast) && abs($tl - $level) == 1 && $t2 > $x1 && $t1 < $x2} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} break
+                incr level
+            }
+            lappend placed [list $net $level $x1 $x2 $fast]
+            set ty [expr {$level * $pitch}]
+            dict lappend segments $net [list $a $b $ty]
+            rect m1 $x1 [expr {$ty - 0.13}] $x2 [expr {$ty + 0.13}]
+        }
+    }
+    return [list $segments [llength $placed]]
+}
+
+# Levels of the tracks that a local pin at px joins
+proc pin_levels {segments net px} {
+    set levels {}
+    foreach part [dict get $segments $net] {
+        lassign $part a b ty
+        if {$px >= $a - 0.001 && $px <= $b + 0.001} {lappend levels $ty}
+    }
+    return $levels
+}
+
+set local_pins {}
+set channel_pins {}
+foreach p $pins {
+    if {[lindex $p 0] in $local_nets} {
+        lappend local_pins $p
+    } else {
+        lappend channel_pins $p
+    }
+}
+
+set band_pitch 0.6
+lassign [band_tracks $local_pins $band_pitch] band_segments band_count
+
 set top 0.0
+dict for {net parts} $band_segments {
+    foreach part $parts {set top [expr {max($top, [lindex $part 2] + 0.5)}]}
+}
 foreach p $pins {
     if {[lindex $p 2] > $top} {set top [lindex $p 2]}
 }
 set channel_y [expr {max($top, $row_top) + 1.5}]
 set pitch 0.7
-set span [dict create]
-foreach p $pins {
-    lassign $p net px py
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $px)}] [expr {max($b, $px)}]]
-    } else {
-        dict set span $net [list $px $px]
-    }
-}
-set order [lsort -real -index 1 [lmap net [dict keys $span] {list $net {*}[dict get $span $net]}]]
-set track_end {}
-set track [dict create]
-foreach item $order {
-    lassign $item net a b
-    set chosen -1
-    for {set i 0} {$i < [llength $track_end]} {incr i} {
-        if {[lindex $track_end $i] + 1.0 < $a} {set chosen $i; break}
-    }
-    if {$chosen < 0} {
-        set chosen [llength $track_end]
-        lappend track_end $b
-    } else {
-        lset track_end $chosen $b
-    }
-    dict set track $net $chosen
-    set ty [expr {$channel_y + $chosen * $pitch}]
-    rect m3 [expr {$a - 0.2}] [expr {$ty - 0.17}] [expr {max($b + 0.2, $a + 0.6)}] [expr {$ty + 0.17}]
-}
+lassign [tracks $channel_pins $channel_y $pitch m3 0.17] track span track_count
 
-# a pin close to the last via of its net joins that via on metal2
+# Metal2 stubs up to the tracks. A pin close to the last via of its net,
+# with no other pin between them, joins that via on metal2.
 set last_via [dict create]
+set previous ""
 foreach p [lsort -real -index 1 $pins] {
     lassign $p net px py
-    set ty [expr {$channel_y + [dict get $track $net] * $pitch}]
-    rect m2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $ty
-    if {[dict exists $last_via $net] && $px - [dict get $last_via $net] < 0.8} {
-        rect m2 [dict get $last_via $net] [expr {$ty - 0.185}] [expr {$px + 0.07}] [expr {$ty + 0.185}]
+    set levels {}
+    if {$net in $local_nets} {
+        set levels [pin_levels $band_segments $net $px]
+        set ty [tcl::mathfunc::max {*}$levels]
+        set half 0.13
     } else {
-        via2 $px $ty
+        set ty [expr {$channel_y + [dict get $track $net] * $pitch}]
+        set half 0.185
+    }
+    rect m2 [expr {$px - 0.07}] $py [expr {$px + 0.07}] $ty
+    if {[llength $levels] > 1} {
+        foreach level $levels {via1 $px $level h}
+        dict set last_via $net $px
+    } elseif {$previous eq $net && [dict exists $last_via $net] && $px - [dict get $last_via $net] < 0.8} {
+        rect m2 [dict get $last_via $net] [expr {$ty - $half}] [expr {$px + 0.07}] [expr {$ty + $half}]
+    } else {
+        if {$net in $local_nets} {
+            via1 $px $ty h
+        } else {
+            via2 $px $ty
+        }
         dict set last_via $net $px
     }
+    set previous $net
 }
 
 # ---------------------------------------------------------------------------
@@ -643,7 +950,7 @@ foreach net $ports {
     incr index
 }
 
-puts "half_core: [llength $pins] pins on [llength $track_end] tracks, [q $cell_x2] um long"
+puts "half_core: [llength $pins] pins on $band_count local and $track_count channel tracks, [q $cell_x2] um long"
 file mkdir [file dirname $out_gds]
 gds write $out_gds
 quit -noprompt

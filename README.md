@@ -47,11 +47,11 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ![rect bench at tt](doc/rect_tt.png)
 
-One rect run (7 us of transient, 100 ps largest step) takes 4.3 CPU minutes at tt, timed by hand on the deck that signoff writes. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
+One rect run (7 us of transient, 100 ps largest step) takes 4.3 CPU minutes at tt on the schematic and 7.6 CPU minutes on the drawn half's extraction, timed by hand on the deck that signoff writes. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
 
 ## Drawn half core
 
-half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. Every device sits in its own guard ring along one row, and each net rises on metal2 to its own metal3 track in the channel above the row. The input pair is in common centroid: MN1 in two INN wells at the sides, MN2 and MNX in the INP well between them, all with dummy fingers and the body at the source, in one deep n-well at VCTL. The turn-off ladder and its switches sit in a second deep n-well with their p-well at AC, and each ladder has a dummy resistor at both ends. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND, with the gate driver beside its gate strip.
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings (a PMOS run in one n-well with one n+ ring, an NMOS run in one p+ ring) ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's and driver's own nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid: MN1 in two INN wells at the sides, MN2 and MNX in the INP well between them, all with dummy fingers and the body at the source, in one deep n-well at VCTL. The turn-off ladder and its switches sit in a second deep n-well with their p-well at AC, and each ladder has a dummy resistor at both ends. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
 
 ![half_core layout](doc/half_core_layout.png)
 

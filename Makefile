@@ -13,9 +13,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 COSIM    := build/cosim/rect_cal_cosim.vvp
 LOGIC_TB := build/logic/rect_cal_tb.vvp
 
-.PHONY: all netlists layout picture sim test logic-sim logic-synth plots crossings clean
+.PHONY: all netlists layout extracted picture sim test logic-sim logic-synth plots crossings clean
 
-all: netlists layout
+all: netlists layout extracted
 
 # ---------------------------------------------------------------------------
 # Leaf netlists from the schematics
@@ -42,6 +42,13 @@ build/layout/half_core.gds: layout/half_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/half_core.log 2>&1
 	@grep "^half_core:" build/layout/half_core.log
 	@test -s $@
+
+# Magic's extraction with each device's fingers merged into one device
+extracted: build/extracted/half_core_merged.spice
+
+build/extracted/half_core_merged.spice: build/layout/half_core.gds layout/merge_fingers.py $(NETLISTS)
+	signoff extract signoff/half_core.toml half_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/half_core.spice $@
 
 # Datasheet picture, committed with this rule
 picture: doc/half_core_layout.png
@@ -74,10 +81,10 @@ logic-synth:
 # Main job and tests
 # ---------------------------------------------------------------------------
 
-sim: netlists layout
+sim: netlists layout extracted
 	signoff sim $(CONFIG) rect --corner tt
 
-test: netlists layout logic-synth logic-sim
+test: netlists layout extracted logic-synth logic-sim
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/half_core.toml
 	signoff run $(CONFIG)

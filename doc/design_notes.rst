@@ -351,6 +351,19 @@ are from schematic simulations of the block bench named, at tt unless stated.
    -0.9 ns at ss_cold and -0.3 ns at ff_hot. The fixed part is to be set
    with the ladder's other changes (row dr4_on_code_range).
 
+7.7 Fingers extracted as separate devices
+   Magic extracts each finger of a multi-finger device as a device of its
+   own, so the extracted half held 164 MOSFETs against 46 on its schematic
+   (the power NMOS alone 46), and the rect run at tt took 7.6 CPU minutes
+   against 4.1 on the schematic. Each finger also drew its own mismatch and
+   narrow-width threshold term from the kit's model, which reads the
+   instance's total width. The rect benches now run on the project's own
+   extraction: Magic's netlist with the fingers that share all four nets,
+   length and finger width written back as one device with nf fingers and
+   their junctions summed (layout/merge_fingers.py, 80 devices). The
+   calibrated 6.2 us rect deck at tt then took 3.4 CPU minutes against
+   3.1 on the schematic, with PCE 84.36% (extracted half, merged).
+
 8. Calibration logic
 ====================
 

@@ -5,15 +5,19 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pirogue_rect.spice
-.include coil_source.spice
+.include coil_level.spice
 .include cal_logic.spice
 
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=1
-.param emf0={0.33*vpk} vrect0={0.93*vpk}
-.param tstop=6.2u tmax=200p
+.param vcr0=0.94 vrect0={vcr0*vpk}
+
+* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,
+* and the window's eight cycles and a margin for a later start follow it.
+* Fixed-code rows judge gate pulses only and set a shorter run.
+.param tstop=5.1u tmax=400p
 
 * source and terminal probe
-xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0}
+xsource  src1 ac2 coil_level vpk={vpk}
 viin     src1 ac1 0
 
 * macro
@@ -36,6 +40,9 @@ vrst     rst_s 0 pwl(0 0 20n 0 21n {vdd})
 vrecal   recal_s 0 0
 
 * calibration logic, or fixed codes with cal=0
+* code_source carries cal into the table, so that the measurement can refuse
+* a calibrated run read as a fixed-code one.
+vcal     code_source 0 {cal}
 xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b con0 con1 con2 coff0 coff1 coff2 cal_busy
 +        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
 cgate_a  gate_a 0 5f
@@ -51,16 +58,18 @@ vprobe_dp probe_dp 0 2.95
 xvth_n   probe_dn probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-.ic v(vrect)={vrect0} v(xsource.amp)={emf0}
+.ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
 * here takes four times the timepoints for the same waveform. xtrtol keeps
-* the usual 7. With a 200 ps largest step the typical run gives PCE within
-* 0.02 points of a 50 ps fixed step; a 1 ns step let single cycles spike.
+* the usual 7. Against a run with a 50 ps largest step at tt, a 400 ps
+* step moves PCE by 0.11 points and reverse conduction by 0.12 ns, and a
+* 1 ns step let single cycles spike. reltol stays at 1e-3, because 2e-3
+* moves reverse conduction by 0.37 ns.
 .option xtrtol=7
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp)
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp) v(cal_busy) v(gate_a) v(gate_b)
-+     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd)
++     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source)
 +     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .tran 50p {tstop} 0 {tmax}
 
@@ -84,12 +93,13 @@ let emf = v(xsource.amp)
 let emf_amplitude = emf[length(emf)-1]
 print emf_amplitude
 let cal_busy = v(cal_busy)
+let code_source = v(code_source)
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code_on = (v(con0)[last] gt half) + 2*(v(con1)[last] gt half) + 4*(v(con2)[last] gt half)
 let code_off = (v(coff0)[last] gt half) + 2*(v(coff1)[last] gt half) + 4*(v(coff2)[last] gt half)
 print code_on code_off
-wrdata rect.txt vin iin vout vctl ictl gate_a gate_b ac1 ac2 cal_busy clock_a clock_b
+wrdata rect.txt vin iin vout vctl ictl gate_a gate_b ac1 ac2 cal_busy clock_a clock_b code_source
 let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
 let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
 echo "vth_n = $&vth_n" > thresholds.txt

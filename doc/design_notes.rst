@@ -239,6 +239,36 @@ are from schematic simulations of the block bench named, at tt unless stated.
    cycles of a 6.2 us run VRECT drifts by 0.07% at tt and 0.02% at
    ss_cold, but by 0.22% at ff_hot and 3.6 V, so that run is rejected.
 
+6.11 Level loop started with a kick
+   The level loop's peak detector started from zero, so its proportional
+   term added about 0.9 V to the EMF amplitude in the first cycles and the
+   terminals reached 3.10 V peak, 3.3% high, within the first microsecond
+   (rect bench, tt, 6.2 us, schematic). The 10 us droop then held that
+   overshoot, which 6.10 describes. The rect bench now uses a
+   source whose loop starts at the steady state: the EMF amplitude follows
+   from the tuned tank into the rectifier's input resistance at tt (560 Ohm,
+   fundamental 1.08 times the peak), and VRECT starts at 0.94 of the peak.
+   Its detector holds the peak of each half cycle until the next one, with
+   no droop and no ripple, so the loop gain is three times that of the
+   older source. Over the eight cycles right after the search VRECT then
+   drifts by 0.005% at tt (5.1 us run, schematic).
+
+6.12 Peak detector missed the turn-on spike
+   With a late turn-on (codes 7 and 7, extracted half, tt) the terminal
+   rises in a spike 1 to 2 ns wide and about 0.1 V above the plateau before
+   the NMOS closes. The detector charged in 1 ns and read the plateau,
+   while the measurement reads the sampled maximum, so the loop held the
+   terminals at 3.09 V peak and the run was rejected. The detector now
+   charges in 10 ps.
+
+6.13 Loose relative tolerance moves reverse conduction
+   A reltol of 2e-3 with a 400 ps largest step cut the rect run at tt to
+   96 CPU seconds (schematic), but against the 50 ps reference it moved
+   PCE by 0.22 points and reverse conduction by 0.37 ns (7.51 against
+   7.14 ns). The PMOS reverse conduction is read from a drain-source
+   voltage 2 mV past zero, and reltol 2e-3 lets a 3 V node be off by 6 mV.
+   The benches keep reltol at 1e-3.
+
 7. Drawn half core
 ==================
 

@@ -41,6 +41,14 @@ def drift(time, signal, edges):
     return abs(last - first) / abs(rectifier.average(time, signal, edges[0], edges[-1]))
 
 
+def check_drift(time, vout, edges):
+    """Drift of VRECT across the window, which must stay within the limit."""
+    change = drift(time, vout, edges)
+    if change > DRIFT_LIMIT:
+        raise MeasurementError(f"VRECT drifts by {change * 100:.3f}% across the measured cycles, over {DRIFT_LIMIT * 100:g}%, so the run is rejected")
+    return change
+
+
 def check_window(time, busy, vout, edges):
     """The window's cycles must follow the search and hold VRECT within the drift limit.
 
@@ -50,7 +58,4 @@ def check_window(time, busy, vout, edges):
     end = search_end(time, busy)
     if edges[0] < end:
         raise MeasurementError(f"the measured cycles start at {edges[0] * 1e6:.3f} us, before the search ended at {end * 1e6:.3f} us")
-    change = drift(time, vout, edges)
-    if change > DRIFT_LIMIT:
-        raise MeasurementError(f"VRECT drifts by {change * 100:.3f}% across the measured cycles, over {DRIFT_LIMIT * 100:g}%, so the run is rejected")
-    return end, change
+    return end, check_drift(time, vout, edges)

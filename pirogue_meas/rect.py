@@ -10,7 +10,7 @@ import numpy as np
 from . import MeasurementError, calibration, rectifier, report, waveform
 
 COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "ac1", "ac2", "cal_busy",
-           "clock_a", "clock_b"]
+           "clock_a", "clock_b", "code_source"]
 LEVEL_TOLERANCE = 0.01
 
 
@@ -50,8 +50,21 @@ def read_thresholds(path):
     return {"n": found["vth_n"], "p": found["vth_p"]}
 
 
-def figures(columns, vpk, cycles, thresholds):
+def check_code_source(columns, cal):
+    """The run must have taken its codes from where the measurement expects.
+
+    The bench's code_source column is 1 with the codes from rect_cal and 0
+    with fixed codes.
+    """
+    source = columns["code_source"]
+    if np.any(np.abs(source - cal) > 0.01):
+        found = "rect_cal" if np.max(source) > 0.5 else "fixed codes"
+        raise MeasurementError(f"the run took its codes from {found}, not from {'rect_cal' if cal else 'fixed codes'}")
+
+
+def figures(columns, vpk, cycles, thresholds, cal=1):
     time = columns["time"]
+    check_code_source(columns, cal)
     edges = rectifier.cycle_edges(time, columns["vin"], cycles)
     start, stop = edges[0], edges[-1]
 
@@ -61,8 +74,13 @@ def figures(columns, vpk, cycles, thresholds):
         raise MeasurementError(f"input peak {peak:.3f} V is not within 1% of {vpk:g} V, so the run is rejected")
 
     # Search ended and output settled
-    search_end, drift = calibration.check_window(time, columns["cal_busy"], columns["vout"], edges)
-    first_edge = calibration.first_edge(time, (columns["clock_a"], columns["clock_b"]))
+    # Fixed codes hold from the start, so their window need not follow the
+    # search, which still runs beside them.
+    if cal:
+        search_end, drift = calibration.check_window(time, columns["cal_busy"], columns["vout"], edges)
+        first_edge = calibration.first_edge(time, (columns["clock_a"], columns["clock_b"]))
+    else:
+        drift = calibration.check_drift(time, columns["vout"], edges)
 
     # Conversion
     pce, pin, pout = rectifier.efficiency(time, columns["vin"], columns["iin"], columns["vout"], edges)
@@ -79,7 +97,7 @@ def figures(columns, vpk, cycles, thresholds):
                                              rectifier.PULSE_LOW * vctl) for cycle in bounds]
               for switch in ("a", "b")}
 
-    return {
+    found = {
         "pce_pct": pce,
         "vcr": vout / peak,
         "reverse_ns": rectifier.worst_case(reverse).value * 1e9,
@@ -92,9 +110,11 @@ def figures(columns, vpk, cycles, thresholds):
         "input_resistance_ohm": resistance,
         "input_capacitance_pf": capacitance * 1e12,
         "gate_pulses_per_cycle": [rectifier.worst_case(pulses, False).value, rectifier.worst_case(pulses).value],
-        "cal_end_cycle": (search_end - first_edge) * rectifier.FREQUENCY,
         "vout_drift_pct": drift * 100,
     }
+    if cal:
+        found["cal_end_cycle"] = (search_end - first_edge) * rectifier.FREQUENCY
+    return found
 
 
 def main(argv=None):
@@ -103,9 +123,11 @@ def main(argv=None):
     parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
     parser.add_argument("--thresholds", required=True, help="file giving vth_n and vth_p of the switch devices")
     parser.add_argument("--cycles", type=int, default=8, help="whole cycles measured at the end of the run, after the search")
+    parser.add_argument("--cal", type=int, choices=(0, 1), default=1,
+                        help="1: codes from rect_cal, window after the search; 0: fixed codes")
     args = parser.parse_args(argv)
     return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles,
-                                      read_thresholds(args.thresholds)))
+                                      read_thresholds(args.thresholds), args.cal))
 
 
 if __name__ == "__main__":

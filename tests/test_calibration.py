@@ -89,3 +89,37 @@ def test_drift_just_inside_the_limit_passes():
     columns["vout"] = columns["vout"] * (1 + slope * time)
     found = rect.figures(columns, 3.0, 8, THRESHOLDS)
     assert found["vout_drift_pct"] == pytest.approx(0.08, rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+# Fixed codes
+# ---------------------------------------------------------------------------
+
+def fixed(columns):
+    """A fixed-code run: the search still runs beside the codes and has not ended."""
+    return columns | {"code_source": np.zeros_like(columns["time"]), "cal_busy": np.full_like(columns["time"], 1.8)}
+
+
+def test_fixed_codes_need_no_search_end():
+    found = rect.figures(fixed(gated(table())), 3.0, 8, THRESHOLDS, cal=0)
+    assert list(found["gate_pulses_per_cycle"]) == [1, 1]
+    assert "cal_end_cycle" not in found
+
+
+def test_fixed_codes_keep_the_drift_check():
+    columns = fixed(gated(table()))
+    columns["vout"] = columns["vout"] * (1 + 0.006 * columns["time"] / columns["time"][-1])
+    with pytest.raises(MeasurementError, match="drifts"):
+        rect.figures(columns, 3.0, 8, THRESHOLDS, cal=0)
+
+
+def test_calibrated_run_read_as_fixed_codes_fails():
+    columns = gated(table())
+    columns["cal_busy"] = np.full_like(columns["time"], 1.8)
+    with pytest.raises(MeasurementError, match="from rect_cal, not from fixed codes"):
+        rect.figures(columns, 3.0, 8, THRESHOLDS, cal=0)
+
+
+def test_fixed_codes_read_as_calibrated_fails():
+    with pytest.raises(MeasurementError, match="from fixed codes, not from rect_cal"):
+        rect.figures(fixed(gated(table())), 3.0, 8, THRESHOLDS)

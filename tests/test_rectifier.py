@@ -22,7 +22,8 @@ def table(**columns):
     base = {"time": time, "vin": vin, "iin": iin, "vout": vout, "vctl": vout, "ictl": np.full_like(time, 0.2e-3),
             "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
             "ac1": vin / 2, "ac2": -vin / 2,
-            "cal_busy": 1.8 * (time < 2 * PERIOD), "clock_a": 1.8 * (time > 0.5 * PERIOD), "clock_b": np.zeros_like(time)}
+            "cal_busy": 1.8 * (time < 2 * PERIOD), "clock_a": 1.8 * (time > 0.5 * PERIOD), "clock_b": np.zeros_like(time),
+            "code_source": np.ones_like(time)}
     return base | columns
 
 

@@ -47,7 +47,7 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ![rect bench at tt](doc/rect_tt.png)
 
-One rect run (7 us of transient, 100 ps largest step) takes 4.3 CPU minutes at tt, timed by hand on the deck that signoff writes. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
+One rect run (5.1 us of transient, 400 ps largest step) takes 154 CPU seconds at tt on the schematic, timed by hand on the deck that signoff writes (codes 0 and 0). The run on the extracted half has not been timed at these settings. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
 
 ## Drawn half core
 

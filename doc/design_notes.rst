@@ -251,7 +251,7 @@ are from schematic simulations of the block bench named, at tt unless stated.
    Its detector holds the peak of each half cycle until the next one, with
    no droop and no ripple, so the loop gain is three times that of the
    older source. Over the eight cycles right after the search VRECT then
-   drifts by 0.005% at tt (5.1 us run, schematic).
+   drifts by 0.001% at tt (5.1 us run, 400 ps step, schematic).
 
 6.12 Peak detector missed the turn-on spike
    With a late turn-on (codes 7 and 7, extracted half, tt) the terminal
@@ -259,7 +259,10 @@ are from schematic simulations of the block bench named, at tt unless stated.
    the NMOS closes. The detector charged in 1 ns and read the plateau,
    while the measurement reads the sampled maximum, so the loop held the
    terminals at 3.09 V peak and the run was rejected. The detector now
-   charges in 10 ps.
+   charges in 10 ps. The loop then follows the spike's height from one
+   half cycle to the next, and in that extracted run (reltol 2e-3) VRECT
+   drifted by 0.18% over the window, so it is still rejected. The spike
+   and its scatter come from the late turn-on at code 7.
 
 6.13 Loose relative tolerance moves reverse conduction
    A reltol of 2e-3 with a 400 ps largest step cut the rect run at tt to

@@ -48,7 +48,8 @@ extracted: build/extracted/half_core_merged.spice
 
 build/extracted/half_core_merged.spice: build/layout/half_core.gds layout/merge_fingers.py $(NETLISTS)
 	signoff extract signoff/half_core.toml half_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/half_core.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/half_core.spice $@ \
+	  $(addprefix build/xschem/,$(addsuffix .spice,comparator offset_ladder_on offset_ladder_off gate_driver power_nmos))
 
 # Datasheet picture, committed with this rule
 picture: doc/half_core_layout.png

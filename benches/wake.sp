@@ -5,15 +5,19 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pirogue_rect.spice
-.include coil_source.spice
+.include coil_level.spice
 .include cal_logic.spice
 
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=1 lowpd=0
-.param emf0={0.33*vpk} vrect0={0.93*vpk}
-.param tfreeze=5.1u tpd=5.2u trelease=8.2u tstop=12.7u tmax=200p
+.param vcr0=0.94 vrect0={vcr0*vpk}
+
+* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,
+* and eight settled cycles follow it before power-down. The run ends 3.6 us
+* after release, room for a 3 us wake and eight settled cycles.
+.param tfreeze=4.95u tpd=5.0u trelease=6.5u tstop=10.1u tmax=400p
 
 * source and terminal probe
-xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}
+xsource  src1 ac2 coil_level vpk={vpk} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}
 viin     src1 ac1 0
 
 * macro
@@ -51,7 +55,7 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
-.ic v(vrect)={vrect0} v(xsource.amp)={emf0} v(xsource.hold)={emf0}
+.ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
 * here takes four times the timepoints for the same waveform. xtrtol keeps

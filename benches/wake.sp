@@ -14,7 +14,7 @@
 * The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,
 * and eight settled cycles follow it before power-down. The run ends 3.6 us
 * after release, room for a 3 us wake and eight settled cycles.
-.param tfreeze=4.95u tpd=5.0u trelease=6.5u tstop=10.1u tmax=400p
+.param tfreeze=5.1u tpd=5.15u trelease=6.65u tstop=10.25u tmax=400p
 
 * source and terminal probe
 xsource  src1 ac2 coil_level vpk={vpk} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}

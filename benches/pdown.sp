@@ -1,4 +1,4 @@
-* pdown: control current in power-down with the coil idle
+* pdown: control current in power-down, coil idle or driving
 * ============================================================================
 * pdown.sp  control supply current in power-down
 * ============================================================================
@@ -7,10 +7,13 @@
 .include ../spice/pirogue_rect.spice
 .include coil_source.spice
 
-.param vdd=1.8 vrect_held=3.4
+.param vdd=1.8 vrect_held=3.4 drive=0 vpk_drive=3.0
+.param tstop={2u + drive*1u} tmax={5n - drive*4.8n} tavg={tstop - 1u}
 
-* idle coil, no EMF
-xsource  src1 ac2 coil_source vpk=0 emf0=0 gain=0
+* Coil idle with VRECT held (drive=0), or driven at vpk_drive with VRECT
+* left to the passive path (drive=1). The driven case starts near its
+* settled EMF and output to keep the run short.
+xsource  src1 ac2 coil_source vpk={drive*vpk_drive} emf0={drive*0.45*vpk_drive} gain={drive}
 viin     src1 ac1 0
 
 * macro
@@ -20,7 +23,7 @@ vctlp    vrect vctl 0
 
 * output held
 vheld    held 0 {vrect_held}
-rheld    held vrect 1
+rheld    held vrect {1 + drive*1e12}
 cload    vrect 0 1n
 rload    vrect 0 1k
 
@@ -42,14 +45,26 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
-.save v(vctl) i(vctlp)
-.tran 1n 2u 0 5n
+.ic v(vrect)={vrect_held - drive*(vrect_held - 0.8*vpk_drive)} v(xsource.amp)={drive*0.45*vpk_drive}
+.save v(vctl) i(vctlp) v(ac1) v(ac2)
+.tran 1n {tstop} 0 {tmax}
+.csparam drive={drive} tavg={tavg} tstop={tstop}
 
 .control
 set num_threads=1
 run
-meas tran ictl_avg avg i(vctlp) from=1.5u to=2u
-let control_current_ua = ictl_avg * 1e6
-print control_current_ua
+meas tran ictl_avg avg i(vctlp) from=$&tavg to=$&tstop
+meas tran vrect_avg avg v(vctl) from=$&tavg to=$&tstop
+meas tran ac_low min v(ac1) from=$&tavg to=$&tstop
+let current_ua = ictl_avg * 1e6
+if drive > 0.5
+  let driving_current_ua = current_ua
+  let driving_vrect_v = vrect_avg
+  let driving_ac_min_v = ac_low
+  print driving_current_ua driving_vrect_v driving_ac_min_v
+else
+  let control_current_ua = current_ua
+  print control_current_ua
+end
 .endc
 .end

@@ -71,7 +71,7 @@ Xsequencer gate_cell ac_cell short_on short_off lockb vctl_seq 0 offset_sequence
 Ion_bias vctl inn 10u
 Xladder_on inn 0 vctl 0 vctl short_on offset_ladder_on
 Ioff_bias vctl inp 10u
-Xladder_off inp 0 vctl 0 vctl short_off offset_ladder_off
+Xladder_off inp 0 vctl 0 vctl short_off 0 offset_ladder_off
 * NAND3 input of the gate driver
 Clockb lockb 0 9f
 * wire load estimate

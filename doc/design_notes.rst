@@ -78,11 +78,18 @@ are from schematic simulations of the block bench named, at tt unless stated.
    so for 0.15 to 0.3 ns the driver was free with neither offset in. Faster
    arm-latch and delay stages removed the window.
 
-2.10 Driver freed before the on-offset is back at ff_hot
-   In the sign-off run at ff_hot (VCTL 3.13 V) the sequencer bench shows
-   0.039 ns in which the driver is free while neither offset is in, though
-   the order holds at the other corners and at 3.3 V. The unlock delay after
-   SHORT_ON falls is too short at the fast corner. This is open.
+2.10 Driver free with no offset after a short pulse at ff_hot
+   In the sign-off run at ff_hot (VCTL 3.13 V) the sequencer bench showed
+   0.039 ns in which the driver was free while neither offset was in, though
+   the order held at the other corners. The first reading blamed the unlock
+   delay after SHORT_ON falls. The window lies instead in the 1.5 ns pulse
+   case, which at ff_hot outlasts the 1.68 ns guard by a few tens of
+   picoseconds: SHORT_ON rose as the gate fell, and LOCKB followed 0.22 ns
+   after the gate, about 30 ps late (50 ps once the off ladder's mode switch
+   was widened). The gate inverter that feeds the lock had a low threshold
+   (PMOS 4 um against NMOS 1.5 um). With a 12 um PMOS it trips earlier on
+   the falling gate, the lock delay is 0.14 ns at ff_hot, and the window is
+   0 ns at all four corners (sequencer bench, second attempt).
 
 3. Sign path
 ============
@@ -147,13 +154,59 @@ are from schematic simulations of the block bench named, at tt unless stated.
 
 5.2 Off code barely moves the turn-off
    The code scan at tt (codescan bench, off code stepped with the on code
-   at 4) leaves 3.1 mA of forward current at the turn-off with off code 0
-   and 4.0 mA with code 7, so every off code opens the switch about 2 ns
-   early and one code moves the edge by under 0.1 ns, against the 0.5 ns
-   planned. The comparator's static trip moves by 6.6 mV a code (comparator
-   bench), so in the loop the turn-off is set by something other than the
-   off-offset. The cause is not found yet, and the off code cannot centre
-   the turn-off until it is (row dr4_off_code_range).
+   at 4) opened the switch about 2 ns early at every off code, and one code
+   moved the edge by under 0.1 ns at the high codes. A short rect-loop run
+   of the same scan (tt, internal nodes saved) showed the cause. The
+   comparator tripped 0.15 ns after SHORT_OFF fell, at every code, with AC
+   at -88 to -95 mV and V(INP) - V(AC) at 65 to 81 mV, where the static
+   offset I times R is 67 mV at code 0 and 120 mV at code 7. Removing the
+   on offset steps the shared gate G down by about 0.45 V, and with the
+   200 fF capacitor CG on G the weak-inversion diode MN1 left G still
+   120 mV high when the off ladder opened. MN2 then carried far more than
+   its 10 uA, lifted INP above INN as the ladder opened, and the turn-off
+   was set by the sequencer and the comparator's slow recovery rather than
+   by the code. The 64 mV fixed part also exceeded the drain voltage at the
+   ladder's opening. CG was removed, so G settles within about 2 ns, and
+   the off ladder was re-set to a 42 mV fixed part and a 5.2 mV step (the
+   drain rises at about 11 mV/ns before the current reverses, not the
+   16 mV/ns of the plan). The code scan now moves the turn-off by 0.3 to
+   0.6 ns a code, monotonic over all eight codes (rows dr4_off_code_step_min,
+   dr4_off_code_step_max and dr4_off_code_monotonic).
+
+5.3 Dummy device did not follow MN2 near the on trip
+   The neutralising dummy MNX had its gate on K, about 1.3 V below VCTL,
+   so near the on trip it sat in depletion while MN2 was in inversion. MN2's
+   uncancelled gate current pulled G down by up to 0.3 V, and because INN
+   follows G through the ladder, the on offset fell with it (on trip 61 mV
+   at code 7, ss 0 C, VCTL 1.9 V, comparator bench). MNX was replaced by a
+   120 fF MIM capacitor CN from AC to K, which follows MN2's coupling from
+   accumulation through inversion. Being tied to AC below the off ladder,
+   its current no longer crosses that ladder.
+
+5.4 Neutraliser starved G through the high phase
+   In the loop the on ladder carried 2 to 3 uA instead of 10 uA at ss 0 C,
+   because the fast AC rise after each turn-off pushed CN's charge into K,
+   cut MPK off and lifted K to VCTL + 0.6 V. MNK's 10 uA took 25 to 30 ns
+   to bring K back, and all that time MPG gave G nothing while MNG still
+   took 10 uA, so INN sagged from 0.52 V to 0.13 V before the next ramp
+   (codescan, on sweep, ss_cold). A PMOS clamp MPKC, referenced one Vsg
+   below a quarter-current replica of MPK, now sinks the charge once K is
+   about 0.2 V above rest. The on ladder's step in the loop rose from
+   15 mV to 30 to 57 mV a code at ss 0 C, and its fixed part was cut from
+   six units to half a unit to centre the code (row dr4_on_code_range).
+
+5.5 Input device conducts in power-down with the coil driving
+   With PD high and the coil at 3.0 V peak at ff 85 C, AC dips to -0.70 V
+   on each passive pulse and MN2, whose gate MNPG holds at ground, carries
+   0.31 uA and 0.35 uA on average in the two halves (3.3 uA peak), drawn
+   through MPPV (pdown bench, drive=1). The control supply's net current
+   stays at 0.13 uA because the AC-side inputs return current to VCTL on
+   the high half-cycles. Two ways of holding MN2 off were tried and not
+   kept. A series PMOS in MN2's drain, gated by PD, starved MN2 at ss 0 C
+   (the comparator no longer tripped). Returning MNPG to INP let G follow
+   AC up to about 1.5 V on the high half-cycle, so MN1 drew 3.4 uA per half
+   from the coil into the on ladder. The current stays within the row
+   pd_current_coil_driving.
 
 6. Testbenches and measurement
 ==============================
@@ -183,3 +236,22 @@ are from schematic simulations of the block bench named, at tt unless stated.
    current followed VRECT's ripple and drift by up to 10% and never settled
    to 5%. The probe's drain now sits 1.2 V below VCTL and the current is
    averaged over each input cycle.
+
+6.5 Gate charge read as forward current at turn-off
+   The code scan took the switch current where the gate fell through
+   0.8 V, but the gate falls at about 7 V/ns and its charge leaves through
+   the source as 2 to 6 mA of apparent forward current, so every off code
+   read as early. The scan now fits the channel current over the nanosecond
+   before the gate leaves its plateau and extends it to the threshold
+   crossing, and it also prints the turn-off instant itself, taken from the
+   drain's fall in the same cycle.
+
+6.6 Low-supply output read without the on offset
+   The comparator bench took the output high level at VCTL of 1.9 V between
+   38 and 44 ns, after the on ladder had been shorted at 35 ns, so the on
+   code could not fail it. The window is now 32 to 35 ns, with the whole on
+   ladder in, and the bench also steps the on code from 0 to 7 on the first
+   ramp and prints the trip at each code and the smallest step (row
+   dr4_on_trip_step_low_supply). A trip after the ramp has reached its
+   -0.1 V floor is read on the ramp extended, so it still ranks below the
+   code above it.

@@ -7,10 +7,10 @@
 
 * offset ladders
 xon      inn  GND ON_BY0  ON_BY1  ON_BY2  short_on  offset_ladder_on
-xoff     inp  AC  OFF_BY0 OFF_BY1 OFF_BY2 short_off offset_ladder_off
+xoff     inp  AC  OFF_BY0 OFF_BY1 OFF_BY2 short_off GND offset_ladder_off
 
 * comparator, sequencer and driver
-xcomp    inp inn cmp VBP PD VCTL GND comparator
+xcomp    inp inn AC cmp VBP PD VCTL GND comparator
 xseq     gate AC short_on short_off lockb VCTL GND offset_sequencer
 xdrv     cmp EN lockb gate VCTL GND gate_driver
 xswitch  AC gate PGND power_nmos

@@ -11,7 +11,7 @@ PERIOD = 1 / rectifier.FREQUENCY
 T_SCAN = 1e-6
 
 
-def scan_run(on_centre=2.5, off_centre=4.2, cycles_per_code=5, codes=8):
+def scan_run(on_centre=2.5, off_centre=4.2, cycles_per_code=5, codes=8, fall_steps=None):
     """Drains that swing between a high phase and a conduction phase, with
     the drain at turn-on and the current at turn-off set by the code."""
     stop = T_SCAN + (codes * cycles_per_code + 1.5) * PERIOD
@@ -26,7 +26,7 @@ def scan_run(on_centre=2.5, off_centre=4.2, cycles_per_code=5, codes=8):
             high = rise - 0.5 * PERIOD
             drain[(time >= high) & (time < high + 0.35 * PERIOD)] = 3.0
             drain[(time > rise - 1e-9) & (time < rise + 1e-9)] = (code - on_centre) * 0.1
-            fall = rise + 10e-9
+            fall = rise + 10e-9 - (0 if fall_steps is None else sum(fall_steps[:code]))
             zero = fall - (code - off_centre) * 0.5e-9
             gate[(time >= rise) & (time < fall)] = 2.5
             channel = (time >= rise) & (time < fall + 0.3e-9)
@@ -73,3 +73,19 @@ def test_missing_pulses_fail():
     columns["gate_b"][columns["time"] > T_SCAN + 12 * PERIOD] = 0
     with pytest.raises(MeasurementError, match="gate pulse"):
         codescan.figures(columns, T_SCAN, 5, 2, 0.8, "on")
+
+
+def test_turn_off_steps_known_answer():
+    steps = [0.5e-9, 0.4e-9, 0.6e-9, 0.5e-9, 0.35e-9, 0.5e-9, 0.45e-9]
+    found = codescan.figures(scan_run(fall_steps=steps), T_SCAN, 5, 2, 0.8, "off")
+    assert found["off_step_min_ns"] == pytest.approx(0.35, abs=0.01)
+    assert found["off_step_max_ns"] == pytest.approx(0.6, abs=0.01)
+    assert found["off_monotonic"] == 1
+    assert found["off_turn_off_ns_0"] - found["off_turn_off_ns_7"] == pytest.approx(3.3, abs=0.01)
+
+
+def test_turn_off_steps_not_monotonic():
+    steps = [0.5e-9, -0.2e-9, 0.6e-9, 0.5e-9, 0.5e-9, 0.5e-9, 0.5e-9]
+    found = codescan.figures(scan_run(fall_steps=steps), T_SCAN, 5, 2, 0.8, "off")
+    assert found["off_step_min_ns"] == pytest.approx(-0.2, abs=0.01)
+    assert found["off_monotonic"] == 0

@@ -8,10 +8,12 @@ T {============================================================
 comparator.sch  common-gate push-pull comparator
 ============================================================} -40 -420 0 0 0.4 0.4 {}
 T {Y compares the mirrored AC branch current (x2) with a 20 uA sink.
-MN2 gate-body coupling at 0.19 V/ns exceeds the 10 uA bias, so MNX, MPK and MPG
-return an equal current into G. Without them the on offset collapses on the ramp.} -40 -360 0 0 0.30 0.30 {}
+MN2 gate coupling at 0.19 V/ns exceeds the 10 uA bias, so CN, MPK and MPG
+return an equal current into G. Without them the on offset collapses on the ramp.
+G carries no capacitor: it must settle within 2 ns after the on ladder is shorted.} -40 -360 0 0 0.30 0.30 {}
 C {ipin.sym} 0 -240 0 0 {name=p1 lab=INP}
 C {ipin.sym} 120 -240 0 0 {name=p2 lab=INN}
+C {ipin.sym} 180 -240 0 0 {name=p8 lab=AC}
 C {opin.sym} 240 -240 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 360 -240 0 0 {name=p4 lab=VBP}
 C {ipin.sym} 480 -240 0 0 {name=p5 lab=PD}
@@ -44,19 +46,13 @@ C {lab_pin.sym} 920 0 0 0 {name=l10 lab=G}
 C {lab_pin.sym} 960 30 2 0 {name=l11 lab=INP}
 C {lab_pin.sym} 960 0 2 0 {name=l12 lab=INP}
 T {twin of MN1, 10 uA at balance} 990 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 0 0 0 {name=CG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1360 -30 2 0 {name=l13 lab=G}
-C {lab_pin.sym} 1360 30 2 0 {name=l14 lab=GND}
-T {200 fF: sinks the ramp current coupled into G} 1410 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1780 0 0 0 {name=MNX W=34 L=1 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 2 0 {name=l15 lab=INP}
-C {lab_pin.sym} 1760 0 0 0 {name=l16 lab=K}
-C {lab_pin.sym} 1800 30 2 0 {name=l17 lab=INP}
-C {lab_pin.sym} 1800 0 2 0 {name=l18 lab=INP}
-T {dummy of MN2: copies its gate coupling to INP} 1830 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 0 0 0 {name=CN model=cap_mim_m3_1 W=7.4 L=7.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1780 -30 2 0 {name=l15 lab=K}
+C {lab_pin.sym} 1780 30 2 0 {name=l17 lab=AC}
+T {120 fF from AC, below the off ladder, so the neutralising
+current never crosses it. A linear capacitor follows MN2's
+gate coupling through inversion near the trip, where a
+dummy device biased from K was in depletion.} 1830 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 0 0 0 {name=MPK W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -255,3 +251,52 @@ C {lab_pin.sym} 920 960 0 0 {name=l104 lab=Z}
 C {lab_pin.sym} 960 990 2 0 {name=l105 lab=GND}
 C {lab_pin.sym} 960 960 2 0 {name=l106 lab=GND}
 T {drives NAND3 input and wire} 990 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 960 0 0 {name=MPR1 W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1380 930 2 0 {name=lMPR1d lab=VCTL}
+C {lab_pin.sym} 1340 960 0 0 {name=lMPR1g lab=RA}
+C {lab_pin.sym} 1380 990 2 0 {name=lMPR1s lab=RA}
+C {lab_pin.sym} 1380 960 2 0 {name=lMPR1b lab=VCTL}
+T {replica of MPK at a quarter current} 1410 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1780 960 0 0 {name=MPR2 W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1800 930 2 0 {name=lMPR2d lab=RA}
+C {lab_pin.sym} 1760 960 0 0 {name=lMPR2g lab=RB}
+C {lab_pin.sym} 1800 990 2 0 {name=lMPR2s lab=RB}
+C {lab_pin.sym} 1800 960 2 0 {name=lMPR2b lab=VCTL}
+T {one Vsg below: clamp reference} 1830 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 960 0 0 {name=MNR W=1 L=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2220 930 2 0 {name=lMNRd lab=RB}
+C {lab_pin.sym} 2180 960 0 0 {name=lMNRg lab=NB}
+C {lab_pin.sym} 2220 990 2 0 {name=lMNRs lab=GND}
+C {lab_pin.sym} 2220 960 2 0 {name=lMNRb lab=GND}
+T {2.5 uA from the sink bias} 2250 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1200 0 0 {name=MPKC W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 120 1170 2 0 {name=lMPKCd lab=K}
+C {lab_pin.sym} 80 1200 0 0 {name=lMPKCg lab=RB}
+C {lab_pin.sym} 120 1230 2 0 {name=lMPKCs lab=GND}
+C {lab_pin.sym} 120 1200 2 0 {name=lMPKCb lab=VCTL}
+T {clamps K 0.2 V above rest} 150 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 1200 0 0 {name=MPPR W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 1170 2 0 {name=lMPPRd lab=VCTL}
+C {lab_pin.sym} 500 1200 0 0 {name=lMPPRg lab=PDB}
+C {lab_pin.sym} 540 1230 2 0 {name=lMPPRs lab=RB}
+C {lab_pin.sym} 540 1200 2 0 {name=lMPPRb lab=VCTL}
+T {power-down: clamp off} 570 1160 0 0 0.2 0.2 {}
+T {K clamp. A fast AC rise pushes CN's charge into K and cuts MPK off; K then rose
+to VCTL + 0.6 V and took 25 to 30 ns to return at the 10 uA of MNK, so MPG left G
+starved through the high phase and the on offset sagged by half at ss 0 C. MPKC
+sinks that charge once K is 0.2 V above rest.} 900 1160 0 0 0.3 0.3 {}

@@ -13,31 +13,11 @@ C {ipin.sym} 240 -240 0 0 {name=p3 lab=BY0}
 C {ipin.sym} 360 -240 0 0 {name=p4 lab=BY1}
 C {ipin.sym} 480 -240 0 0 {name=p5 lab=BY2}
 C {ipin.sym} 600 -240 0 0 {name=p6 lab=SHORT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=RF0 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=RF0 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 2 0 {name=l1 lab=TOP}
-C {lab_pin.sym} 100 30 2 0 {name=l2 lab=F1}
+C {lab_pin.sym} 100 30 2 0 {name=l2 lab=T2}
 C {lab_pin.sym} 80 0 0 0 {name=l3 lab=BOT}
-T {fixed part, unit 7 kOhm} 150 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 0 0 {name=RF1 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 520 -30 2 0 {name=l4 lab=F1}
-C {lab_pin.sym} 520 30 2 0 {name=l5 lab=F2}
-C {lab_pin.sym} 500 0 0 0 {name=l6 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 0 0 0 {name=RF2 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 940 -30 2 0 {name=l7 lab=F2}
-C {lab_pin.sym} 940 30 2 0 {name=l8 lab=F3}
-C {lab_pin.sym} 920 0 0 0 {name=l9 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 0 0 0 {name=RF3 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1360 -30 2 0 {name=l10 lab=F3}
-C {lab_pin.sym} 1360 30 2 0 {name=l11 lab=F4}
-C {lab_pin.sym} 1340 0 0 0 {name=l12 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1780 0 0 0 {name=RF4 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1780 -30 2 0 {name=l13 lab=F4}
-C {lab_pin.sym} 1780 30 2 0 {name=l14 lab=F5}
-C {lab_pin.sym} 1760 0 0 0 {name=l15 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 0 0 0 {name=RF5 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -30 2 0 {name=l16 lab=F5}
-C {lab_pin.sym} 2200 30 2 0 {name=l17 lab=T2}
-C {lab_pin.sym} 2180 0 0 0 {name=l18 lab=BOT}
+T {fixed part, half a unit: centres the code at ss 0 C and ff 85 C} 150 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 240 0 0 {name=R2_0 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 210 2 0 {name=l19 lab=T2}
 C {lab_pin.sym} 100 270 2 0 {name=l20 lab=S2_1}

@@ -17,7 +17,7 @@ C {opin.sym} 480 -240 0 0 {name=p5 lab=LOCKB}
 C {iopin.sym} 600 -240 0 0 {name=p6 lab=VCTL}
 C {iopin.sym} 720 -240 0 0 {name=p7 lab=GND}
 T {Gate input, guard and timer} -40 -110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=MPGATE W=4 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=MPGATE W=12 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -25,7 +25,8 @@ C {lab_pin.sym} 120 -30 2 0 {name=l1 lab=VCTL}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 120 30 2 0 {name=l3 lab=GATE_B}
 C {lab_pin.sym} 120 0 2 0 {name=l4 lab=VCTL}
-T {W 4 u: lock within 0.5 ns} 150 -40 0 0 0.2 0.2 {}
+T {W 12 u: trips high on the falling gate, so the
+lock falls before an expiring guard frees SHORT_ON} 150 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 0 0 0 {name=MNGATE W=1.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -56,12 +56,15 @@ run
 meas tran ictl_avg avg i(vctlp) from=$&tavg to=$&tstop
 meas tran vrect_avg avg v(vctl) from=$&tavg to=$&tstop
 meas tran ac_low min v(ac1) from=$&tavg to=$&tstop
+let vin = v(ac1) - v(ac2)
+meas tran vin_high max vin from=$&tavg to=$&tstop
 let current_ua = ictl_avg * 1e6
 if drive > 0.5
   let driving_current_ua = current_ua
   let driving_vrect_v = vrect_avg
   let driving_ac_min_v = ac_low
-  print driving_current_ua driving_vrect_v driving_ac_min_v
+  let driving_vin_peak_v = vin_high
+  print driving_current_ua driving_vrect_v driving_ac_min_v driving_vin_peak_v
 else
   let control_current_ua = current_ua
   print control_current_ua

@@ -15,7 +15,7 @@ behaviour are unchanged.
 
 Both ladders still take the comparator's own 10 uA branch currents, which
 are fixed by the bias at the instant each trip is decided. The drain rises
-at about 11 mV/ns before the current reverses, not 16 mV/ns, and the
+at about 10 mV/ns at tt before the current reverses, not 16 mV/ns, and the
 comparator now settles fast enough after the on offset is removed that the
 off trip falls late in the pulse. The off ladder's step and fixed part are
 therefore smaller than planned, and the on ladder's fixed part is nearly
@@ -38,11 +38,11 @@ resistance included.
      - 67 mV
      - res_high_po_0p35, L 6.07 um (fixed part L 3.0 um)
    * - off (AC branch)
-     - 4.2 kOhm
-     - 45 mV
-     - 81 mV
-     - 5.2 mV
-     - res_high_po_1p41, L 1.2 um (fixed part L 1.41 um)
+     - 3.6 kOhm
+     - 39 mV
+     - 83 mV
+     - 6.3 mV
+     - res_high_po_1p41, L 1.7 um (fixed part L 1.41 um)
 
 Every body of the off ladder, resistors and switches alike, is on GND in
 the substrate. The switches only need to conduct while AC lies within

@@ -165,10 +165,11 @@ are from schematic simulations of the block bench named, at tt unless stated.
    120 mV high when the off ladder opened. MN2 then carried far more than
    its 10 uA, lifted INP above INN as the ladder opened, and the turn-off
    was set by the sequencer and the comparator's slow recovery rather than
-   by the code. The 64 mV fixed part also exceeded the drain voltage at the
-   ladder's opening. CG was removed, so G settles within about 2 ns, and
-   the off ladder was re-set to a 42 mV fixed part and a 5.2 mV step (the
-   drain rises at about 11 mV/ns before the current reverses, not the
+   by the code. The 64 mV fixed part also put the wanted trip close to the
+   ladder's opening, where the drain sat only 90 mV below ground. CG was
+   removed, so G settles within about 2 ns, and
+   the off ladder was re-set to a 36 mV fixed part and a 6.3 mV step (the
+   drain rises at about 10 mV/ns at tt before the current reverses, not the
    16 mV/ns of the plan). The code scan now moves the turn-off by 0.3 to
    0.6 ns a code, monotonic over all eight codes (rows dr4_off_code_step_min,
    dr4_off_code_step_max and dr4_off_code_monotonic).
@@ -191,16 +192,18 @@ are from schematic simulations of the block bench named, at tt unless stated.
    took 10 uA, so INN sagged from 0.52 V to 0.13 V before the next ramp
    (codescan, on sweep, ss_cold). A PMOS clamp MPKC, referenced one Vsg
    below a quarter-current replica of MPK, now sinks the charge once K is
-   about 0.2 V above rest. The on ladder's step in the loop rose from
-   15 mV to 30 to 57 mV a code at ss 0 C, and its fixed part was cut from
-   six units to half a unit to centre the code (row dr4_on_code_range).
+   about 0.2 V above rest. The drain voltage at turn-on now moves by 32 to
+   74 mV a code at ss 0 C in the loop, against 15 mV before, and the on
+   ladder's fixed part was cut from six units to half a unit to centre the
+   code (row dr4_on_code_range).
 
 5.5 Input device conducts in power-down with the coil driving
-   With PD high and the coil at 3.0 V peak at ff 85 C, AC dips to -0.70 V
-   on each passive pulse and MN2, whose gate MNPG holds at ground, carries
-   0.31 uA and 0.35 uA on average in the two halves (3.3 uA peak), drawn
-   through MPPV (pdown bench, drive=1). The control supply's net current
-   stays at 0.13 uA because the AC-side inputs return current to VCTL on
+   With PD high and the coil driving the terminals to 3.1 V peak at ff
+   85 C (3.0 V asked of the level loop, which does not settle to 1% within
+   the 3 us run), AC dips to -0.70 V on each passive pulse. MN2, whose gate
+   MNPG holds at ground, then carries 0.31 uA and 0.35 uA on average in the
+   two halves (3.3 uA peak), drawn through MPPV (pdown bench, drive=1). The control supply's net current
+   stays at 0.12 uA because the AC-side inputs return current to VCTL on
    the high half-cycles. Two ways of holding MN2 off were tried and not
    kept. A series PMOS in MN2's drain, gated by PD, starved MN2 at ss 0 C
    (the comparator no longer tripped). Returning MNPG to INP let G follow

@@ -71,7 +71,7 @@ The faults of the first review are listed in table 1.
      - Rows dr4_comparator_low_supply (comparator, VCTL 1.9 V, on code 7,
        ss_cold), dr4_on_code_range and dr4_off_code_range (codescan, ss_cold
        and ff_hot).
-     - Comparator reaches 1.91 V at 1.9 V with on code 7 (met). Code ranges not met: on centre -0.26 at ff_hot and above 7 at ss_cold, off code early at every code (codescan, schematic). Pending.
+     - Met on the schematic. The comparator output reaches 1.90 V at VCTL 1.9 V with on code 7 and the whole on ladder in, and the on trip rises by at least 29 mV a code at ss_cold (comparator bench). Centre codes: on 4.70 at ss_cold and 3.03 at ff_hot, off 5.41 at ss_cold and 1.83 at ff_hot (codescan).
    * - DR5
      - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
        so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.
@@ -88,7 +88,7 @@ The faults of the first review are listed in table 1.
        0.8 of the pulse.
      - Rows dr6_on_guard and dr6_zero_offset_free (sequencer, every corner),
        reverse_conduction.
-     - Guard 1.68 to 2.67 ns over the corners (met). The driver is free with no offset for 0.039 ns at ff_hot, 0 elsewhere (sequencer bench, schematic). Reverse conduction at ss_cold is 0.08 ns without mismatch and 1.98 ns at the worst seed (rect, schematic). Both pending.
+     - Guard 1.68 to 2.66 ns over the corners, and the driver is never free with no offset at any corner (sequencer bench, schematic; met at the second attempt, design notes 2.10). Reverse conduction at ss_cold was 0.08 ns without mismatch and 1.98 ns at the worst seed with the earlier off ladder (rect, schematic); pending.
    * - DR7
      - With VDD absent at first power-up the shifters' outputs were
        undefined and the codes read as the largest offsets, so the rectifier
@@ -168,3 +168,83 @@ A second reading of the plan gave the cases of table 2.
        following the enable, as a new one does.
      - A logic bench case with a power-down during each bit.
      - Not built: the calibration logic does not exist yet (pending).
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit, with fixed codes and before calibration, was read
+as at a design review: its netlists, testbenches, measurement code and one
+typical rect waveform. Table 3 lists the faults of that review on the
+offset trims and power-down, with the run for each and its result.
+
+.. list-table:: Table 3. Faults of the circuit review
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - C2
+     - Every off code opened the switch about 2 ns early, and one code
+       moved the edge by under 0.1 ns at the high codes.
+     - Blocks the off trim and calibration
+     - The shared gate G lost its 200 fF capacitor, so it settles within
+       2 ns after the on ladder is shorted and MN2 no longer floods the off
+       ladder as it opens. The dummy's coupling moved below the off ladder
+       (a capacitor on AC). Off ladder re-set to a 36 mV fixed part and a
+       6.3 mV step (design notes, 5.2).
+     - Rows dr4_off_code_step_min, dr4_off_code_step_max,
+       dr4_off_code_monotonic and dr4_off_code_range (codescan, off sweep,
+       tt, ss_cold, ff_hot), with the turn-off instant measured per code.
+     - Met on the schematic. One off code moves the turn-off by 0.41 to
+       0.56 ns at tt, 0.37 to 0.53 ns at ss_cold and 0.45 to 0.62 ns at
+       ff_hot, monotonic over all eight codes, and the centring code is
+       2.90, 5.41 and 1.83 (codescan, off sweep; 0.37 to 0.55 ns and 4.84 at
+       ss_hot). Before the fix the comparator tripped as the off ladder
+       opened, with V(INP) - V(AC) at 65 and 81 mV at codes 0 and 7 against
+       67 and 120 mV of I times R (rect loop at tt).
+   * - C3
+     - The on ladder carried 2.3 uA at ss_cold and 6.6 uA at ff_hot instead
+       of 10 uA, and the low-supply row measured after the on ladder was
+       shorted.
+     - Blocks the on trim at the slow corner and at 1.9 V
+     - The dummy device was replaced by a capacitor that follows MN2 into
+       inversion, the neutralising node K is clamped so a fast AC rise
+       cannot starve G through the high phase, and the on ladder's fixed
+       part was cut to half a unit (design notes, 5.3 and 5.4). The
+       low-supply output is read with the on ladder in.
+     - Row dr4_on_trip_step_low_supply (comparator bench, on trip at every
+       code, VCTL 1.9 V, ss_cold) and dr4_on_code_range (codescan, on sweep,
+       ss_cold and ff_hot).
+     - Met on the schematic. At VCTL 1.9 V and ss_cold the on trip rises
+       from -289 mV to +25 mV over the eight codes on a 0.19 V/ns ramp, by
+       29 mV or more a code (comparator bench). The centring on code is
+       4.70 at ss_cold and 3.03 at ff_hot (codescan, on sweep; 3.87 at tt,
+       5.16 at ss_hot).
+   * - C4
+     - The off ladder's switches and resistor bodies were on AC, which
+       swings from -0.7 V to 3.6 V.
+     - Blocks the drawn half
+     - Bodies moved to GND through a new GND port of offset_ladder_off. The
+       switches conduct only with AC within 0.1 V of ground, and the mode
+       switch was widened to 24 um to hold INP at AC during the on ramp.
+     - Schematic part: switch resistance at VCTL 1.9 V, ss_cold, and the
+       codescan rows above. LVS of the drawn half and the extracted rect
+       run are still to come.
+     - Schematic part done. At VCTL 1.9 V and ss_cold the code switches
+       have 50, 99 and 189 Ohm against segments of 0.75, 1.5 and 3.0 kOhm
+       with AC at -0.1 V, and the mode switch 486 Ohm with AC at +0.6 V. LVS
+       and the extracted rect run wait for the drawn half.
+   * - C5
+     - With PD high and the coil driving, MN2 could conduct from VCTL into
+       AC on each passive pulse, and no row saw it.
+     - The passive-path claim is not shown
+     - A pdown case with the coil driving at 3.0 V peak (drive=1). Holding
+       MN2 off was tried two ways and not kept (design notes, 5.5).
+     - Row pd_current_coil_driving (pdown, drive=1, ff_hot), at most 1 uA.
+     - Met on the schematic: 0.12 uA at ff_hot, with the terminals at
+       3.1 V peak and AC dipping to -0.70 V (pdown, drive=1). MN2 is not held off and still carries
+       about 0.3 uA per half on average.

@@ -61,7 +61,7 @@ C {lab_pin.sym} 2220 30 2 0 {name=l19 lab=K}
 C {lab_pin.sym} 2180 0 0 0 {name=l20 lab=K}
 C {lab_pin.sym} 2220 -30 2 0 {name=l21 lab=VCTL}
 C {lab_pin.sym} 2220 0 2 0 {name=l22 lab=VCTL}
-T {carries 10 uA plus the dummy coupling current} 2250 -40 0 0 0.2 0.2 {}
+T {carries 10 uA plus the current of CN} 2250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 240 0 0 {name=MPG W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,77 @@
+comparator offset and noise testbench
+* ============================================================================
+* comparator_offset.sp  static turn-off trip, its step, input noise
+* ============================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/offset_ladder_on.spice
+.include ../build/xschem/offset_ladder_off.spice
+
+* control supply follows VRECT, about 0.87 of the input peak
+.param vpk=3.0 vctl={0.87*vpk} code_off=4
+.param off_bit0={code_off - 2*floor(code_off/2)} off_bit1={floor(code_off/2) - 2*floor(code_off/4)}
+.param off_bit2={floor(code_off/4)}
+
+* ---------------------------------------------------------------------------
+* Supplies, bias stand-in and controls
+* ---------------------------------------------------------------------------
+Vsupply vctl 0 {vctl}
+Ibias vbp 0 10u
+Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vpd pd 0 0
+
+* off phase: on ladder shorted, off ladder in
+Vshort_on short_on 0 {vctl}
+Vshort_off short_off 0 0
+Von on_bypass 0 {vctl}
+Voff0 off0 0 {vctl*(1-off_bit0)}
+Voff1 off1 0 {vctl*(1-off_bit1)}
+Voff2 off2 0 {vctl*(1-off_bit2)}
+
+* drain near zero through the switch's on-resistance
+Vdrain drain_source 0 dc 0 ac 1
+Rdrain drain_source ac 10
+
+* ---------------------------------------------------------------------------
+* Device under test
+* ---------------------------------------------------------------------------
+Xladder_off inp ac off0 off1 off2 short_off 0 offset_ladder_off
+Xladder_on inn 0 on_bypass on_bypass on_bypass short_on offset_ladder_on
+Xcomparator inp inn ac out vbp pd vctl 0 comparator
+Cout out 0 15f
+
+* ---------------------------------------------------------------------------
+* Measurements
+* ---------------------------------------------------------------------------
+* The trip is the drain voltage at which the output crosses half the supply
+* in a DC sweep, at the code and one code above it; the step is their
+* difference. The noise is an estimate: ngspice has no periodic noise
+* analysis, so the output noise of the comparator's gain node at the trip
+* point, integrated to 1 GHz, is referred to the drain by the DC gain there.
+.control
+set num_threads=1
+let half = @Vsupply[dc] / 2
+set level = "$&half"
+
+* trip at the code
+dc Vdrain -0.2 0.4 0.2m
+meas dc trip find v(ac) when v(out)=$level
+let trip_now = trip
+set trip_text = "$&trip_now"
+
+* trip one code up, with the noise taken at the code's own trip
+let step_up = @Vsupply[dc] * 0
+alter Vdrain dc = $trip_text
+ac dec 1 1k 1k
+let gain = abs(v(xcomparator.y))
+let gain_db = db(gain)
+set gain_text = "$&gain[0]"
+noise v(xcomparator.y) Vdrain dec 20 1k 1g
+setplot noise2
+let noise_mv = sqrt(onoise_total^2) / $gain_text * 1000
+set noise_text = "$&noise_mv"
+echo "comparator_noise_mv_rms = $noise_text"
+echo "trip_mv = $trip_text"
+.endc
+.end

@@ -45,33 +45,33 @@ Cout out 0 15f
 * Measurements
 * ---------------------------------------------------------------------------
 * The trip is the drain voltage at which the output crosses half the supply
-* in a DC sweep, at the code and one code above it; the step is their
-* difference. The noise is an estimate: ngspice has no periodic noise
-* analysis, so the output noise of the comparator's gain node at the trip
-* point, integrated to 1 GHz, is referred to the drain by the DC gain there.
+* in a slow DC sweep. The noise is an estimate: ngspice has no periodic
+* noise analysis, so the output noise of the gain node at the trip point,
+* integrated to 1 GHz, is referred to the drain by the low-frequency gain.
 .control
 set num_threads=1
 let half = @Vsupply[dc] / 2
 set level = "$&half"
 
 * trip at the code
+* Vectors do not outlive their plot, so values cross analyses as strings.
 dc Vdrain -0.2 0.4 0.2m
 meas dc trip find v(ac) when v(out)=$level
 let trip_now = trip
+let trip_now_mv = trip * 1000
 set trip_text = "$&trip_now"
+set trip_mv_text = "$&trip_now_mv"
 
-* trip one code up, with the noise taken at the code's own trip
-let step_up = @Vsupply[dc] * 0
+* noise at the trip
 alter Vdrain dc = $trip_text
 ac dec 1 1k 1k
 let gain = abs(v(xcomparator.y))
-let gain_db = db(gain)
-set gain_text = "$&gain[0]"
+set gain_text = "$&gain"
 noise v(xcomparator.y) Vdrain dec 20 1k 1g
 setplot noise2
 let noise_mv = sqrt(onoise_total^2) / $gain_text * 1000
 set noise_text = "$&noise_mv"
 echo "comparator_noise_mv_rms = $noise_text"
-echo "trip_mv = $trip_text"
+echo "trip_mv = $trip_mv_text"
 .endc
 .end

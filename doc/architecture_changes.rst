@@ -36,13 +36,13 @@ resistance included.
      - 64 mV
      - 530 mV
      - 67 mV
-     - res_high_po_0p35, L 6.07 um (fixed part L 3.0 um)
+     - res_high_po_0p35, L 6.07 um (fixed part one unit of L 3.0 um)
    * - off (AC branch)
      - 3.6 kOhm
      - 39 mV
      - 83 mV
      - 6.3 mV
-     - res_high_po_1p41, L 1.7 um (fixed part L 1.41 um)
+     - res_high_po_1p41, L 1.7 um (fixed part six units of L 1.41 um in series)
 
 Every body of the off ladder, resistors and switches alike, is on GND in
 the substrate. The switches only need to conduct while AC lies within
@@ -63,3 +63,6 @@ above its rest level by a PMOS referenced to a quarter-current replica of
 the mirror, so the fast AC rise after each turn-off cannot hold the mirror
 off through the high phase. The shared gate G carries no capacitor, so it
 settles within about 2 ns after the on ladder is shorted.
+
+In power-down a 0.42 um PMOS ties K to VCTL, which carries the capacitor's
+current from each AC edge while the bias and the clamp are off.

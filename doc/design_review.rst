@@ -187,6 +187,24 @@ offset trims and power-down, with the run for each and its result.
      - Fix
      - Test or run
      - Result
+   * - C1
+     - Reverse conduction was read from the NMOS source current, which
+       carries the gate's charging current, with a gate condition of 0.3
+       of VCTL that misses channel current just above the threshold, and
+       the PMOS pair was not measured.
+     - The figure is not what the row names
+     - Reverse conduction is read from each of the four switches' channels:
+       on while the drive exceeds the threshold of a probe device of the
+       same kind at the run's corner, reversed while the drain-source
+       voltage is reversed by more than 2 mV (design notes, 6.5).
+     - Known-answer tests: a gate-charge edge with no reverse reads 0, a
+       late turn-off of known length reads that length less the 2 mV
+       margin, a gate between the threshold and 0.3 of VCTL counts, and a
+       PMOS held on past the output reads its length. reverse_conduction at
+       every corner with three seeds.
+     - Tests pass. The NMOS switches show 0 ns at tt after calibration; the
+       PMOS pair conducts in reverse for about 8 ns a cycle at every
+       corner (design notes, 6.6), so the row is not met (pending).
    * - C2
      - Every off code opened the switch about 2 ns early, and one code
        moved the edge by under 0.1 ns at the high codes.
@@ -248,3 +266,63 @@ offset trims and power-down, with the run for each and its result.
      - Met on the schematic: 0.12 uA at ff_hot, with the terminals at
        3.1 V peak and AC dipping to -0.70 V (pdown, drive=1). MN2 is not held off and still carries
        about 0.3 uA per half on average.
+
+5. Review of the changed plan
+=============================
+
+The repairs of the first circuit changed the ladders and the comparator's
+neutraliser, written in the change to the plan (pirogue-rect: changes to
+the plan, sections 1 and 2). One reader who had only the specification,
+the plan and that change worked cases through it by hand. Table 4 lists
+what it showed and what was done.
+
+.. list-table:: Table 4. Faults of the review of the changed plan
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R3.1
+     - Read as one square of res_high_po_1p41, the off ladder's fixed part
+       is 0.59 kOhm, not 3.6 kOhm, and codes 0 and 7 give 9 and 53 mV
+       instead of 39 and 83 mV.
+     - The two readings differ by about 4.8 codes
+     - None in the circuit: the fixed part is six units of L 1.41 um in
+       series (3.5 kOhm). The change now says so.
+     - Netlist of offset_ladder_off.
+     - Closed by the corrected text.
+   * - R3.2
+     - With the plan's delay targets, codes 6 and 7 would trip as the off
+       offset is inserted, codes 4 and 5 while G still settles, and the
+       centring code would be 0 at tt and below 0 at ff_hot.
+     - The code range and a spare code at each end
+     - None: the loop's off trip comes later than the plan's delays give.
+     - Rows dr4_off_code_range and dr4_off_code_step_min, _max and
+       _monotonic (codescan, off sweep).
+     - Not a fault in simulation: the centring code is 2.90 at tt, 5.41 at
+       ss_cold and 1.83 at ff_hot, and each code moves the turn-off by 0.37
+       to 0.62 ns, monotonic over all eight (codescan, schematic).
+   * - R3.3
+     - At 10 mV/ns the reverse-conduction budget is one step of dither
+       (0.63 ns), a half-to-half offset of 0.85 ns (3 sigma of 2 mV each)
+       and 0.3 ns of sampling error, 1.78 ns against 1.5 ns.
+     - Can fail reverse_conduction on a seed
+     - Open. A code of each half's own is the fix if the seeded runs miss.
+     - reverse_conduction with three seeds at every corner, and row
+       comparator_offset_sigma (30 seeds).
+     - See the sign-off run's table in the README.
+   * - R3.4
+     - In power-down with the coil driving, the 120 fF neutraliser drives
+       node K with every AC edge while the bias and K's clamp are off.
+     - An injection risk, no row fails
+     - K is tied to VCTL in power-down by a 0.42 um PMOS, which the change
+       did not state; it now does.
+     - Row pd_current_coil_driving (pdown, coil driving at 3.0 V peak,
+       ff_hot).
+     - Met at 0.12 uA (schematic, before this review). The case at 3.6 V
+       peak that the reader asks for was not run.
+

@@ -5,16 +5,16 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/pirogue_rect.spice
-.include coil_source.spice
+.include coil_level.spice
 
 * One code steps from 0 to 7, five cycles each, from tscan on, while the
 * other is held: sweep=0 steps the on code, sweep=1 the off code.
 .param vdd=1.8 vpk=3.0 sweep=0 on_hold=4 off_hold=1
-.param emf0={0.33*vpk} vrect0={0.93*vpk}
-.param tscan=4.5u tcode={5/13.56meg} tstop={tscan+8*tcode+20n} tsave={tscan-50n}
+.param vcr0=0.94 vrect0={vcr0*vpk}
+.param tscan=1.5u tcode={5/13.56meg} tstop={tscan+8*tcode+20n} tsave={tscan-50n}
 
 * source and terminal probe
-xsource  src1 ac2 coil_source vpk={vpk} emf0={emf0}
+xsource  src1 ac2 coil_level vpk={vpk}
 viin     src1 ac1 0
 
 * macro
@@ -58,9 +58,9 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
-.ic v(vrect)={vrect0} v(xsource.amp)={emf0}
+.ic v(vrect)={vrect0}
 .save v(ac1) v(ac2) i(vsw_a) i(vsw_b) v(xdut.xa.gate) v(xdut.xb.gate)
-.tran 50p {tstop} {tsave} 100p
+.tran 50p {tstop} {tsave} 200p
 
 .control
 set num_threads=1

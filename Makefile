@@ -23,9 +23,13 @@ all: netlists layout extracted
 
 netlists: $(NETLISTS) $(COSIM)
 
+build/xschem/half_core.spice: $(wildcard xschem/*.sym)
+
 # xschem exits 1 with no netlist where HOME has no .xschem, and parallel
-# starts need the undo buffer in memory.
-build/xschem/%.spice: xschem/%.sch
+# starts need the undo buffer in memory. A leaf's port order comes from its
+# own symbol where one exists, so the symbols are prerequisites too.
+.SECONDEXPANSION:
+build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<

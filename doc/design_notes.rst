@@ -472,6 +472,91 @@ are from schematic simulations of the block bench named, at tt unless stated.
    calibrated 6.2 us rect deck at tt then took 3.4 CPU minutes against
    3.1 on the schematic, with PCE 84.36% (extracted half, merged).
 
+7.8 Leaf netlists kept the old port order
+   With the comparator's AC pin and the off ladder's GND pin in their
+   schematics, make netlists still wrote both subcircuits without them.
+   xschem takes a leaf's port order from the leaf's own symbol where one
+   exists, and the netlist rule depended on the schematic only, so neither
+   the stale symbols nor the netlists were rebuilt. The symbols now carry
+   the ports in subcircuit order, and every leaf netlist depends on its
+   symbol and half_core's on all of them.
+
+7.9 Neutralising capacitor shorted to AC
+   The first cut of CN led its top plate out to the right on metal4, and
+   LVS found K merged with AC and the top plate open. The kit's generator
+   brings the bottom plate up to metal4 through via3 at the cell's right
+   side, which the lead touched. CN is now placed turned by 180 degrees, so
+   the bottom plate leaves on metal3 to the left, towards the ladders, and
+   the top plate on metal4 to the right, next to the K devices. K carries
+   5.5 fF of wiring to AC in the extraction, which adds to CN's 120 fF.
+
+7.10 High-voltage implant notch in the gain ring
+   Once the comparator's rings had moved, KLayout found a 0.665 um gap in
+   the high-voltage implant above the two 0.42 um devices of the gain ring
+   (hvi.2a, 0.7 um). Magic derives the implant cell by cell and closes gaps
+   under 0.7 um only inside one cell, so the gap between a device cell's
+   implant and the ring's stayed open. The earlier layout passed only
+   because a track crossed that spot. half_core is now flattened before the
+   GDS is written.
+
+7.11 Off ladder on the substrate
+   The off ladder's bodies moved from an isolated p-well at AC to GND, so
+   its deep n-well is gone. The drains and sources of MB0 and MSHORT at AC
+   now inject electrons into the substrate whenever AC falls a diode drop
+   below ground, as in the passive start. The ladder stays at the left end
+   of the row, far from the switch, inside its own n-well collector ring at
+   VCTL, 2 um wide and 2 um from the ladder's rings, like the switch's own.
+   The fixed part of each ladder has its own unit length, so each ladder is
+   drawn as two resistor rows with a dummy at each end.
+
+7.12 Turn-on late at ff_hot on the new ladders
+   With the on ladder's fixed part cut to half a unit, the extracted half
+   turned on 0.93 ns after the zero crossing at on code 4 at ff_hot, against
+   the 0.74 ns of row turn_on_reach. The schematic gives -0.07 ns in the
+   same deck, and the extraction is 0.43 ns slower with the ladder shorted,
+   so the rest comes from an on offset that acts less in the layout. INN
+   and INP ran on neighbouring metal3 tracks from the ladders to the pair,
+   with 12.9 fF between them. INP follows AC down the ramp while INN sits
+   behind the tens of kilohms of the on ladder, so the coupling lowered the
+   offset. The channel now keeps a track between INN and INP (4.5 fF left).
+   The table below gives the half_core bench before and after.
+
+   ======================  =========  ==========  ============  ========
+   figure, ns              schematic  first cut   tracks apart  limit
+   ======================  =========  ==========  ============  ========
+   turn-on, tt             -0.52      0.42        0.30
+   turn-on, ss_cold        -0.92      -0.07       -0.14         -1.1 min
+   turn-on, ff_hot         -0.07      0.93        0.82          0.74 max
+   delay shorted, tt       1.65       2.06        2.06
+   delay shorted, ff_hot   1.80       2.23        2.23
+   ======================  =========  ==========  ============  ========
+
+   The row still misses by 0.08 ns at ff_hot. Removing the wiring of one
+   net at a time from the extraction at ff_hot moves the turn-on earlier by
+   0.22 ns for INP (70 fF), 0.20 ns for INN (63 fF, 29 fF of it to VCTL)
+   and 0.20 ns for G (23 fF, 6 and 4 fF of it to INN and INP over the
+   pair). Shorter INN and INP runs, with
+   the ladders next to the pair, are the next step in the layout. In the
+   circuit, one step (67 mV) more in the on ladder's fixed part would bring
+   code 4 about 0.37 ns earlier at every corner, to about 0.45 ns at ff_hot
+   and -0.51 ns at ss_cold.
+
+   The calibrated rect run at 3.0 V and tt on this extraction (merged
+   fingers, nominal only) settled at on code 6 and off code 7, the top of
+   the off range, by cycle 59. The table below gives its figures. The run
+   took about 2.6 CPU minutes.
+
+   =========================  ========
+   figure (rect bench)        value
+   =========================  ========
+   PCE, %                     84.18
+   VCR                        0.944
+   reverse, NMOS a and b, ns  0
+   reverse, PMOS 1 and 2, ns  7.88
+   gate pulses per cycle      1
+   output drift, %            0.061
+   =========================  ========
+
 8. Calibration logic
 ====================
 

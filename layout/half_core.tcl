@@ -13,21 +13,27 @@
 # on a shared column (MPM1 and MPM2 round Y, the NAND's series stack). W is
 # the schematic's total. The bias devices sit left of the input pair, and
 # the VP mirror, gain node Y and output stage right of it, next to the
-# driver's NAND.
+# driver's NAND. The neutraliser's K devices sit at the left end, next to
+# the capacitor CN, and G runs right into the pair.
 #   name    type  W      L     fingers  drain     gate      source    body   ring
 set comparator_left {
+    MPPR    p     0.42   0.5   1        c_RB      c_PDB     VCTL      VCTL   bias_p
     MPPI    p     0.42   0.5   1        c_PDB     PD        VCTL      VCTL   bias_p
     MPPK    p     0.42   0.5   1        c_K       c_PDB     VCTL      VCTL   bias_p
-    MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL   bias_p
-    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   bias_p
-    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   bias_p
+    MPKC    p     4      2     1        GND       c_RB      c_K       VCTL   bias_p
     MPK     p     4      2     1        c_K       c_K       VCTL      VCTL   bias_p
-    MNPI    n     0.42   0.5   1        c_PDB     PD        GND       GND    bias_n
-    MNPB    n     0.42   0.5   1        c_NB      PD        GND       GND    bias_n
-    MNB     n     1      1     1        c_NB      c_NB      GND       GND    bias_n
-    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    bias_n
-    MNG     n     1      1     1        c_G       c_NB      GND       GND    bias_n
+    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   bias_p
+    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   bias_p
+    MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL   bias_p
+    MPR1    p     4      2     1        c_RA      c_RA      VCTL      VCTL   bias_p
+    MPR2    p     4      2     1        c_RB      c_RB      c_RA      VCTL   bias_p
+    MNR     n     1      4     1        c_RB      c_NB      GND       GND    bias_n
     MNK     n     1      1     1        c_K       c_NB      GND       GND    bias_n
+    MNG     n     1      1     1        c_G       c_NB      GND       GND    bias_n
+    MNB     n     1      1     1        c_NB      c_NB      GND       GND    bias_n
+    MNPB    n     0.42   0.5   1        c_NB      PD        GND       GND    bias_n
+    MNPI    n     0.42   0.5   1        c_PDB     PD        GND       GND    bias_n
+    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    bias_n
 }
 
 set comparator_right {
@@ -66,19 +72,20 @@ set driver_devices {
 set local_nets {c_Y c_Z c_VP CMP d_NAND c_K c_G d_STAGE1 d_STAGE2 d_STACK1 d_STACK2}
 set fast_nets  {c_VP c_Y c_Z CMP d_NAND}
 
-# Input pair (MN1, MN2 and MNX): each W split into equal fingers. MN1 sits in
-# two INN wells at the sides, MN2 and MNX share the INP well in the middle.
+# Input pair (MN1 and MN2): each W split into equal fingers. MN1 sits in two
+# INN wells at the sides, MN2 in the INP well in the middle.
 set pair_w       34
 set pair_l       1
 set pair_fingers 4
 
-# Offset ladders: unit res_high_po, a fixed part of units, then the 4R, 2R and
-# 1R segments bypassed by BY2, BY1 and BY0, and the mode switch across all.
-# A body other than GND puts the ladder in its own deep n-well.
-#   ladder  model                           unit L  fixed  top   bottom  body  prefix
+# Offset ladders: res_high_po units, a fixed part of its own length in one
+# row, then the 4R, 2R and 1R segments bypassed by BY2, BY1 and BY0 in a
+# second row, and the mode switch across all. A body other than GND puts
+# the ladder in its own deep n-well.
+#   ladder  model                           unit L  fixed L  fixed  top   bottom  body  prefix
 set ladders {
-    on      sky130_fd_pr__res_high_po_0p35  6.07    6      INN   GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  2.27    8      INP   AC      AC    off
+    on      sky130_fd_pr__res_high_po_0p35  6.07    3.0      1      INN   GND     GND   on
+    off     sky130_fd_pr__res_high_po_1p41  1.7     1.41     6      INP   AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {
@@ -89,12 +96,12 @@ set ladder_switches {
     off     MB2      16   0.5  2        OFF_BY2
     off     MB1      32   0.5  4        OFF_BY1
     off     MB0      64   0.5  8        OFF_BY0
-    off     MSHORT   12   0.5  2        SHORT_OFF
+    off     MSHORT   24   0.5  4        SHORT_OFF
 }
 
-# Bypass capacitor of the comparator's G node (top plate G, bottom GND)
-set cg_w 10
-set cg_l 10
+# Neutralising capacitor CN (top plate K, bottom AC)
+set cn_w 7.4
+set cn_l 7.4
 
 # Power switch
 set power_w       460
@@ -185,9 +192,9 @@ proc devcell {name device params} {
     return $ring_um
 }
 
-proc place {name x y} {
+proc place {name x y {orient 0}} {
     box values 0 0 0 0
-    getcell hc_$name child 0 0 parent [q $x]um [q $y]um
+    getcell hc_$name $orient child 0 0 parent [q $x]um [q $y]um
 }
 
 # The comparator's devices carry microamps, so their source and drain
@@ -251,6 +258,14 @@ proc mos_pins {type w l x y columns gates sides {li_only 0} {rail_net ""} {rail_
     }
 }
 
+# Lowest and highest ring edge since the last reset
+set extent {0 0}
+proc extend {y1 y2} {
+    global extent
+    lassign $extent a b
+    set extent [list [expr {min($a, $y1)}] [expr {max($b, $y2)}]]
+}
+
 # Device in its own guard ring. Returns the right edge of the ring's keep-out.
 set gap 2.0
 proc mos_strip {name type w l columns gates sides body left {y 0} {rail_net ""}} {
@@ -266,6 +281,7 @@ proc mos_strip {name type w l columns gates sides body left {y 0} {rail_net ""}}
     set rail_y [expr {$y + $ry1}]
     mos_pins $type $w $l $x $y $columns $gates $sides [li_only $name] $rail_net $rail_y
     lappend skyline [list [expr {$x + $rx1 - 0.3}] [expr {$x + $rx2 + 0.3}] [expr {$y + $ry2 + 0.5}]]
+    extend [expr {$y + $ry1}] [expr {$y + $ry2}]
 
     # body: the ring's left side carries metal1, and the rail joins it
     pin $body [expr {$x + $rx1}] $y
@@ -356,7 +372,7 @@ proc mos_ring {rows left} {
 
     # ring outline on li, the well round it
     set outer [expr {$ring_space + 0.27 + ($type eq "p" ? 0.1 + $well_surround : 0.1)}]
-    set cursor [expr {$left + $outer}]
+    set cursor [q [expr {$left + $outer}]]
     set lx1 [expr {$cursor - $ring_space - 0.27}]
     set ly1 [expr {$y1 - $ring_space - 0.27}]
     set ly2 [expr {$y2 + $ring_space + 0.27}]
@@ -372,7 +388,7 @@ proc mos_ring {rows left} {
     foreach cell $cells {
         lassign $cell name fw l columns gates box
         lassign $box bx1 by1 bx2 by2 centre
-        set x [expr {$cursor - $bx1}]
+        set x [q [expr {$cursor - $bx1}]]
         place $name $x [expr {-$centre}]
         lappend skyline [list [expr {$x + $bx1}] [expr {$x + $bx2}] $by2]
         mos_pins $type $fw $l $x 0 $columns $gates [lrepeat [llength $gates] t] [li_only $name] \
@@ -454,6 +470,7 @@ proc res_row {name model l nodes body left} {
     set margin 0.6
     set x [expr {$left + $margin - $rx1}]
     place $name $x 0
+    extend $ry1 $ry2
 
     set w [dict get [sky130::${model}_defaults] w]
     set dx [expr {$w + $spacing}]
@@ -478,29 +495,32 @@ proc res_row {name model l nodes body left} {
 
 proc ladder_body {which} {
     global ladders
-    foreach {key model l fixed top bottom body prefix} $ladders {
+    foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
         if {$key eq $which} {return $body}
     }
 }
 
-# One offset ladder: resistor row, then its switches
+# One offset ladder: fixed part, segments, then its switches
 proc ladder {which left} {
     global ladders ladder_switches
-    foreach {key model l fixed top bottom body prefix} $ladders {
+    foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
         if {$key eq $which} break
     }
     set nodes [list $top]
-    for {set i 1} {$i <= $fixed} {incr i} {
+    for {set i 1} {$i < $fixed} {incr i} {
         lappend nodes ${prefix}_F$i
     }
-    set nodes [lreplace $nodes end end ${prefix}_T2]
+    lappend nodes ${prefix}_T2
+    set x [res_row ${prefix}_RF $model $fixed_l $nodes $body $left]
+
+    set nodes [list ${prefix}_T2]
     foreach {segment units next} {2 4 T1 1 2 T0 0 1 BOT} {
         for {set i 1} {$i < $units} {incr i} {
             lappend nodes ${prefix}_S${segment}_$i
         }
         lappend nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
     }
-    set x [res_row ${prefix}_R $model $l $nodes $body $left]
+    set x [res_row ${prefix}_R $model $l $nodes $body $x]
 
     foreach {key switch w sl nf gate} $ladder_switches {
         if {$key ne $which} continue
@@ -531,12 +551,36 @@ proc deep_well {x1 y1 x2 y2 walls} {
 }
 
 # ---------------------------------------------------------------------------
+# Collector ring: an n-well ring at VCTL round devices on the substrate
+# ---------------------------------------------------------------------------
+
+set nw_in    2.0
+set nw_width 2.0
+proc collector_ring {x1 y1 x2 y2} {
+    global nw_in nw_width
+    set n1x [expr {$x1 - $nw_in - $nw_width}]
+    set n1y [expr {$y1 - $nw_in - $nw_width}]
+    set n2x [expr {$x2 + $nw_in + $nw_width}]
+    set n2y [expr {$y2 + $nw_in + $nw_width}]
+    foreach {a b c d} [list $n1x $n1y $n2x [expr {$n1y + $nw_width}] $n1x [expr {$n2y - $nw_width}] $n2x $n2y \
+                            $n1x $n1y [expr {$n1x + $nw_width}] $n2y [expr {$n2x - $nw_width}] $n1y $n2x $n2y] {
+        rect nwell $a $b $c $d
+    }
+    set t [expr {$nw_width / 2.0 - 0.085}]
+    tap_ring [expr {$n1x + $t}] [expr {$n1y + $t}] [expr {$n2x - $t}] [expr {$n2y - $t}] mvnsd mvnsc
+    set tx [expr {$n1x + $t + 0.085}]
+    mcon_pad $tx 0
+    pin VCTL $tx 0
+}
+
+# ---------------------------------------------------------------------------
 # Placement, left to right along the row
 # ---------------------------------------------------------------------------
 
 load half_core
 snap internal
 set x 0.0
+set x_start $x
 set well_margin    1.8
 set well_gap       2.4
 set dnw_y          7.0
@@ -550,28 +594,38 @@ if {[ladder_body off] ne "GND"} {
     deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y {}
     set x [expr {$dnw_x2 + 5.0}]
 } else {
-    set x [ladder off $x]
+    # Its drains and sources at AC inject electrons into the substrate
+    # whenever AC falls a diode drop below ground, so a collector ring
+    # keeps them from the comparator's drains.
+    set outside [expr {$nw_in + $nw_width}]
+    set extent {0 0}
+    set x [ladder off [expr {$x + $outside}]]
+    set devices_x2 [expr {$x - $gap - 0.6}]
+    collector_ring [expr {$x_start + $outside + 0.6}] [lindex $extent 0] $devices_x2 [lindex $extent 1]
+    set x [expr {$devices_x2 + $outside + 1.5}]
 }
 
 # turn-on ladder, body on the substrate
 set x [ladder on $x]
 
-# MIM: bottom plate tab to the right, top plate brought out to the left on m4
-devcell c_CG sky130_fd_pr__cap_mim_m3_1 [list w $cg_w l $cg_l]
-load hc_c_CG
+# MIM turned by 180 degrees: the generator brings the bottom plate up to m4
+# at its right side, which now faces the ladders, so the top plate leaves on
+# m4 to the right towards the K devices and the bottom plate on m3 to the left
+devcell c_CN sky130_fd_pr__cap_mim_m3_1 [list w $cn_w l $cn_l]
+load hc_c_CN
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set cbox [list [magic::i2u $bx1] [magic::i2u $by1] [magic::i2u $bx2] [magic::i2u $by2]]
 load half_core
 lassign $cbox cx1 cy1 cx2 cy2
 set cap_x [expr {$x + 2.5 - $cx1}]
-place c_CG $cap_x 0
-rect m4 [expr {$cap_x + $cx1 - 2.2}] -0.5 [expr {$cap_x - $cg_w / 2.0 + 0.5}] 0.5
-via3 [expr {$cap_x + $cx1 - 1.8}] 0
-pin c_G [expr {$cap_x + $cx1 - 1.8}] 0 m3
-rect m3 [expr {$cap_x + $cx2 - 0.2}] -0.5 [expr {$cap_x + $cx2 + 1.6}] 0.5
-pin GND [expr {$cap_x + $cx2 + 1.1}] 0 m3
-set x [expr {$cap_x + $cx2 + 1.6 + 2.0}]
+place c_CN $cap_x 0 180
+rect m3 [expr {$cap_x + $cx1 - 1.6}] -0.5 [expr {$cap_x + $cx1 + 0.2}] 0.5
+pin AC [expr {$cap_x + $cx1 - 1.1}] 0 m3
+rect m4 [expr {$cap_x + $cn_w / 2.0 - 0.5}] -0.5 [expr {$cap_x + $cx2 + 2.2}] 0.5
+via3 [expr {$cap_x + $cx2 + 1.8}] 0
+pin c_K [expr {$cap_x + $cx2 + 1.8}] 0 m3
+set x [expr {$cap_x + $cx2 + 2.2 + 2.0}]
 
 # comparator bias, power-down, K and G devices
 set x [mos_rings [prefixed c $comparator_left] $x]
@@ -604,23 +658,13 @@ set x [pair_side pair_inn_left $x]
 lappend walls [expr {$x - $gap + $well_gap / 2.0}]
 set x [expr {$x - $gap + $well_gap}]
 
-# middle well: dummy, MNX, MN2, MNX, dummy, with MN2's gates contacted below
+# middle well: dummy, MN2, dummy
 set columns {INP INP}
 set gates {INP}
 set sides {t}
-for {set i 0} {$i < $half} {incr i} {
-    lappend columns INP
-    lappend gates c_K
-    lappend sides t
-}
 for {set i 0} {$i < $pair_fingers} {incr i} {
     lappend columns [expr {$i % 2 ? "INP" : "c_VP"}]
     lappend gates c_G
-    lappend sides b
-}
-for {set i 0} {$i < $half} {incr i} {
-    lappend columns INP
-    lappend gates c_K
     lappend sides t
 }
 lappend columns INP
@@ -762,6 +806,7 @@ set parent half_core
 # Tracks from y0 up by pitch. Returns each net's track index and span, and
 # the number of tracks.
 proc tracks {pins y0 pitch layer half} {
+    global channel_apart
     set span [dict create]
     foreach p $pins {
         lassign $p net px py
@@ -777,11 +822,22 @@ proc tracks {pins y0 pitch layer half} {
     set track [dict create]
     foreach item $order {
         lassign $item net a b
+        set barred {}
+        foreach pair $channel_apart {
+            if {$net ni $pair} continue
+            set other [lindex [lsearch -inline -all -not -exact $pair $net] 0]
+            if {![dict exists $track $other]} continue
+            lassign [dict get $span $other] oa ob
+            if {$ob + 1.0 < $a || $b + 1.0 < $oa} continue
+            set j [dict get $track $other]
+            lappend barred [expr {$j - 1}] $j [expr {$j + 1}]
+        }
         set chosen -1
         for {set i 0} {$i < [llength $track_end]} {incr i} {
-            if {[lindex $track_end $i] + 1.0 < $a} {set chosen $i; break}
+            if {$i ni $barred && [lindex $track_end $i] + 1.0 < $a} {set chosen $i; break}
         }
         if {$chosen < 0} {
+            while {[llength $track_end] in $barred} {lappend track_end -1e9}
             set chosen [llength $track_end]
             lappend track_end $b
         } else {
@@ -892,6 +948,10 @@ foreach p $pins {
     if {[lindex $p 2] > $top} {set top [lindex $p 2]}
 }
 set channel_y [expr {max($top, $row_top) + 1.5}]
+# INP follows AC down the turn-on ramp while INN stays at the on offset
+# behind the ladder's tens of kilohms, so their long tracks from the ladders
+# to the pair keep a track between them.
+set channel_apart {{INN INP}}
 set pitch 0.7
 lassign [tracks $channel_pins $channel_y $pitch m3 0.17] track span track_count
 
@@ -951,6 +1011,12 @@ foreach net $ports {
 }
 
 puts "half_core: [llength $pins] pins on $band_count local and $track_count channel tracks, [q $cell_x2] um long"
+# Written flat: Magic derives the high-voltage implant cell by cell, and a
+# gap under 0.7 um between a device cell's implant and its ring's stays open
+# (hvi.2a) unless parent paint happens to cross it.
+cellname rename half_core half_core_cells
+flatten half_core
+load half_core
 file mkdir [file dirname $out_gds]
 gds write $out_gds
 quit -noprompt

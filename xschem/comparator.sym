@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 150 {}
+B 4 -60 -10 60 170 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=INP dir=in}
 T {INP} -55 4 0 0 0.2 0.2 {}
@@ -15,19 +15,22 @@ L 4 -80 30 -60 30 {}
 B 5 -82.5 27.5 -77.5 32.5 {name=INN dir=in}
 T {INN} -55 24 0 0 0.2 0.2 {}
 L 4 -80 50 -60 50 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=OUT dir=out}
-T {OUT} -55 44 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=AC dir=in}
+T {AC} -55 44 0 0 0.2 0.2 {}
 L 4 -80 70 -60 70 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=VBP dir=in}
-T {VBP} -55 64 0 0 0.2 0.2 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=OUT dir=out}
+T {OUT} -55 64 0 0 0.2 0.2 {}
 L 4 -80 90 -60 90 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=PD dir=in}
-T {PD} -55 84 0 0 0.2 0.2 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=VBP dir=in}
+T {VBP} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=VCTL dir=inout}
-T {VCTL} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=PD dir=in}
+T {PD} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=GND dir=inout}
-T {GND} -55 124 0 0 0.2 0.2 {}
-T {@symname} -55 155 0 0 0.25 0.25 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=VCTL dir=inout}
+T {VCTL} -55 124 0 0 0.2 0.2 {}
+L 4 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=GND dir=inout}
+T {GND} -55 144 0 0 0.2 0.2 {}
+T {@symname} -55 175 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}

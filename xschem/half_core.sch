@@ -41,15 +41,17 @@ C {lab_pin.sym} 520 50 0 0 {name=l_xoff_2 lab=OFF_BY0}
 C {lab_pin.sym} 520 70 0 0 {name=l_xoff_3 lab=OFF_BY1}
 C {lab_pin.sym} 520 90 0 0 {name=l_xoff_4 lab=OFF_BY2}
 C {lab_pin.sym} 520 110 0 0 {name=l_xoff_5 lab=SHORT_OFF}
-T {turn-off offset, body at AC in its own p-well} 520 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 130 0 0 {name=l_xoff_6 lab=GND}
+T {turn-off offset, bodies on GND} 520 -60 0 0 0.2 0.2 {}
 C {comparator.sym} 1000 0 0 0 {name=xcomp}
 C {lab_pin.sym} 920 10 0 0 {name=l_xcomp_0 lab=INP}
 C {lab_pin.sym} 920 30 0 0 {name=l_xcomp_1 lab=INN}
-C {lab_pin.sym} 920 50 0 0 {name=l_xcomp_2 lab=CMP}
-C {lab_pin.sym} 920 70 0 0 {name=l_xcomp_3 lab=VBP}
-C {lab_pin.sym} 920 90 0 0 {name=l_xcomp_4 lab=PD}
-C {lab_pin.sym} 920 110 0 0 {name=l_xcomp_5 lab=VCTL}
-C {lab_pin.sym} 920 130 0 0 {name=l_xcomp_6 lab=GND}
+C {lab_pin.sym} 920 50 0 0 {name=l_xcomp_7 lab=AC}
+C {lab_pin.sym} 920 70 0 0 {name=l_xcomp_2 lab=CMP}
+C {lab_pin.sym} 920 90 0 0 {name=l_xcomp_3 lab=VBP}
+C {lab_pin.sym} 920 110 0 0 {name=l_xcomp_4 lab=PD}
+C {lab_pin.sym} 920 130 0 0 {name=l_xcomp_5 lab=VCTL}
+C {lab_pin.sym} 920 150 0 0 {name=l_xcomp_6 lab=GND}
 T {input pair in common centroid} 920 -60 0 0 0.2 0.2 {}
 C {gate_driver.sym} 1400 0 0 0 {name=xdrv}
 C {lab_pin.sym} 1320 10 0 0 {name=l_xdrv_0 lab=CMP}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 130 {}
+B 4 -60 -10 60 150 {}
 L 4 -80 10 -60 10 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=TOP dir=inout}
 T {TOP} -55 4 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {BY2} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=SHORT dir=in}
 T {SHORT} -55 104 0 0 0.2 0.2 {}
-T {@symname} -55 135 0 0 0.25 0.25 {}
+L 4 -80 130 -60 130 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=GND dir=inout}
+T {GND} -55 124 0 0 0.2 0.2 {}
+T {@symname} -55 155 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}

@@ -42,7 +42,7 @@ The faults of the first review are listed in table 1.
        once the drain has risen above half the control supply.
      - Rows dr1_one_pulse_off_code (rect, off code 0 and 7, at tt, ss_cold,
        ff_hot) and function_pulses.
-     - Met on the schematic: one pulse per cycle with off code 0 and 7 at tt, ss_cold and ff_hot, and in every rect run (signoff run).
+     - Met on the schematic: one pulse per cycle with off code 0 and 7 at tt, ss_cold and ff_hot, and in every rect run (signoff run). Repeated with the re-set ladders: off code 0 and 7 at tt, ss_cold and ff_hot (rect).
    * - DR2
      - At ff_hot the fixed on-offset alone closes the switch with the drain
        near +0.15 V; removing the on-offset at once trips the comparator back
@@ -51,7 +51,7 @@ The faults of the first review are listed in table 1.
      - The on-offset stays in for t_on_guard of about 2 ns after the rise.
      - Rows dr2_one_pulse_on_code (rect, on code 7, ff_hot) and dr6_on_guard
        (sequencer, every corner).
-     - Met on the schematic: one pulse per cycle with on code 7 at ff_hot (signoff run).
+     - Met on the schematic: one pulse per cycle with on code 7 at ff_hot (signoff run, and again with the re-set on ladder, rect).
    * - DR3
      - Only the falling sample was delayed past the sign detector, so the
        rising sample read late turn-ons as early and drove the on code to 0.

@@ -122,7 +122,7 @@ RECT_TT := build/signoff/pirogue_rect/spec/rect/tt_vpk_3.0/rect.txt
 
 plots:
 	$(PYTHON) -m pirogue_meas.plot $(RECT_TT) doc/rect_tt.png \
-	  --title "rect bench, tt, 3.0 V peak, schematic, codes 4 and 1"
+	  --title "rect bench, tt, 3.0 V peak, extracted half, after calibration"
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=1 lowpd=0
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 lowpd=0
 .param vcr0=0.94 vrect0={vcr0*vpk}
 
 * The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,

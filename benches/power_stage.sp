@@ -31,11 +31,15 @@ set num_threads=1
 save v(vrect) v(ac1) v(ac) i(vrect) i(vpgnd)
 tran 0.5n 40n
 
-let rp = (v(vrect) - v(ac1)) / (-i(vrect))
-let rn = v(ac) / i(vpgnd)
-let rpn = rp + rn
-meas tran rp_ohm  find rp  at=40n
-meas tran rn_ohm  find rn  at=40n
-meas tran rpn_ohm find rpn at=40n
+* Currents are zero at the start, so each ratio is taken at 40 ns only.
+let drop = v(vrect) - v(ac1)
+meas tran drop_p find drop at=40n
+meas tran drop_n find v(ac) at=40n
+meas tran current_p find i(vrect) at=40n
+meas tran current_n find i(vpgnd) at=40n
+let rp_ohm = drop_p / (-current_p)
+let rn_ohm = drop_n / current_n
+let rpn_ohm = rp_ohm + rn_ohm
+print rp_ohm rn_ohm rpn_ohm
 .endc
 .end

@@ -55,7 +55,7 @@ The control supply of each block bench is 0.87 of the input peak.
 
 The comparator, sequencer, gate driver, sampling, bias, level shifter and
 power-stage benches ran at the six corners of table 1 with every row that
-applies to them. Of the 81 row results, 74 were met. Table 2 lists the
+applies to them. Of the 84 row results, 78 were met. Table 2 lists the
 others.
 
 .. list-table:: Table 2. Rows missed at a crossing

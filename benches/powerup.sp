@@ -44,7 +44,7 @@ csign_b  sign_b 0 5f
 .ic v(xsource.amp)={emf0} v(xsource.hold)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
 +     v(xdut.on0_h) v(xdut.on1_h) v(xdut.on2_h) v(xdut.off0_h) v(xdut.off1_h) v(xdut.off2_h)
-.tran 50p {tstop} {tsave} 100p
+.tran 50p {tstop} {tsave} 400p
 
 .control
 set num_threads=1

@@ -11,10 +11,11 @@
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3
 .param vcr0=0.94 vrect0={vcr0*vpk}
 
-* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,
-* and the window's eight cycles and a margin for a later start follow it.
+* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns.
+* The last code then moves VRECT, which needs about a microsecond to settle
+* within the 0.1% drift check, so the window's eight cycles end at 6 us.
 * Fixed-code rows judge gate pulses only and set a shorter run.
-.param tstop=5.1u tmax=400p
+.param tstop=6.0u tmax=400p
 
 * source and terminal probe
 xsource  src1 ac2 coil_level vpk={vpk}

@@ -90,6 +90,18 @@ are from schematic simulations of the block bench named, at tt unless stated.
    (PMOS 4 um against NMOS 1.5 um). With a 12 um PMOS it trips earlier on
    the falling gate, the lock delay is 0.14 ns at ff_hot, and the window is
    0 ns at all four corners (sequencer bench, second attempt).
+2.11 Trip spread set by the mirrors
+   Over 30 mismatch seeds at tt the comparator's static turn-off trip
+   spreads with a sigma of 10.6 mV (comparator_offset bench, schematic),
+   1.7 steps of the off ladder, against the plan's 2 mV. By hand the
+   input pair (W 34 um, L 1 um) accounts for about 1.5 mV of it, and the
+   rest comes from the current mirrors and sinks that decide the trip
+   (W 1 to 2 um, L 0.5 to 1 um), whose threshold spread moves the trip
+   current by several percent. They need about sixteen times their area,
+   which loads VP and Y, so the fix waits for the comparator's next
+   sizing. The input noise is small beside it: 0.32 mV rms, estimated from
+   .noise at the trip.
+
 
 3. Sign path
 ============
@@ -348,6 +360,19 @@ are from schematic simulations of the block bench named, at tt unless stated.
    -0.1 V floor is read on the ramp extended, so it still ranks below the
    code above it.
 
+6.16 Last code moved VRECT within the window
+   With the rect run ending at 5.1 us, the eight measured cycles began just
+   after the search's last code was applied, and eight of the 31 runs of
+   the first whole CI run were rejected for 0.11 to 0.21% of VRECT drift
+   (extracted half). The calibrated runs now end at 6 us, a microsecond
+   after the search, and the fixed-code runs at 4 us.
+
+6.17 Power-stage ratios divided by a zero current
+   At the fast crossing corners the power-stage bench divided the drain
+   voltage by the switch current over the whole run, and the current was
+   exactly zero at the start, which voided the run. Each ratio is now taken
+   at 40 ns only.
+
 7. Drawn half core
 ==================
 
@@ -556,6 +581,16 @@ are from schematic simulations of the block bench named, at tt unless stated.
    gate pulses per cycle      1
    output drift, %            0.061
    =========================  ========
+
+7.13 Trim ranges short on the extraction
+   In the first whole CI run on the extracted half the on code that
+   centres the turn-on lay beyond 7 at ss_cold and at 7.65 at ff_hot, and
+   the off code beyond 7 at ss_cold (codescan), where the schematic gives
+   4.70, 3.03 and 5.41. The calibrated runs then pinned the off code at 7
+   at tt, ss_cold and ss_hot. The drawn comparator turns on and off later,
+   mostly through the wiring on INP, INN and G (7.12). The ladders' fixed
+   parts were set on the schematic. The rows stay open until the pair's
+   input runs are shortened or the fixed parts are set on the extraction.
 
 8. Calibration logic
 ====================

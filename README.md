@@ -22,40 +22,47 @@ pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively 
 
 ## Status
 
-The whole circuit is built as schematic transistors and rectifies actively. The comparator, both offset ladders, the driver and the power NMOS of each half are drawn as one cell, half_core, whose extraction every bench above rect_half now simulates (section Drawn half core). The calibration logic and the Verilog-A model are not built yet, so the trim codes are bench parameters (on code 4, off code 1 unless a row says otherwise), and every figure below is **before calibration** and from the **schematic**, taken before the half was drawn. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The Verilog-A model, the logic's self-checking bench, its reset test and its flow are not built yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
-The results below come from `signoff run signoff/pirogue_rect.toml` on the schematic (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), with the trim codes fixed.
+The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
 
-The table below gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
+RESULTS_TABLE
 
-| figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| PCE at 3.0 V peak, % (rect) | at least 75 | 84.6 | 85.6 | 83.8 | 81.3 |
-| VCR at 2.8, 3.0 and 3.6 V peak (rect) | at least 0.85 | 0.939, 0.942, 0.910 | 0.942, 0.945, 0.897 | 0.928, 0.932, 0.940 | 0.925, 0.928, 0.939 |
-| reverse conduction at 3.0 V, nominal and worst of 3 seeds, ns (rect) | at most 1.5 | 0.15, 0.96 | 0.08, **1.98** | 0.09, 1.49 | 0.49, 0.83 |
-| gate pulses per cycle, every rect run (rect) | exactly 1 | 1 | 1 | 1 | 1 |
-| control power at 3.0 V, mW (rect) | at most 1.4 | 0.98 | (0.89) | (0.97) | (1.21) |
-| output power at 3.0 V, mW (rect) | at least 6.5 | 7.98 | (8.02) | (7.81) | (7.74) |
-| control current in power-down, coil idle, uA (pdown) | at most 1 | | | | 0.014 |
-| wake-up to PCE within 2 points, us (wake) | at most 3 | 0.28 | 0.28 | 0.50 | 0.72 |
-| bias within 5% after release, ns (wake) | at most 1000 | 204 | 352 | 278 | 205 |
-| PCE at typical, stretch, % (rect) | at least 85 | 84.6 | | | |
-
-The figure in bold misses its limit and stands in `signoff/pending`. The rows of the design review, with their results, are in `doc/design_review.rst`. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.56 us.
+The figures in bold miss their limits and stand in `signoff/pending`. The reverse-conduction figure is set by the cross-coupled PMOS pair, whose gate is the opposite terminal, at every corner; the NMOS switches alone are given beside it (design notes, 6.6). The rows of the design reviews, with their results, are in `doc/design_review.rst`, and the block benches at the crossings of the ranges in `doc/crossings.rst`.
 
 The picture below shows the typical rect run (`make plots` draws it from the run's table).
 
 ![rect bench at tt](doc/rect_tt.png)
 
-One rect run (5.1 us of transient, 400 ps largest step) takes 154 CPU seconds at tt on the schematic, timed by hand on the deck that signoff writes (codes 0 and 0). The run on the extracted half has not been timed at these settings. The whole of CI took 41 minutes on 8 cores (281 CPU minutes), against the 30 minutes aimed at; on a 2-core machine it would take about 2.4 hours, over CI's limit of 2 hours.
+## CPU time
+
+CPU_TEXT
+
+## Calibration logic
+
+rect_cal (`rtl/rect_cal.sv`) searches the 3-bit turn-on and turn-off codes of both halves at once, MSB first. It is clocked by GATE_A and GATE_B and samples SIGN_A and SIGN_B at both edges of each half's own gate. For each bit it waits 2 cycles, then each half votes over 7 cycles: the off bit is kept if either half is late, the on bit only if both are. Each search starts 32 gate cycles after the first gate edge that follows the enable and ends within 59 cycles. A search runs after reset, even with PD held low from reset, and after a RECAL pulse; a RECAL pulse in power-down is kept until release. A power-down during a search repeats the bit in progress after a new wait. The codes reset to 4 and 4 and are held in power-down.
+
+The table below lists its ports.
+
+| port | direction | function |
+|---|---|---|
+| PD | in | power-down, active high |
+| RST_N | in | asynchronous reset, active low |
+| RECAL | in | a pulse of 100 ns or more starts a new search |
+| GATE_A, GATE_B | in | down-shifted switch gates, the clocks |
+| SIGN_A, SIGN_B | in | drain below ground, down-shifted |
+| CODE_ON[2:0], CODE_OFF[2:0] | out | trim codes, to the macro's code inputs |
+| CAL_BUSY | out | high while a search runs |
+
+The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes driving the macro through 2 kOhm with 1 ns edges, and print the codes found and the cycle at which the search ended. The bench parameter cal = 0 drives fixed codes instead, for the rows that force codes 0 and 7. `make logic-sim` runs the Icarus sequence bench (53 checks: plain search, unequal halves, reset with PD low, RECAL in power-down, power-down in the wait and in each bit) and `make logic-synth` checks that rect_cal synthesises with no latch.
 
 ## Drawn half core
 
-half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings (a PMOS run in one n-well with one n+ ring, an NMOS run in one p+ ring) ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's and driver's own nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid: MN1 in two INN wells at the sides, MN2 and MNX in the INP well between them, all with dummy fingers and the body at the source, in one deep n-well at VCTL. The turn-off ladder and its switches sit in a second deep n-well with their p-well at AC, and each ladder has a dummy resistor at both ends. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and the turn-off ladder's bodies are on GND, with an n-well ring at VCTL round its junctions. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
 
 ![half_core layout](doc/half_core_layout.png)
 
-`signoff run signoff/half_core.toml` checks DRC (KLayout and Magic), LVS, the planted open finger, and the turn-on on a 0.19 V/ns drain ramp at tt, ss_cold and ff_hot. `make picture` redraws the picture above.
+`signoff run signoff/half_core.toml` checks DRC (KLayout and Magic), LVS, the planted open finger, and the turn-on on a 0.19 V/ns drain ramp at tt, ss_cold and ff_hot. Magic extracts each finger as a device of its own, so `make extracted` writes the project's extraction, in which the fingers that the schematic draws as one device are merged back (`layout/merge_fingers.py`); the rect benches simulate that netlist, and signoff checks that it matches the schematic. `make picture` redraws the picture above.
 
 ## Ports
 
@@ -66,11 +73,11 @@ The macro's ports are listed in the table below. VCTL is brought out so that the
 | AC1, AC2 | in | coil | secondary coil terminals, 2.8 to 3.6 V peak differential |
 | VRECT | out | power | rectified output |
 | VCTL | supply | control | comparators, drivers, sequencers, bias, shifters |
-| VDD | supply | 1.8 V | down-shifters and, later, the calibration logic |
+| VDD | supply | 1.8 V | down-shifters and the calibration logic |
 | GND | supply | | ground and substrate |
 | PGND_A, PGND_B | supply | power | power switch sources, tied to GND outside |
 | PD | in | VDD | power-down, active high |
-| CODE_ON0..2, CODE_OFF0..2 | in | VDD | trim codes, until the calibration logic drives them |
+| CODE_ON0..2, CODE_OFF0..2 | in | VDD | trim codes from rect_cal |
 | GATE_A, GATE_B | out | VDD | down-shifted switch gates, delayed to the sampling instant |
 | SIGN_A, SIGN_B | out | VDD | drain below ground, down-shifted |
 
@@ -90,14 +97,16 @@ VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests).
+The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, netgen, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests). KLayout draws the layout picture.
 
 On a fresh machine these two commands do all the set-up and the work:
 
 ```
 make sim     # netlists the schematics and runs the typical rect bench, printing its figures
-make test    # netlists, measurement tests, then signoff run on signoff/pirogue_rect.toml
+make test    # netlists, layout, logic checks, measurement tests, then signoff run on both configurations
 ```
+
+`make crossings` runs the block benches at the crossings of the ranges, outside CI.
 
 `.ci/run` installs the packages and runs `make test`, then prints `signoff/pending`.
 
@@ -109,7 +118,8 @@ make test    # netlists, measurement tests, then signoff run on signoff/pirogue_
 | spice/ | rect_half and pirogue_rect, hand-written above the leaves |
 | benches/ | ngspice testbenches, one per figure, and the coil source |
 | pirogue_meas/ | waveform measurement called by the benches (numpy, scipy) |
-| tests/ | measurement tests, planted faults in tests/faults |
+| tests/ | measurement tests, the logic's sequence bench in tests/logic, planted faults in tests/faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| layout/ | Magic script of the drawn half core and its picture script |
-| doc/ | design review, design notes and the layout picture |
+| rtl/ | rect_cal, the calibration logic |
+| layout/ | Magic script of the drawn half core, its finger merge and its picture script |
+| doc/ | design reviews, design notes, changes to the plan, crossings, pictures |

@@ -42,7 +42,10 @@ The faults of the first review are listed in table 1.
        once the drain has risen above half the control supply.
      - Rows dr1_one_pulse_off_code (rect, off code 0 and 7, at tt, ss_cold,
        ff_hot) and function_pulses.
-     - Met on the schematic: one pulse per cycle with off code 0 and 7 at tt, ss_cold and ff_hot, and in every rect run (signoff run). Repeated with the re-set ladders: off code 0 and 7 at tt, ss_cold and ff_hot (rect).
+     - Met on the schematic: one pulse per cycle with off code 0 and 7
+       at tt, ss_cold and ff_hot, and in every rect run (signoff run).
+       Repeated with the re-set ladders: off code 0 and 7 at tt, ss_cold
+       and ff_hot (rect).
    * - DR2
      - At ff_hot the fixed on-offset alone closes the switch with the drain
        near +0.15 V; removing the on-offset at once trips the comparator back
@@ -51,7 +54,8 @@ The faults of the first review are listed in table 1.
      - The on-offset stays in for t_on_guard of about 2 ns after the rise.
      - Rows dr2_one_pulse_on_code (rect, on code 7, ff_hot) and dr6_on_guard
        (sequencer, every corner).
-     - Met on the schematic: one pulse per cycle with on code 7 at ff_hot (signoff run, and again with the re-set on ladder, rect).
+     - Met on the schematic: one pulse per cycle with on code 7 at
+       ff_hot (signoff run, and again with the re-set on ladder, rect).
    * - DR3
      - Only the falling sample was delayed past the sign detector, so the
        rising sample read late turn-ons as early and drove the on code to 0.
@@ -60,7 +64,8 @@ The faults of the first review are listed in table 1.
        stage.
      - Row dr3_sampling_instant (sampling bench, every corner), within
        0.3 ns.
-     - Not met: -0.44 ns at ff_hot, within 0.3 ns at the other corners (sampling bench, schematic). Pending.
+     - Not met: -0.44 ns at ff_hot, within 0.3 ns at the other corners
+       (sampling bench, schematic). Pending.
    * - DR4
      - A 0.13 V/ns slope was assumed where 0.19 V/ns holds, so the on-offset
        needed about 0.85 V, and the 3-bit ranges ran out at the extreme
@@ -71,7 +76,11 @@ The faults of the first review are listed in table 1.
      - Rows dr4_comparator_low_supply (comparator, VCTL 1.9 V, on code 7,
        ss_cold), dr4_on_code_range and dr4_off_code_range (codescan, ss_cold
        and ff_hot).
-     - Met on the schematic. The comparator output reaches 1.90 V at VCTL 1.9 V with on code 7 and the whole on ladder in, and the on trip rises by at least 29 mV a code at ss_cold (comparator bench). Centre codes: on 4.70 at ss_cold and 3.03 at ff_hot, off 5.41 at ss_cold and 1.83 at ff_hot (codescan).
+     - Met on the schematic. The comparator output reaches 1.90 V at
+       VCTL 1.9 V with on code 7 and the whole on ladder in, and the on
+       trip rises by at least 29 mV a code at ss_cold (comparator
+       bench). Centre codes: on 4.70 at ss_cold and 3.03 at ff_hot, off
+       5.41 at ss_cold and 1.83 at ff_hot (codescan).
    * - DR5
      - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
        so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.
@@ -79,7 +88,9 @@ The faults of the first review are listed in table 1.
      - Rp plus Rn under 14 Ohm at tt and 20 Ohm at ss_hot.
      - Rows dr5_on_resistance_typical and dr5_on_resistance_slow
        (power_stage), vcr at every corner.
-     - Met on the schematic: 12.96 Ohm at tt, 17.47 Ohm at ss_hot with 2.4 V (power_stage bench); VCR 0.925 or more at 2.8 V peak at every corner (rect).
+     - Met on the schematic: 12.96 Ohm at tt, 17.47 Ohm at ss_hot with
+       2.4 V (power_stage bench); VCR 0.925 or more at 2.8 V peak at
+       every corner (rect).
    * - DR6
      - A 5 ns guard plus settling plus the off delay did not fit the pulse at
        ss_cold, so the off code pinned at 7.
@@ -88,7 +99,11 @@ The faults of the first review are listed in table 1.
        0.8 of the pulse.
      - Rows dr6_on_guard and dr6_zero_offset_free (sequencer, every corner),
        reverse_conduction.
-     - Guard 1.68 to 2.66 ns over the corners, and the driver is never free with no offset at any corner (sequencer bench, schematic; met at the second attempt, design notes 2.10). Reverse conduction at ss_cold was 0.08 ns without mismatch and 1.98 ns at the worst seed with the earlier off ladder (rect, schematic); pending.
+     - Guard 1.68 to 2.66 ns over the corners, and the driver is never
+       free with no offset at any corner (sequencer bench, schematic;
+       met at the second attempt, design notes 2.10). Reverse conduction
+       at ss_cold was 0.08 ns without mismatch and 1.98 ns at the worst
+       seed with the earlier off ladder (rect, schematic); pending.
    * - DR7
      - With VDD absent at first power-up the shifters' outputs were
        undefined and the codes read as the largest offsets, so the rectifier
@@ -98,7 +113,8 @@ The faults of the first review are listed in table 1.
        absent (level_up_set for bit 2).
      - Rows dr7_switching_before_vdd, dr7_on_code_absent,
        dr7_off_code_absent and dr7_enabled_absent (powerup, tt and ss_cold).
-     - Met on the schematic at tt and ss_cold: one pulse a cycle before VDD rises, codes read 4 and 4, PD reads enabled (powerup bench).
+     - Met on the schematic at tt and ss_cold: one pulse a cycle before
+       VDD rises, codes read 4 and 4, PD reads enabled (powerup bench).
    * - DR8
      - One shared 8 plus 8 vote could tie between the halves' codes and
        leave one half 2 LSB late.
@@ -107,7 +123,10 @@ The faults of the first review are listed in table 1.
        late, the on bit only if both are.
      - reverse_conduction with 3 seeds; a logic bench case with unequal
        halves.
-     - Not built: the calibration logic does not exist yet (pending).
+     - The rule is in rect_cal and its Icarus sequence run (make logic-
+       sim) passes the unequal-halves case both ways round.
+       reverse_conduction with 3 seeds is missed (table 3, C1). The
+       logic bench around the model is not built (pending).
    * - DR9
      - A RECAL in power-down started the search with the bias at half and
        the output settling; a power-down in a search froze a trial code.
@@ -115,7 +134,9 @@ The faults of the first review are listed in table 1.
      - Every search starts 32 gate cycles after the first edge following
        the enable; a power-down repeats the bit in progress.
      - Logic bench cases.
-     - Not built: the calibration logic does not exist yet (pending).
+     - The rule is in rect_cal and its Icarus sequence run (make logic-
+       sim) passes both cases. The logic bench around the model is not
+       built (pending).
 
 3. Second review
 ================
@@ -151,7 +172,9 @@ A second reading of the plan gave the cases of table 2.
        the flag is set and PD is low.
      - A logic bench case that releases reset with PD held low and expects
        a completed search.
-     - Not built: the calibration logic does not exist yet (pending).
+     - rect_cal sets a calibration-pending flag at reset, and its Icarus
+       sequence run passes the case. The logic bench around the model is
+       not built (pending).
    * - R2.3
      - With the EMF frozen, the coil keeps VRECT near 2.6 V through power-
        down, so the wake bench never starts from the low passive level.
@@ -167,15 +190,18 @@ A second reading of the plan gave the cases of table 2.
      - A resumed search waits 32 gate cycles after the first gate edge
        following the enable, as a new one does.
      - A logic bench case with a power-down during each bit.
-     - Not built: the calibration logic does not exist yet (pending).
+     - rect_cal waits 32 gate cycles after the first edge following the
+       enable on every resumed search, and its Icarus sequence run
+       passes a power-down in the wait and in each bit. The logic bench
+       around the model is not built (pending).
 
 4. Review of the first circuit
 ==============================
 
 The first whole circuit, with fixed codes and before calibration, was read
 as at a design review: its netlists, testbenches, measurement code and one
-typical rect waveform. Table 3 lists the faults of that review on the
-offset trims and power-down, with the run for each and its result.
+typical rect waveform. Table 3 lists the faults of that review, with the
+run for each and its result.
 
 .. list-table:: Table 3. Faults of the circuit review
    :header-rows: 1
@@ -202,9 +228,11 @@ offset trims and power-down, with the run for each and its result.
        margin, a gate between the threshold and 0.3 of VCTL counts, and a
        PMOS held on past the output reads its length. reverse_conduction at
        every corner with three seeds.
-     - Tests pass. The NMOS switches show 0 ns at tt after calibration; the
-       PMOS pair conducts in reverse for about 8 ns a cycle at every
-       corner (design notes, 6.6), so the row is not met (pending).
+     - Tests pass. In CI (extracted half, after calibration) the NMOS
+       switches read 0 to 0.41 ns on the nominal runs and up to 4.31 ns on
+       a mismatch seed, while the PMOS pair conducts in reverse for 7.6 to
+       12.7 ns a cycle at every corner (design notes, 6.6), so the row is
+       not met (pending).
    * - C2
      - Every off code opened the switch about 2 ns early, and one code
        moved the edge by under 0.1 ns at the high codes.
@@ -252,10 +280,12 @@ offset trims and power-down, with the run for each and its result.
      - Schematic part: switch resistance at VCTL 1.9 V, ss_cold, and the
        codescan rows above. LVS of the drawn half and the extracted rect
        run are still to come.
-     - Schematic part done. At VCTL 1.9 V and ss_cold the code switches
-       have 50, 99 and 189 Ohm against segments of 0.75, 1.5 and 3.0 kOhm
-       with AC at -0.1 V, and the mode switch 486 Ohm with AC at +0.6 V. LVS
-       and the extracted rect run wait for the drawn half.
+     - Done. At VCTL 1.9 V and ss_cold the code switches have 50, 99 and
+       189 Ohm against segments of 0.75, 1.5 and 3.0 kOhm with AC at
+       -0.1 V, and the mode switch 486 Ohm with AC at +0.6 V. The drawn half
+       has the ladder's bodies in the substrate at GND and matches in LVS
+       (half_core configuration), and every rect row runs on its
+       extraction.
    * - C5
      - With PD high and the coil driving, MN2 could conduct from VCTL into
        AC on each passive pulse, and no row saw it.
@@ -263,9 +293,24 @@ offset trims and power-down, with the run for each and its result.
      - A pdown case with the coil driving at 3.0 V peak (drive=1). Holding
        MN2 off was tried two ways and not kept (design notes, 5.5).
      - Row pd_current_coil_driving (pdown, drive=1, ff_hot), at most 1 uA.
-     - Met on the schematic: 0.12 uA at ff_hot, with the terminals at
-       3.1 V peak and AC dipping to -0.70 V (pdown, drive=1). MN2 is not held off and still carries
-       about 0.3 uA per half on average.
+     - Met: 0.12 uA at ff_hot on the schematic, with the terminals at
+       3.1 V peak and AC dipping to -0.70 V (pdown, drive=1), and -0.07 uA
+       with the extracted half in CI. MN2 is not held off and still
+       carries about 0.3 uA per half on average.
+   * - C6
+     - The whole CI took 281 CPU minutes, about 2.4 hours on a 2-core
+       machine, with calibration, extraction, the model and the flow still
+       to come.
+     - Blocks every landing on a small machine
+     - Rect and wake start at the steady state with a held-peak level loop
+       (design notes, 6.11), xtrtol kept at 7 with a 400 ps largest step
+       against a 50 ps reference (6.7, 6.8, 6.13), the code scan starts at
+       1.5 us, the forced-code runs stop at 4 us, and the extracted half's
+       fingers are merged back into devices (7.7).
+     - CPU minutes of the whole .ci/run, measured in a clean clone.
+     - 139.4 CPU minutes and 19.3 minutes on 8 cores, within 140. One
+       calibrated rect run at tt took 181 CPU seconds beside seven others,
+       over the 2 minutes aimed at (pending, ci_time).
 
 5. Review of the changed plan
 =============================
@@ -314,7 +359,10 @@ what it showed and what was done.
      - Open. A code of each half's own is the fix if the seeded runs miss.
      - reverse_conduction with three seeds at every corner, and row
        comparator_offset_sigma (30 seeds).
-     - See the sign-off run's table in the README.
+     - Missed. On the extracted half the NMOS switches read up to 4.31 ns
+       on a mismatch seed (ss_hot), with the off code pinned at 7, and the
+       comparator's trip spreads with a sigma of 10.6 mV, not 2 mV
+       (comparator_offset, 30 seeds). Both are pending.
    * - R3.4
      - In power-down with the coil driving, the 120 fF neutraliser drives
        node K with every AC edge while the bias and K's clamp are off.

@@ -26,7 +26,24 @@ The whole circuit is built as transistors and rectifies actively with its own ca
 
 The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
 
-RESULTS_TABLE
+| figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| PCE at 3.0 V peak, % (rect) | at least 75 | 84.1 | 84.9 | 82.9 | 81.4 |
+| VCR at 2.8, 3.0 and 3.6 V peak (rect) | at least 0.85 | 0.941, 0.944, 0.950 | 0.940, 0.946, 0.947 | 0.926, 0.932, 0.941 | 0.933, 0.938, 0.945 |
+| reverse conduction at 3.0 V, worst switch, nominal and worst of 3 seeds, ns (rect) | at most 1.5 | **7.97, 11.6** | **7.62, 9.00** (a) | **9.56, 12.7** | **8.98, 9.93** |
+| the same, NMOS switches alone, ns (rect) | | 0, 3.74 | 0, 1.60 (a) | 0.41, 4.31 | 0, 1.42 |
+| gate pulses per cycle, every rect run (rect) | exactly 1 | 1 | 1 | 1 | 1 |
+| control power at 3.0 V, mW (rect) | at most 1.4 | 1.04 | (0.97) | (1.04) | (1.28) |
+| output power at 3.0 V, mW (rect) | at least 6.5 | 8.03 | (8.06) | (7.82) | (7.92) |
+| codes found at 3.0 V, on and off (rect) | | 6, 7 | 6, 7 | 7, 7 | 5, 3 |
+| control current in power-down, coil idle, uA (pdown) | at most 1 | | | | 0.014 |
+| wake-up to PCE within 2 points, us (wake) | at most 3 | 0.37 | 0.30 | 0.67 | 0.89 |
+| bias within 5% after release, ns (wake) | at most 1000 | 228 | 227 | 227 | 227 |
+| PCE at typical, stretch, % (rect) | at least 85 | 84.1 | | | |
+
+(a) Mismatch sample 2 at ss_cold is rejected by the measurement for 0.17% of VRECT drift over its window, so the worst is of two seeds there.
+
+Every search ended 59 gate cycles (58.98 at tt) after the first gate edge. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.14 us (row wake_from_low_passive_level). With the coil driving at 3.0 V peak in power-down the control current is -0.07 uA at ff_hot (row pd_current_coil_driving). The comparator's static turn-off trip spreads with a sigma of 10.6 mV over 30 seeds (row comparator_offset_sigma, missed) and its input noise is estimated at 0.32 mV rms from .noise. The calibrated runs pin the off code at 7 at tt, ss_cold and ss_hot, because the drawn comparator turns off later than the ladders were set for (design notes, 7.13).
 
 The figures in bold miss their limits and stand in `signoff/pending`. The reverse-conduction figure is set by the cross-coupled PMOS pair, whose gate is the opposite terminal, at every corner; the NMOS switches alone are given beside it (design notes, 6.6). The rows of the design reviews, with their results, are in `doc/design_review.rst`, and the block benches at the crossings of the ranges in `doc/crossings.rst`.
 
@@ -36,7 +53,19 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ## CPU time
 
-CPU_TEXT
+The whole of `.ci/run` took 139.4 CPU minutes (8296 s user and 66 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 19.3 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 100 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.3 minutes.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| rect | 31 | 90.0 |
+| wake | 5 | 22.1 |
+| codescan | 5 | 13.9 |
+| powerup | 2 | 6.5 |
+| comparator_offset (30 seeds and nominal) | 31 | 2.3 |
+| pdown | 2 | 1.3 |
+| sequencer, bias, level_up, gate_driver, sampling, comparator, power_stage, half_core | 27 | 2.0 |
+
+One calibrated rect run (6 us of transient, 400 ps largest step, extracted half) took 181 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck at 5.1 us took 124 CPU seconds alone. This stands in `signoff/pending` (ci_time).
 
 ## Calibration logic
 

@@ -37,13 +37,11 @@ def read_thresholds(path):
         raise MeasurementError(f"cannot read the thresholds: {error}") from error
     found = {}
     for line in filter(None, (line.strip() for line in text.split("\n"))):
-        name, equals, value = line.partition("=")
+        name, _, value = line.partition("=")
         try:
             found[name.strip()] = abs(float(value))
         except ValueError:
             raise MeasurementError(f"{path}: unreadable line '{line}'") from None
-        if not equals:
-            raise MeasurementError(f"{path}: unreadable line '{line}'")
     missing = {"vth_n", "vth_p"} - set(found)
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")

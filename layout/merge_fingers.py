@@ -40,7 +40,7 @@ def schematic_devices(lines):
 
 
 def merge(lines, allowed):
-    groups, order, kept = defaultdict(list), [], []
+    groups, kept = defaultdict(list), []
     for line in lines:
         fields = line.split()
         if line.startswith("X") and len(fields) > 6 and "fet_" in fields[5]:
@@ -49,7 +49,6 @@ def merge(lines, allowed):
                 raise ValueError(f"{name}: already has nf={params['nf']}")
             key = (model, gate, body, frozenset((drain, source)), params["l"], params["w"])
             if key not in groups:
-                order.append(key)
                 kept.append(key)
             groups[key].append((drain, source, params))
         else:
@@ -62,17 +61,17 @@ def merge(lines, allowed):
             continue
         model, gate, body, _, length, width = item
         fingers = groups[item]
+        if (model, float(length), round(float(width), 6), len(fingers)) not in allowed:
+            for number, (finger_drain, finger_source, params) in enumerate(fingers):
+                merged.append(f"XM{index}_{number} {finger_drain} {gate} {finger_source} {body} {model} "
+                              + " ".join(f"{key}={value}" for key, value in params.items()))
+            continue
         drain, source = fingers[0][0], fingers[0][1]
         area, perimeter = defaultdict(float), defaultdict(float)
         for finger_drain, finger_source, params in fingers:
             for net, (area_key, perimeter_key) in zip((finger_drain, finger_source), JUNCTIONS):
                 area[net] += float(params[area_key])
                 perimeter[net] += float(params[perimeter_key])
-        if (model, float(length), round(float(width), 6), len(fingers)) not in allowed:
-            for number, (finger_drain, finger_source, params) in enumerate(fingers):
-                merged.append(f"XM{index}_{number} {finger_drain} {gate} {finger_source} {body} {model} "
-                              + " ".join(f"{key}={value}" for key, value in params.items()))
-            continue
         if drain == source:
             for table in (area, perimeter):
                 table[source] = table[drain] = table[drain] / 2

@@ -49,13 +49,18 @@ def check_drift(time, vout, edges):
     return change
 
 
+def check_after_search(time, busy, start, what):
+    """Instant the search ended, which must come before start."""
+    end = search_end(time, busy)
+    if start < end:
+        raise MeasurementError(f"the {what} start at {start * 1e6:.3f} us, before the search ended at {end * 1e6:.3f} us")
+    return end
+
+
 def check_window(time, busy, vout, edges):
     """The window's cycles must follow the search and hold VRECT within the drift limit.
 
-    Returns the search's end in cycles from the first gate edge and the
-    drift across the window.
+    Returns the search's end and the drift across the window.
     """
-    end = search_end(time, busy)
-    if edges[0] < end:
-        raise MeasurementError(f"the measured cycles start at {edges[0] * 1e6:.3f} us, before the search ended at {end * 1e6:.3f} us")
+    end = check_after_search(time, busy, edges[0], "measured cycles")
     return end, check_drift(time, vout, edges)

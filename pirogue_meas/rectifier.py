@@ -18,8 +18,8 @@ LOAD_OHM  = 1000.0
 PULSE_HIGH = 0.3
 PULSE_LOW  = 0.15
 
-# A reversed drain-source voltage counts once it passes 2 mV, about 0.2 mA
-# through the on-resistance of either switch.
+# A reversed drain-source voltage counts once it passes 2 mV, 0.2 to 0.3 mA
+# through the on-resistance of either switch at full drive.
 REVERSE_MARGIN = 2e-3
 
 

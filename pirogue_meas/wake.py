@@ -48,9 +48,7 @@ def figures(columns, t_pd, t_release):
     before = crossings[crossings < t_pd][-(SETTLED_CYCLES + 1):]
     if len(before) < SETTLED_CYCLES + 1:
         raise MeasurementError("too few cycles before power-down")
-    search_end = calibration.search_end(time, columns["cal_busy"])
-    if before[0] < search_end:
-        raise MeasurementError(f"the settled cycles start at {before[0] * 1e6:.3f} us, before the search ended at {search_end * 1e6:.3f} us")
+    calibration.check_after_search(time, columns["cal_busy"], before[0], "settled cycles")
     settled = float(np.mean(cycle_efficiency(time, columns, before)))
 
     # Recovery after release, cycle by cycle

@@ -308,8 +308,8 @@ run for each and its result.
        1.5 us, the forced-code runs stop at 4 us, and the extracted half's
        fingers are merged back into devices (7.7).
      - CPU minutes of the whole .ci/run, measured in a clean clone.
-     - 133.6 CPU minutes and 18.5 minutes on 8 cores, within 140. One
-       calibrated rect run at tt took 193 CPU seconds beside seven others,
+     - 128.7 CPU minutes and 18.0 minutes on 8 cores, within 140. One
+       calibrated rect run at tt took 180 CPU seconds beside seven others,
        over the 2 minutes aimed at (pending, ci_time).
 
 5. Review of the changed plan

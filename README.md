@@ -53,19 +53,19 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ## CPU time
 
-The whole of `.ci/run` took 133.6 CPU minutes (7957 s user and 61 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 18.5 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 105 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.0 minute.
+The whole of `.ci/run` took 128.7 CPU minutes (7664 s user and 61 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 18.0 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 110 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.1 minutes.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| rect | 31 | 84.5 |
-| wake | 5 | 23.8 |
-| codescan | 5 | 12.4 |
-| powerup | 2 | 6.5 |
-| comparator_offset (30 seeds and nominal) | 31 | 2.2 |
-| pdown | 2 | 1.1 |
+| rect | 31 | 79.5 |
+| wake | 5 | 22.6 |
+| codescan | 5 | 13.3 |
+| powerup | 2 | 6.4 |
+| comparator_offset (30 seeds and nominal) | 31 | 2.4 |
+| pdown | 2 | 1.3 |
 | sequencer, bias, level_up, gate_driver, sampling, comparator, power_stage, half_core | 27 | 2.1 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, extracted half) took 193 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck at 5.1 us took 124 CPU seconds alone. This stands in `signoff/pending` (ci_time).
+One calibrated rect run (6 us of transient, 400 ps largest step, extracted half) took 180 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck at 5.1 us took 124 CPU seconds alone. This stands in `signoff/pending` (ci_time).
 
 ## Calibration logic
 

@@ -55,8 +55,11 @@ The control supply of each block bench is 0.87 of the input peak.
 
 The comparator, sequencer, gate driver, sampling, bias, level shifter and
 power-stage benches ran at the six corners of table 1 with every row that
-applies to them. Of the 84 row results, 78 were met. Table 2 lists the
-others.
+applies to them. Of the 84 row results, 78 were met. The sampling bench was
+run again at the six corners after the sample delay became a ramp-driven
+replica (design note 3.2), and dr3_sampling_instant is now met at all of
+them (-0.003 to +0.106 ns, schematic). Table 2 lists the five results still
+missed.
 
 .. list-table:: Table 2. Rows missed at a crossing
    :header-rows: 1
@@ -73,11 +76,6 @@ others.
      - Listed. With slow transistors and fast passives the unlock's RC
        delay ends before the on-offset is back, the case of design note
        2.10 at another corner.
-   * - dr3_sampling_instant (sampling)
-     - ss_passive_low_3v6
-     - -0.345 ns
-     - -0.3 to 0.3 ns
-     - Listed with the same row's miss at ff_hot (design note 3.2).
    * - bias_supply_kick (bias)
      - ss_cold_3v6
      - 561 ns

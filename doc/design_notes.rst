@@ -112,12 +112,66 @@ are from schematic simulations of the block bench named, at tt unless stated.
    down-shifter's input made lighter.
 
 3.2 Sampling replica does not track over supply
-   The sample delay's sense node ramps at a constant rate while the
-   detector's node falls with a growing current, so the rising-edge skew is
-   -0.15 ns at tt, +0.41 ns at ss and 0 C and -0.41 ns at ff and 85 C
-   (sampling bench). A wider switch, positive feedback and a larger scale did
-   not cure it. The next attempt is a true replica of the input pair driven
-   by a ramp.
+   The first sample delay discharged its sense node with a constant current
+   once its gate switch closed, while the detector's sense node falls with a
+   current that grows as AC goes below ground. The constant-current delay is
+   proportional to the swing down to the NOR's trip point, which follows the
+   PMOS threshold and VCTL, but the detector's delay grows only with about
+   its square root. A wider switch, positive feedback and a larger scale
+   (attempt 1) moved the offset and left the spread.
+
+   The sample delay is now a replica of the detector's input stage. MNR, a
+   twin of the detector's input device with the same unit load and output
+   NOR, has its gate on a node RAMP that rises at about 0.3 V/ns once the
+   gate passes its threshold. The ramp is steeper than the 0.19 V/ns of AC
+   because the detector is driven at its source, where the body effect adds
+   to the gate drive. While the gate is low, RAMP is held at the gate voltage
+   of four twins that share 10 uA, so MNR idles at a quarter of its trip
+   current and its sense node sits near VCTL, as the detector's does before
+   AC crosses zero.
+
+   Attempt 2 switched the unit ramp source at its source terminal and reset
+   RAMP through an NMOS into its own diode, with a current-starved reset
+   inverter for the falling edge. The skew tracked over corners, but the
+   rising sample came about 1 ns late, because the reset switch's charge
+   pulled RAMP 0.13 V down and the source's floating node delayed the start
+   of the ramp by 0.3 ns. The slow reset also put the falling sample 4.4 to
+   6.0 ns after the channel closed. It was run as a netlist in the sampling
+   bench's own deck and not committed.
+
+   Attempt 3 is the fix. The unit current is steered between RAMP and the
+   diodes, so the source never stops and RAMP starts without a step. RAMP is
+   reset by an NMOS and a PMOS in parallel and held by 100 kOhm of
+   res_high_po, which ends the reset at VCTL of 1.9 V at ss, where neither
+   switch conducts near the 0.9 V of the diodes. A 1.5 um dummy driven by the
+   gate returns the charge that the two switches inject.
+
+   The table below gives the rising and falling skew of the sampling bench
+   (rise_skew_ns and fall_skew_ns, schematic) at each corner.
+
+   ==========================  ========  ========  ========  ========
+   circuit                     tt        ss_cold   ss_hot    ff_hot
+   ==========================  ========  ========  ========  ========
+   attempt 1, rising (ns)      -0.11     +0.15     +0.08     -0.44
+   attempt 1, falling (ns)     2.24      2.60      2.58      2.28
+   attempt 2, rising (ns)      +1.03     +1.01     +1.16     +1.02
+   attempt 2, falling (ns)     4.47      5.97      5.37      4.38
+   attempt 3, rising (ns)      +0.08     +0.06     +0.10     +0.02
+   attempt 3, falling (ns)     1.91      2.59      2.41      1.78
+   ==========================  ========  ========  ========  ========
+
+   At the six crossings of the sampling bench (corner crossings) the rising
+   skew of attempt 3 lies between -0.003 and +0.106 ns, and +0.028 ns at ss
+   with fast passives and 3.6 V peak, where attempt 1 gave +0.345 ns. With
+   VCTL forced to 1.9 V at ss_cold it is +0.26 ns (+0.70 ns for attempt 1),
+   but the falling sample then comes 11.2 ns after the channel closes,
+   because the resistor alone ends the reset. No row covers that case, and
+   no search was run at that supply.
+
+   Averaged over a 73.7 ns cycle with the bench's 10 ns gate pulse, the
+   block draws 15.2 uA from VCTL at tt against 16.3 uA before (17.1 against
+   18.5 uA at ff_hot), measured in the sampling bench's deck, not in a rect
+   run. In power-down at ff_hot it leaks 1.4 nA.
 
 4. Bias and shifters
 ====================

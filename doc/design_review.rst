@@ -64,8 +64,9 @@ The faults of the first review are listed in table 1.
        stage.
      - Row dr3_sampling_instant (sampling bench, every corner), within
        0.3 ns.
-     - Not met: -0.44 ns at ff_hot, within 0.3 ns at the other corners
-       (sampling bench, schematic). Pending.
+     - Met on the schematic: +0.02 to +0.10 ns at the four corners and
+       -0.003 to +0.106 ns at the six crossings (sampling bench), with the
+       sample delay a ramp-driven replica of the detector's input stage.
    * - DR4
      - A 0.13 V/ns slope was assumed where 0.19 V/ns holds, so the on-offset
        needed about 0.85 V, and the 3-bit ranges ran out at the extreme

@@ -12,12 +12,14 @@ half_core turn-on testbench
 .include ../build/xschem/power_nmos.spice
 .options method=gear
 
-.param vctl=3.0 code_on=4
+* control supply follows VRECT, about 0.87 of the input peak
+.param vpk=3.0
+.param vctl={0.87*vpk} code_on=4
 .param on_bit0={code_on - 2*floor(code_on/2)} on_bit1={floor(code_on/2) - 2*floor(code_on/4)}
 .param on_bit2={floor(code_on/4) - 2*floor(code_on/8)}
 
 * ---------------------------------------------------------------------------
-* Supplies and bias stand-in
+* Supplies and bias stand-in at the bias cell's nominal 10 uA
 * ---------------------------------------------------------------------------
 Vsupply supply 0 {vctl}
 Rsupply supply vctl 1
@@ -26,10 +28,12 @@ Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.1
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * ---------------------------------------------------------------------------
-* Drain: falls at 0.19 V/ns through zero twice, the on offset in at the first
+* Drain: falls through zero twice at the slope of the rect bench's terminal
+* there (the input peak times 2 pi 13.56 MHz), the on offset in at the first
 * fall and shorted at the second
 * ---------------------------------------------------------------------------
-Vdrain drain_source 0 pwl(0 2.0 20n 2.0 31.05n -0.1 40n -0.1 45n 2.0 60n 2.0 71.05n -0.1 80n -0.1)
+.param slope={vpk*6.2832*13.56meg} tfall={2.1/slope}
+Vdrain drain_source 0 pwl(0 2.0 20n 2.0 {20n+tfall} -0.1 40n -0.1 45n 2.0 60n 2.0 {60n+tfall} -0.1 80n -0.1)
 Rdrain drain_source ac 10
 Cdrain ac 0 1p
 

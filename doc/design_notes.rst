@@ -592,6 +592,69 @@ are from schematic simulations of the block bench named, at tt unless stated.
    parts were set on the schematic. The rows stay open until the pair's
    input runs are shortened or the fixed parts are set on the extraction.
 
+7.14 Ladders beside the pair and trims set on the extraction
+   The drawn row ran from the off ladder through the on ladder, CN and all
+   of the comparator's bias devices to the input pair, and each ladder had
+   its top (INP or INN) at its far end, so INP and INN crossed most of the
+   row on metal3. The static bias devices (VBP, NB, RB and the power-down
+   inverter) now sit at the left end, and each ladder is drawn from its
+   bottom end, so its top and its mode switch face the pair. CN, the K
+   devices and the G devices sit between the ladders and the pair. The
+   extracted INN fell from 63 to 53 fF and INP from 70 to 54 fF, most of
+   what is left being the isolated p-wells' 30 and 18 fF to the deep n-well.
+   With the old ladders the half_core bench at ff_hot came to 0.68 ns
+   against 0.82 ns, within the row.
+
+   The half_core bench ran with VCTL at 3.0 V and AC falling at 0.19 V/ns
+   at every corner, while the rect loop has VCTL at about 0.87 of the input
+   peak and the terminal falls at the peak times 2 pi 13.56 MHz (0.24 V/ns
+   at ss_cold and 0.31 V/ns at ff_hot, read from the codescan tables). With
+   those conditions the bench needs the same on codes as the loop: code 4
+   turned on 1.31 ns late at ss_cold and 0.75 ns late at ff_hot, and the
+   centring code was about 12 and 7, against 11.3 and 6.6 in the codescan.
+   The bench now takes both from the corner's input peak. It keeps the
+   nominal 10 uA bias stand-in, because a bias cell with no layout in the
+   deck would leave the row on the schematic.
+
+   The codes could not be centred by the fixed parts alone. The bias
+   current, and with it each ladder's step, is lower at 0 C and higher at
+   85 C (the bias bench gives 7.9 uA at ss_cold and 15.5 uA at ff_hot), so
+   the corners lay 4.7 on codes and 4.7 off codes apart against a window
+   of five. Both units were made larger, the on unit by 1.5 times and the
+   off unit by 1.1 times, which the off step's 0.7 ns at ff_hot allows, and
+   the fixed parts were then set on the extracted half in the rect loop.
+   The table below gives the centring codes (codescan, extracted half).
+
+   ===============================  =========  ========  ========
+   ladders                          ss_cold    ff_hot    tt
+   ===============================  =========  ========  ========
+   on: 7.0 k units, 3.9 k fixed     beyond 7   6.59
+   on: 10.5 k units, 35 k fixed     5.22       1.08
+   on: 10.5 k units, 31.5 k fixed   5.09       1.38
+   off: 670 units, 3.6 k fixed      beyond 7   3.47
+   off: 670 units, 5.2 k fixed      6.16       0.99
+   off: 770 units, 4.9 k fixed      5.95       1.30      2.70
+   off: 750 units, 5.0 k fixed      5.54       0.99
+   off: 750 units, 4.8 k fixed      5.82       1.30      2.59
+   off: 740 units, 4.8 k fixed      6.06       1.51      2.95
+   off: 740 units, 4.6 k fixed      6.48       1.78      2.99
+   off: 740 units, 5.0 k fixed      5.61       1.18      2.96
+   ===============================  =========  ========  ========
+
+   The on ladder kept 10.5 kOhm units and three of them as its fixed part,
+   and the off ladder 740 Ohm units and a 5.0 kOhm fixed part in eight
+   pieces (the last rows). With the old ladders the codescan put the on
+   centre at -0.35 V of drain at code 0 and 31 mV a code at ss_cold, about
+   11 codes by extrapolation.
+   The 770 Ohm off unit stepped the turn-off by 0.71 ns between codes 1
+   and 2 at ff_hot, and the 670 Ohm unit with the larger fixed part by
+   0.29 ns between codes 6 and 7 at ss_cold, so neither was kept. The
+   centring code moves by about 0.2 code for a 1.5% change of the off
+   unit, so the off range keeps a margin of only 0.18 code at ff_hot and
+   0.39 code at ss_cold. With the on unit at 10.5 kOhm the low-supply on trip still
+   rises by 11.0 mV or more a code at VCTL 1.9 V and ss_cold (comparator
+   bench), against 10 mV.
+
 8. Calibration logic
 ====================
 

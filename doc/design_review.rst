@@ -81,6 +81,10 @@ The faults of the first review are listed in table 1.
        trip rises by at least 29 mV a code at ss_cold (comparator
        bench). Centre codes: on 4.70 at ss_cold and 3.03 at ff_hot, off
        5.41 at ss_cold and 1.83 at ff_hot (codescan).
+       On the extracted half, with the ladders beside the pair and their
+       units and fixed parts re-set there (design notes, 7.14): on 5.09 at
+       ss_cold and 1.38 at ff_hot, off 5.61 and 1.18 (codescan), and
+       11.0 mV or more a code at VCTL 1.9 V (comparator bench).
    * - DR5
      - The VCR budget assumed a 9 mA peak where the pulse peaks near 16 mA,
        so 40 Ohm of Rp plus Rn gave a VCR of 0.78 to 0.82.

@@ -11,29 +11,33 @@
 # a ring's rows must agree in type and body. Neighbours in a ring with one
 # finger width and L and a net in common are drawn as fingers of one strip
 # on a shared column (MPM1 and MPM2 round Y, the NAND's series stack). W is
-# the schematic's total. The bias devices sit left of the input pair, and
-# the VP mirror, gain node Y and output stage right of it, next to the
-# driver's NAND. The neutraliser's K devices sit at the left end, next to
-# the capacitor CN, and G runs right into the pair.
+# the schematic's total. The static bias devices sit at the left end, left of
+# the ladders. The neutraliser's K devices and the G devices sit between the
+# ladders and the input pair, next to the capacitor CN, so that INN, INP and
+# G stay short. The VP mirror, gain node Y and output stage sit right of the
+# pair, next to the driver's NAND.
 #   name    type  W      L     fingers  drain     gate      source    body   ring
-set comparator_left {
+set comparator_bias {
     MPPR    p     0.42   0.5   1        c_RB      c_PDB     VCTL      VCTL   bias_p
     MPPI    p     0.42   0.5   1        c_PDB     PD        VCTL      VCTL   bias_p
-    MPPK    p     0.42   0.5   1        c_K       c_PDB     VCTL      VCTL   bias_p
-    MPKC    p     4      2     1        GND       c_RB      c_K       VCTL   bias_p
-    MPK     p     4      2     1        c_K       c_K       VCTL      VCTL   bias_p
-    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   bias_p
-    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   bias_p
     MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL   bias_p
     MPR1    p     4      2     1        c_RA      c_RA      VCTL      VCTL   bias_p
     MPR2    p     4      2     1        c_RB      c_RB      c_RA      VCTL   bias_p
     MNR     n     1      4     1        c_RB      c_NB      GND       GND    bias_n
-    MNK     n     1      1     1        c_K       c_NB      GND       GND    bias_n
-    MNG     n     1      1     1        c_G       c_NB      GND       GND    bias_n
     MNB     n     1      1     1        c_NB      c_NB      GND       GND    bias_n
     MNPB    n     0.42   0.5   1        c_NB      PD        GND       GND    bias_n
     MNPI    n     0.42   0.5   1        c_PDB     PD        GND       GND    bias_n
-    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    bias_n
+}
+
+set comparator_gate {
+    MPPK    p     0.42   0.5   1        c_K       c_PDB     VCTL      VCTL   gate_p
+    MPKC    p     4      2     1        GND       c_RB      c_K       VCTL   gate_p
+    MPK     p     4      2     1        c_K       c_K       VCTL      VCTL   gate_p
+    MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   gate_p
+    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   gate_p
+    MNK     n     1      1     1        c_K       c_NB      GND       GND    gate_n
+    MNG     n     1      1     1        c_G       c_NB      GND       GND    gate_n
+    MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    gate_n
 }
 
 set comparator_right {
@@ -84,8 +88,8 @@ set pair_fingers 4
 # the ladder in its own deep n-well.
 #   ladder  model                           unit L  fixed L  fixed  top   bottom  body  prefix
 set ladders {
-    on      sky130_fd_pr__res_high_po_0p35  6.07    3.0      1      INN   GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  1.7     1.41     6      INP   AC      GND   off
+    on      sky130_fd_pr__res_high_po_0p35  9.59    9.59     3      INN   GND     GND   on
+    off     sky130_fd_pr__res_high_po_1p41  2.0     1.52     8      INP   AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {
@@ -500,18 +504,18 @@ proc ladder_body {which} {
     }
 }
 
-# One offset ladder: fixed part, segments, then its switches
+# One offset ladder, drawn from its bottom end so that its top, the
+# comparator input, is its right end next to the pair: segment switches,
+# the 1R, 2R and 4R segments, the fixed part, then the mode switch.
 proc ladder {which left} {
     global ladders ladder_switches
     foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
         if {$key eq $which} break
     }
-    set nodes [list $top]
-    for {set i 1} {$i < $fixed} {incr i} {
-        lappend nodes ${prefix}_F$i
+    set x $left
+    foreach name {MB0 MB1 MB2} {
+        set x [ladder_switch $which $name $prefix $top $bottom $body $x]
     }
-    lappend nodes ${prefix}_T2
-    set x [res_row ${prefix}_RF $model $fixed_l $nodes $body $left]
 
     set nodes [list ${prefix}_T2]
     foreach {segment units next} {2 4 T1 1 2 T0 0 1 BOT} {
@@ -520,19 +524,30 @@ proc ladder {which left} {
         }
         lappend nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
     }
-    set x [res_row ${prefix}_R $model $l $nodes $body $x]
+    set x [res_row ${prefix}_R $model $l [lreverse $nodes] $body $x]
 
-    foreach {key switch w sl nf gate} $ladder_switches {
-        if {$key ne $which} continue
-        switch $switch {
-            MB2    {set d ${prefix}_T2; set s ${prefix}_T1}
-            MB1    {set d ${prefix}_T1; set s ${prefix}_T0}
-            MB0    {set d ${prefix}_T0; set s $bottom}
-            MSHORT {set d $top;         set s $bottom}
-        }
-        set x [mos ${prefix}_$switch n $w $sl $nf $d $gate $s $body $x]
+    set nodes [list $top]
+    for {set i 1} {$i < $fixed} {incr i} {
+        lappend nodes ${prefix}_F$i
     }
-    return $x
+    lappend nodes ${prefix}_T2
+    set x [res_row ${prefix}_RF $model $fixed_l [lreverse $nodes] $body $x]
+
+    return [ladder_switch $which MSHORT $prefix $top $bottom $body $x]
+}
+
+proc ladder_switch {which name prefix top bottom body left} {
+    global ladder_switches
+    foreach {key switch w sl nf gate} $ladder_switches {
+        if {$key eq $which && $switch eq $name} break
+    }
+    switch $switch {
+        MB2    {set d ${prefix}_T2; set s ${prefix}_T1}
+        MB1    {set d ${prefix}_T1; set s ${prefix}_T0}
+        MB0    {set d ${prefix}_T0; set s $bottom}
+        MSHORT {set d $top;         set s $bottom}
+    }
+    return [mos ${prefix}_$switch n $w $sl $nf $d $gate $s $body $left]
 }
 
 # ---------------------------------------------------------------------------
@@ -586,6 +601,10 @@ set well_gap       2.4
 set dnw_y          7.0
 set mirror_overlap 0.3
 
+# static comparator bias
+set x [expr {[mos_rings [prefixed c $comparator_bias] $x] + 2.0}]
+set x_start $x
+
 # turn-off ladder, in its own deep n-well while its body is not GND
 if {[ladder_body off] ne "GND"} {
     set dnw_x1 $x
@@ -627,8 +646,8 @@ via3 [expr {$cap_x + $cx2 + 1.8}] 0
 pin c_K [expr {$cap_x + $cx2 + 1.8}] 0 m3
 set x [expr {$cap_x + $cx2 + 2.2 + 2.0}]
 
-# comparator bias, power-down, K and G devices
-set x [mos_rings [prefixed c $comparator_left] $x]
+# K and G devices
+set x [mos_rings [prefixed c $comparator_gate] $x]
 
 # input pair: INN | INP | INN wells in one deep n-well, whose n-well ring
 # reaches 0.55 um beyond it

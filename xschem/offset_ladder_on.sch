@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {============================================================
-offset_ladder_on.sch  turn-on offset ladder, 70 mV steps
+offset_ladder_on.sch  turn-on offset ladder, 10.5 kOhm units
 ============================================================} -40 -420 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -240 0 0 {name=p1 lab=TOP}
 C {iopin.sym} 120 -240 0 0 {name=p2 lab=BOT}
@@ -13,25 +13,35 @@ C {ipin.sym} 240 -240 0 0 {name=p3 lab=BY0}
 C {ipin.sym} 360 -240 0 0 {name=p4 lab=BY1}
 C {ipin.sym} 480 -240 0 0 {name=p5 lab=BY2}
 C {ipin.sym} 600 -240 0 0 {name=p6 lab=SHORT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=RF0 L=3.0 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 0 0 0 {name=RF0 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 2 0 {name=l1 lab=TOP}
-C {lab_pin.sym} 100 30 2 0 {name=l2 lab=T2}
+C {lab_pin.sym} 100 30 2 0 {name=l2 lab=F1}
 C {lab_pin.sym} 80 0 0 0 {name=l3 lab=BOT}
-T {fixed part, half a unit: centres the code at ss 0 C and ff 85 C} 150 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 240 0 0 {name=R2_0 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 0 0 0 {name=RF1 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 -30 2 0 {name=lf1a lab=F1}
+C {lab_pin.sym} 520 30 2 0 {name=lf1b lab=F2}
+C {lab_pin.sym} 500 0 0 0 {name=lf1c lab=BOT}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 0 0 0 {name=RF2 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 940 -30 2 0 {name=lf2a lab=F2}
+C {lab_pin.sym} 940 30 2 0 {name=lf2b lab=T2}
+C {lab_pin.sym} 920 0 0 0 {name=lf2c lab=BOT}
+T {fixed part, three units: centres the code in the rect loop
+at ss 0 C and ff 85 C on the drawn half} 150 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 240 0 0 {name=R2_0 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 210 2 0 {name=l19 lab=T2}
 C {lab_pin.sym} 100 270 2 0 {name=l20 lab=S2_1}
 C {lab_pin.sym} 80 240 0 0 {name=l21 lab=BOT}
-T {4R segment of units} 150 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 520 240 0 0 {name=R2_1 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {4R segment of units, L 9.59 for 10.5 kOhm: a smaller unit
+leaves the corners more than five codes apart} 150 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 240 0 0 {name=R2_1 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 210 2 0 {name=l22 lab=S2_1}
 C {lab_pin.sym} 520 270 2 0 {name=l23 lab=S2_2}
 C {lab_pin.sym} 500 240 0 0 {name=l24 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 240 0 0 {name=R2_2 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 240 0 0 {name=R2_2 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 940 210 2 0 {name=l25 lab=S2_2}
 C {lab_pin.sym} 940 270 2 0 {name=l26 lab=S2_3}
 C {lab_pin.sym} 920 240 0 0 {name=l27 lab=BOT}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1360 240 0 0 {name=R2_3 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 240 0 0 {name=R2_3 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 210 2 0 {name=l28 lab=S2_3}
 C {lab_pin.sym} 1360 270 2 0 {name=l29 lab=T1}
 C {lab_pin.sym} 1340 240 0 0 {name=l30 lab=BOT}
@@ -44,12 +54,12 @@ C {lab_pin.sym} 1760 240 0 0 {name=l32 lab=BY2}
 C {lab_pin.sym} 1800 270 2 0 {name=l33 lab=T1}
 C {lab_pin.sym} 1800 240 2 0 {name=l34 lab=BOT}
 T {Ron under a tenth of 4R at VCTL 1.9 V} 1830 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 240 0 0 {name=R1_0 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 240 0 0 {name=R1_0 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 210 2 0 {name=l35 lab=T1}
 C {lab_pin.sym} 2200 270 2 0 {name=l36 lab=S1_1}
 C {lab_pin.sym} 2180 240 0 0 {name=l37 lab=BOT}
 T {2R segment of units} 2250 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 480 0 0 {name=R1_1 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 480 0 0 {name=R1_1 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 450 2 0 {name=l38 lab=S1_1}
 C {lab_pin.sym} 100 510 2 0 {name=l39 lab=T0}
 C {lab_pin.sym} 80 480 0 0 {name=l40 lab=BOT}
@@ -62,7 +72,7 @@ C {lab_pin.sym} 500 480 0 0 {name=l42 lab=BY1}
 C {lab_pin.sym} 540 510 2 0 {name=l43 lab=T0}
 C {lab_pin.sym} 540 480 2 0 {name=l44 lab=BOT}
 T {Ron under a tenth of 2R at VCTL 1.9 V} 570 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 940 480 0 0 {name=R0_0 L=6.07 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 940 480 0 0 {name=R0_0 L=9.59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 940 450 2 0 {name=l45 lab=T0}
 C {lab_pin.sym} 940 510 2 0 {name=l46 lab=BOT}
 C {lab_pin.sym} 920 480 0 0 {name=l47 lab=BOT}

@@ -264,18 +264,92 @@ are from schematic simulations of the block bench named, at tt unless stated.
    reversed by more than 2 mV, about 0.3 mA at full drive.
 
 6.6 PMOS pair held on past the output
-   Read this way, the PMOS pair conducts in reverse for about 7 ns a cycle
-   at tt (rect deck at 3.0 V peak, codes 4 and 1, schematic), both
-   NMOS for none. Once an NMOS opens, its terminal rises only as the tank
-   swings, so the cross-coupled PMOS on the other side stays on while its
-   own terminal sits a few millivolts below VRECT. Its channel then returns
-   0.2 to 0.45 mA from VRECT into the tank, which charges the rising
-   terminal, about 2 pF by that current and the terminal's slope of
-   0.22 V/ns (the opposite PMOS gate is most of it). The device
-   current from the schematic run exceeds 2% of the peak for about 5 ns of
-   that window, and on the extracted half the figure is 7.9 ns. A fix
-   needs the PMOS gates driven apart from the opposite terminal, which the
-   architecture does not provide.
+   Read this way, the PMOS pair conducts in reverse for 7.9 ns a cycle at
+   tt and 9.6 ns at ss_hot (rect bench, 3.0 V peak, extracted half, after
+   calibration), and the NMOS switches for at most 0.4 ns. When NMOS b
+   opens at the end of the AC1 half cycle, MP1 is still fully on, because
+   its gate is AC2 and AC2 is at ground. MP1 then holds AC1 at VRECT, and
+   the tank voltage, which goes on falling, lifts AC2 instead. The current
+   that charges AC2 is drawn from VRECT through MP1 in reverse, and MP1
+   turns off only once AC2 has risen to VRECT less |Vtp|, which is when the
+   tank voltage has fallen to |Vtp|. The length of the interval is
+   therefore set by the tank's swing and not by the switches. For a tank
+   peak Vpk it is (acos(|Vtp|/Vpk) - acos(VRECT/Vpk))/omega, 10.7 ns at tt.
+   The terminal capacitance and the slope of the tank voltage set only the
+   current, which starts near zero when the NMOS opens at the current's
+   zero and grows with the slope. The measurement counts the interval only
+   once the drain-source voltage has passed 2 mV, which MP1's rising
+   current and falling drive reach with the tank voltage near 2.4 V.
+
+   The table below gives the figures read from the last cycle of the
+   window of the CI deck at tt (codes 6 and 7), with the current taken from
+   the terminal probe while AC1 is held.
+
+   ====================================================  ================
+   figure (rect bench, tt, extracted half)               value
+   ====================================================  ================
+   tank peak, VRECT, |Vtp| of the probe device, V         3.00, 2.83, 0.96
+   MP1 reversed at any drain-source voltage, ns          12.4
+   MP1 reversed by more than 2 mV (the figure), ns       7.97
+   rise of AC2 while MP1 is reversed, V                  1.87
+   slope of AC2, V/ns                                    0.03 to 0.25
+   reverse current, mA                                   0.1 to 0.78
+   terminal capacitance, charge over rise, pF            3.45
+   MP1 channel resistance, Ohm                           3.5 to 13
+   reverse charge per half cycle, pC                     6.6
+   mean reverse current of the pair, uA                  180
+   power carried back from VRECT, mW                     0.51
+   share of the output power (8.03 mW)                   6.4%
+   loss in MP1's channel while reversed, uW              1.4
+   ====================================================  ================
+
+   The charge carried back is the charge that the rising terminal needs in
+   any case, so it is not lost in the channel. It is delivered once more in
+   the forward path, which adds 6.4% to the forward charge of each cycle
+   and its conduction loss. At ss_hot the terminal holds 3.9 pF, carries
+   7.2 pC a half cycle and the share is 7.0%.
+
+   Two sizes were tried in the rect run at tt and ss_hot, each with the
+   same deck and calibration, and are compared with the unchanged circuit
+   in the table below, where the charge is MP1's reverse charge per half
+   cycle. The power PMOS 1.5 times wider (four instances of
+   975 um, nf 39) lowers MP1's resistance, so the same current stays under
+   2 mV for longer and the figure falls by 0.6 to 0.7 ns. Its gate adds to
+   the opposite terminal, which now holds 4.8 pF at tt, so the whole
+   reverse interval lengthens and the charge carried back grows by 40%.
+   PCE rises by 0.7 points through the lower on-resistance. The power NMOS
+   narrowed to 370 um (nf 37, in the extracted netlist only, since the
+   drawn half was left as it is) removes about 0.1 pF. It moves the figure
+   by -0.1 ns at tt, and by +0.3 ns at ss_hot, where the off code is pinned
+   at 7 and the weaker switch opens later against its current (NMOS 1.2 ns).
+   PCE falls by 0.09 and 0.29 points. Of the 3.45 pF on a terminal,
+   2.8 pF scales with the PMOS width (MP1's gate and MP2's drain), so no
+   sizing of the pair or of the NMOS can shorten an interval that the tank
+   sets. Neither change was kept. The wider PMOS lowers the figure only
+   through the 2 mV margin while it carries more charge back, and leaves
+   the row 5.8 ns over its limit. Its PCE gain (82.12% against 81.40% at
+   ff_hot) comes with a larger input capacitance, which the tuning of the
+   coil would have to follow.
+
+   ======================  =======  =====  ===========  ===========  ==========
+   circuit                 corner   PCE    PMOS 1, 2    NMOS a, b    charge
+                                    %      ns           ns           pC
+   ======================  =======  =====  ===========  ===========  ==========
+   unchanged               tt       84.08  7.97, 7.86   0, 0         6.6
+   unchanged               ss_hot   82.94  9.56, 9.54   0.30, 0.41   7.2
+   unchanged               ff_hot   81.40  8.98, 8.96   0, 0
+   PMOS 1.5 times wider    tt       84.77  7.26, 7.25   0, 0         9.3
+   PMOS 1.5 times wider    ss_hot   83.69  8.96, 8.96   0.77, 0.71   10.1
+   PMOS 1.5 times wider    ff_hot   82.12  8.33, 8.33   0, 0
+   NMOS 370 um             tt       84.00  7.86, 7.85   0, 0         6.6
+   NMOS 370 um             ss_hot   82.65  9.88, 9.88   1.19, 1.17   7.8
+   ======================  =======  =====  ===========  ===========  ==========
+
+   The interval ends only when the PMOS gate leaves the opposite terminal's
+   voltage, so the row needs the PMOS gates driven apart from the opposite
+   terminal (a comparator-driven PMOS, or a gate offset that turns the
+   PMOS off as the current crosses zero), which is a change of the
+   architecture.
 
 6.7 XSPICE devices cut the transient tolerance
    With rect_cal in the rect bench through d_cosim, the first 1.5 us at tt

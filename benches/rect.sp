@@ -17,6 +17,13 @@
 * Fixed-code rows judge gate pulses only and set a shorter run.
 .param tstop=6.0u tmax=400p
 
+* Up to tfine the calibrated run takes ten times the default charge
+* tolerance, which keeps the codes and the search's end and takes about
+* 30% fewer iterations. The last 1.55 us, a microsecond of settling and
+* the window, run at the default 1e-14. Fixed-code runs have tfine at 0,
+* so they stop at the first timepoint and take the default from there.
+.param tsettle=1.55u tfine={cal*(tstop-tsettle)}
+
 * source and terminal probe
 xsource  src1 ac2 coil_level vpk={vpk}
 viin     src1 ac1 0
@@ -67,7 +74,11 @@ xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.
 * step moves PCE by 0.11 points and reverse conduction by 0.12 ns, and a
 * 1 ns step let single cycles spike. reltol stays at 1e-3, because 2e-3
 * moves reverse conduction by 0.37 ns.
-.option xtrtol=7
+.option xtrtol=7 chgtol=1e-13
+
+* stage switch time, read by the control block
+vfine    fine 0 {tfine}
+
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp)
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp) v(cal_busy) v(gate_a) v(gate_b)
 +     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source)
@@ -78,7 +89,15 @@ xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* search at the loose charge tolerance, then the window at the default
+let tfine = @vfine[dc]
+stop when time > $&tfine
 run
+delete all
+option chgtol=1e-14
+resume
+
 let clock_a = v(gate_a)
 let clock_b = v(gate_b)
 let vin = v(ac1) - v(ac2)

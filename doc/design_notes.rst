@@ -447,6 +447,69 @@ are from schematic simulations of the block bench named, at tt unless stated.
    exactly zero at the start, which voided the run. Each ratio is now taken
    at 40 ns only.
 
+6.18 Search run at a looser charge tolerance
+   One calibrated rect run at tt took 180 CPU seconds in CI against 120,
+   and 170 s on the design machine beside one other run. It takes about
+   135,000 Newton iterations, 4.7 a timepoint, and a fifth of its
+   timepoints are rejected. Its steps are set by the truncation error of
+   the small capacitances in the comparators, drivers and sequencers, not
+   by the 400 ps largest step: the steps held at 400 ps cost under two
+   iterations each. With the charge floor chgtol at 1e-13 C instead of the
+   default 1e-14 C the whole run took 86,700 iterations and 1,000 rejected
+   timepoints instead of 6,000, but PCE moved by 0.16 points and reverse
+   conduction by up to 0.18 ns.
+
+   The rect deck therefore runs in two stages. Through the wait and the
+   search, up to 1.55 us before the end, chgtol is 1e-13. The control
+   block then stops the run, restores 1e-14 and resumes it, so the last
+   microsecond of settling and the eight measured cycles run at the
+   default. Fixed-code runs have the switch at 0 and take the default from
+   their first timepoint on. The table below compares each attempt with the earlier deck (rect bench, tt, 3.0 V,
+   extracted half, one run beside at most one other on the design machine,
+   CPU as user plus system time). The reference's worst PMOS cycle,
+   7.97 ns, stands 0.1 ns above its other seven cycles (7.80 to 7.87 ns),
+   which is the jitter of the figure from one cycle to the next.
+
+   ==============================  =====  =====  ===========  =====  ======
+   deck                            CPU s  PCE %  PMOS 1, 2    codes  end
+                                                 ns                  cycle
+   ==============================  =====  =====  ===========  =====  ======
+   reference                       170    84.08  7.97, 7.86   6, 7   58.977
+   bypass=1                        149    84.21  7.93, 7.91   6, 7   58.976
+   tmax 1 ns up to 4.45 us         193    83.62  7.78, 7.81   3, 7   61.993
+   tmax 800 ps up to 4.45 us       191    83.37  7.74, 7.75   2, 7   58.982
+   chgtol 3e-14 throughout         134    83.99  7.88, 8.00   6, 7   58.979
+   chgtol 1e-13 throughout         107    83.92  8.06, 8.04   6, 7   58.975
+   chgtol 1e-12, then default      123    84.19  7.88, 7.87   7, 7   58.981
+   chgtol 3e-13, then default      106    84.09  7.88, 7.87   6, 7   58.981
+   chgtol 1e-13, then default      110    84.10  7.87, 7.87   6, 7   58.974
+   ==============================  =====  =====  ===========  =====  ======
+
+   The kept deck (last row) moves VCR from 0.9444 to 0.9443, control power
+   from 1.042 to 1.042 mW and the drift from 0.011% to 0.006%, and the
+   NMOS switches stay at 0 ns. At ff_hot it takes 98,900 iterations
+   against 126,800, with the same codes (5 and 3) and PCE 81.42% against
+   81.40%, PMOS 8.95 and 8.96 ns against 8.98 and 8.96 ns. Between 1e-13
+   and 3e-13 the cost barely changes, and 1e-12 changed the on code, so
+   the factor of ten keeps a margin. A larger tmax during the search also
+   changed the codes and saves little, since the timepoints it removes are
+   cheap. KLU ran slower than the default solver, and abstol
+   1e-9, vntol 1e-5, itl4 of 6 or 20, the level loop's peak detector and
+   the calibration logic's bridges changed the iteration count by under 6%.
+   Gear integration took 50% more iterations. The CPU figures move by
+   10 to 20% with the load that other runs put on the machine, so the
+   iteration counts are the firmer comparison.
+
+   The same two stages with the tolerance set in the control block, and
+   the switch source placed elsewhere in the deck, gave PCE 84.10% and
+   PMOS 7.86 and 7.87 ns, within 0.02 ns of the kept deck. The means over
+   the eight cycles stay within 0.03 ns of the reference's 7.85 and
+   7.83 ns. At ss_cold the kept deck
+   settles at codes 6 and 7 by cycle 59.0, with PCE 84.94%, PMOS 7.59 ns
+   and 0.006% of drift, and no reference run was made there. The three
+   fixed-code rows at tt keep one gate pulse per cycle, and the PCE of
+   those 4 us runs, which no row judges, moved by up to 0.1 point.
+
 7. Drawn half core
 ==================
 

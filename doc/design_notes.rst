@@ -92,15 +92,94 @@ are from schematic simulations of the block bench named, at tt unless stated.
    0 ns at all four corners (sequencer bench, second attempt).
 2.11 Trip spread set by the mirrors
    Over 30 mismatch seeds at tt the comparator's static turn-off trip
-   spreads with a sigma of 10.6 mV (comparator_offset bench, schematic),
-   1.7 steps of the off ladder, against the plan's 2 mV. By hand the
-   input pair (W 34 um, L 1 um) accounts for about 1.5 mV of it, and the
-   rest comes from the current mirrors and sinks that decide the trip
-   (W 1 to 2 um, L 0.5 to 1 um), whose threshold spread moves the trip
-   current by several percent. They need about sixteen times their area,
-   which loads VP and Y, so the fix waits for the comparator's next
-   sizing. The input noise is small beside it: 0.32 mV rms, estimated from
-   .noise at the trip.
+   spread with a sigma of 10.6 mV in the first sizing (comparator_offset
+   bench, schematic), 1.7 steps of the off ladder, against the plan's 2 mV.
+   The kit models mismatch in the 5 V devices as a threshold shift alone,
+   with a sigma of 8.2 mV um / sqrt(WL) for the NMOS and 12 mV um / sqrt(WL)
+   for the PMOS, and in res_high_po as 2.06% of the body and 6.3% of the
+   head. Each device's threshold, and each resistor, was moved by one sigma
+   alone in the bench's DC sweep with every other device nominal. Summed
+   with each seed's own draws, these shifts reproduce the 30-seed figure
+   to 0.03 mV (10.62 against 10.64 mV, and 6.93 against 6.92 mV for
+   attempt 3 below), so the table below is the whole of the spread.
+
+   A current error in a device that sets the trip moves it by about
+   0.11 V per unit of relative current. Half of that is the pair's
+   1/(gm/I) (gm/I is 17 /V), and the other half is the off ladder's drop
+   at code 4 (53 mV), which scales with MN2's current. The 2 um mirror
+   devices (gm/I of 5.7 /V) therefore move the trip by 8.3 mV per sigma.
+   MPM1 and MPM2 each carry half of Y's pull-up and count half, and MNG and
+   MNK cancel each other's share of the current in G but not their own
+   spread. The table gives the trip shift per sigma and the share of the
+   variance for the first sizing, which is the one drawn, and for
+   attempt 3.
+
+   ==========  ============  =========  =====  ============  =========  =====
+   device      first W/L     mV/sigma   share  attempt 3     mV/sigma   share
+   ==========  ============  =========  =====  ============  =========  =====
+   MPD         2/0.5         8.31       45%    2/0.75        5.38       46%
+   MPM1        2/0.5         4.32       12%    2/0.75        2.78       12%
+   MPM2        2/0.5         4.32       12%    2/0.75        2.78       12%
+   MNB         1/1           4.27       12%    2/2, nf 2     2.06       7%
+   MNS1        1/1           2.17       3%     2/2, nf 2     1.05       2%
+   MNS2        1/1           2.17       3%     2/2, nf 2     1.05       2%
+   MPB         4/2           1.94       3%     4/2           1.98       6%
+   MNK         1/1           1.90       2%     4/4           0.51       0.4%
+   MNG         1/1           1.90       2%     4/4           0.51       0.4%
+   MN2         34/1          1.41       1%     34/1          1.40       3%
+   MN1         34/1          1.38       1%     34/1          1.40       3%
+   bias diode  4/2           1.06       1%     4/2           1.02       2%
+   MP1         4/2           0.91       1%     4/2           0.92       1%
+   MPG         4/2           0.90       1%     4/2           0.95       1%
+   MPK         4/2           0.89       1%     4/2           0.93       1%
+   off ladder  16 resistors  0.39       0.1%   unchanged     0.40       0.2%
+   MNI, MPI    0.42, 1/0.5   0.42       0.1%   unchanged     0.22       0.1%
+   total                     12.36                           7.94
+   ==========  ============  =========  =====  ============  =========  =====
+
+   The bias diode is the bench's stand-in for the bias block's output
+   (W 4 um, L 2 um), and the total is the expected sigma, while the row
+   reads the 30 fixed seeds. In strong inversion a current source's spread
+   falls as 1/L whatever its width, so the static devices took long L at
+   the same W/L. MNS1 and MNS2 stay at 1 um fingers because their drains
+   load Y, and MNB keeps their size so that the sinks still copy it
+   exactly. A 4 um sink on Y alone slowed the ramp delay by 0.45 ns. MP1
+   and MPB keep the bias block's unit so that their currents still follow
+   it. The mirror on VP sets both the spread and the speed, and the
+   attempts below differ mainly in its length. The delays are from the
+   comparator bench at tt and VCTL 1.9 V, and turn_on is the half_core
+   bench at ff_hot.
+
+   =======  ===================================  =====  =====  =====  ========  ========
+   attempt  sizes                                sigma  ramp   10 mV  turn_on   turn_on
+                                                 mV     ns     ns     sch., ns  ext., ns
+   =======  ===================================  =====  =====  =====  ========  ========
+   1        first sizing                         10.64  1.77   3.06   -0.07     0.82
+   2        MNK, MNG 4/4; MNB, MNS1, MNS2 2/2    9.61   1.88   3.26   -0.02
+   3        as 2, mirror 2/0.75                  6.92   2.12   3.72   0.32      1.13
+   4        as 2, mirror 2/1                     5.85   2.37   4.35   0.46
+   =======  ===================================  =====  =====  =====  ========  ========
+
+   None of the attempts is in the drawn half. Attempt 3 lowers the spread
+   by a third, but across tt, ss_cold and ff_hot it lengthens the ramp
+   delay from 1.73 to 2.09 ns to 2.12 to 2.43 ns and the 10 mV delay from
+   2.97 to 3.61 ns to 3.44 to 4.37 ns. On the extracted half that is one
+   to three codes of both trims, while the ranges centred on the
+   extraction keep 0.2 to 0.9 code of margin (7.14). Attempt 4 gains
+   1.1 mV more for 0.64 ns more at a 10 mV overdrive, and mirrors of 2/2 or
+   4/2 no longer switch at VCTL 1.9 V or take 9 ns. The low-supply rows
+   keep 27.6 mV of on step and 1.90 V of output with attempt 3, and its
+   noise estimate is 0.19 mV rms against 0.32 mV. A resize for matching
+   must come with the trims set again on the extraction.
+
+   The 2 mV of the plan cannot be reached by the comparator's other
+   devices. On the 30 seeds the input pair alone spreads by 1.89 mV, the
+   bias diode by 1.26 mV and the off ladder by 0.37 mV, 2.24 mV together
+   with every other device ideal. By hand, a mirror of 1 mV would need about
+   27 um2 a device at 0.6 V of overdrive, some 150 fF on VP and a time
+   constant near 5 ns. Meeting the row needs a larger input pair (four
+   times its area halves its share), a larger bias unit, and a gain stage
+   whose mirror is not on the fast path.
 
 
 3. Sign path

@@ -169,8 +169,14 @@ are from schematic simulations of the block bench named, at tt unless stated.
    1.1 mV more for 0.64 ns more at a 10 mV overdrive, and mirrors of 2/2 or
    4/2 no longer switch at VCTL 1.9 V or take 9 ns. The low-supply rows
    keep 27.6 mV of on step and 1.90 V of output with attempt 3, and its
-   noise estimate is 0.19 mV rms against 0.32 mV. A resize for matching
-   must come with the trims set again on the extraction.
+   noise estimate is 0.19 mV rms against 0.32 mV. With attempt 3 on the
+   extracted half the off code that centres the turn-off moved beyond 7 at
+   ss_cold (off current still -1.85 mA at code 7) and to 1.48 at ff_hot,
+   and the on code to 7.05 and 2.15 (codescan), so it was not kept.
+   Because the mirror's matching and its bandwidth trade against each
+   other at a given current, a comparator that meets 2 mV at the present
+   speed needs its branch currents and devices scaled up together, with
+   the ladders' units scaled down to keep their steps.
 
    The 2 mV of the plan cannot be reached by the comparator's other
    devices. On the 30 seeds the input pair alone spreads by 1.89 mV, the

@@ -87,11 +87,11 @@ The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/c
 
 ## Drawn half core
 
-half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and the turn-off ladder's bodies are on GND, with an n-well ring at VCTL round its junctions. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then both ladders, each drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and the turn-off ladder's bodies are on GND, with an n-well ring at VCTL round its junctions. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
 
 ![half_core layout](doc/half_core_layout.png)
 
-`signoff run signoff/half_core.toml` checks DRC (KLayout and Magic), LVS, the planted open finger, and the turn-on on a 0.19 V/ns drain ramp at tt, ss_cold and ff_hot. Magic extracts each finger as a device of its own, so `make extracted` writes the project's extraction, in which the fingers that the schematic draws as one device are merged back (`layout/merge_fingers.py`); the rect benches simulate that netlist, and signoff checks that it matches the schematic. `make picture` redraws the picture above.
+`signoff run signoff/half_core.toml` checks DRC (KLayout and Magic), LVS, the planted open finger, and the turn-on at on code 4 at tt, ss_cold and ff_hot, on a drain ramp at the slope of the rect bench's terminal (the input peak times 2 pi 13.56 MHz) with VCTL at 0.87 of the input peak. Magic extracts each finger as a device of its own, so `make extracted` writes the project's extraction, in which the fingers that the schematic draws as one device are merged back (`layout/merge_fingers.py`); the rect benches simulate that netlist, and signoff checks that it matches the schematic. `make picture` redraws the picture above.
 
 ## Ports
 

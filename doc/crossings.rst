@@ -55,11 +55,13 @@ The control supply of each block bench is 0.87 of the input peak.
 
 The comparator, sequencer, gate driver, sampling, bias, level shifter and
 power-stage benches ran at the six corners of table 1 with every row that
-applies to them. Of the 84 row results, 78 were met. The sampling bench was
-run again at the six corners after the sample delay became a ramp-driven
-replica (design note 3.2), and dr3_sampling_instant is now met at all of
-them (-0.003 to +0.106 ns, schematic). Table 2 lists the five results still
-missed.
+applies to them. Of the 84 row results of that run, 78 were met. The
+sampling bench was run again at the six corners after the sample delay
+became a ramp-driven replica (design note 3.2), and dr3_sampling_instant is
+now met at all of them (-0.003 to +0.106 ns, schematic). The bias bench was
+run again at the six corners after the start-up's sensor was widened
+(design note 4.6), and bias_supply_kick is now met at all of them (109.8 to
+137.3 ns, schematic). Table 2 lists the four results still missed.
 
 .. list-table:: Table 2. Rows missed at a crossing
    :header-rows: 1
@@ -76,12 +78,6 @@ missed.
      - Listed. With slow transistors and fast passives the unlock's RC
        delay ends before the on-offset is back, the case of design note
        2.10 at another corner.
-   * - bias_supply_kick (bias)
-     - ss_cold_3v6
-     - 561 ns
-     - 500 ns
-     - Listed. The bias loop settles more slowly after a supply step at the
-       slow cold corner with the highest control supply.
    * - dr5_on_resistance_typical (power_stage)
      - ff_hot_2v8, ff_passive_high_2v8, ff_passive_high_3v6
      - 14.26 Ohm

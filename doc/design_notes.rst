@@ -290,6 +290,67 @@ are from schematic simulations of the block bench named, at tt unless stated.
    state at risk. A long NMOS held from the latch's high node now keeps it
    low.
 
+4.6 Start-up left on at 3.6 V peak
+   At ss_cold_3v6 (corner crossings, table 1) the bias took 561 ns to
+   settle to 1% after the 0.1 V step of VCTL, against 500 ns. The
+   start-up's pull-up draws 1.31 uA at VCTL of 3.13 V, ss and 0 C, because
+   its source-gate voltage is the whole of VCTL, while the quarter-size
+   sensor could sink only 1.28 uA there. The start gate therefore sat at
+   0.85 V and Mstart kept injecting 0.89 uA into the PMOS gate node, 16%
+   of the core current. This closes a second loop around the beta
+   multiplier, from the core current through gate_n, the sensor and the
+   start gate back to Mstart. Its gain is high (Mstart 18 uS, sensor
+   15 uS, start gate held by 0.53 uS of the clamp in weak inversion), so
+   after the step it rang at 15 MHz and decayed with a time constant of
+   0.79 us. The current also moved 8.8% for the 0.1 V step, against 0.8
+   to 1.4% at the four corners, because the injected part follows the
+   pull-up and so VCTL. The start-up was partly on at ss_passive_low_3v6
+   (start gate 0.30 V, 288 ns) and ff_passive_high_3v6 (0.58 V) as well.
+   At ss_cold with VCTL of 3.4 V the kick took 1.86 us and the start from
+   the ramp did not come within 5% in 12 us.
+
+   With the start-up off, the kick settles with the core's own time
+   constant, about 46 ns at tt. From the operating point it is set by
+   gate_n (0.91 pF of gate against the 57 uS of Mdiode_n, 16 ns) and
+   gate_p (0.46 pF against the 51 uS of Mmirror_a, 9 ns), slowed by the
+   core's loop gain of about one half. No compensation is needed and the
+   core is unchanged.
+
+   The sensor is now half of Mdiode_n (W 6 um, L 3 um). It can sink
+   2.1 uA at ss_cold_3v6 against the pull-up's 1.31 uA, so the start gate
+   falls to 68 mV and Mstart carries 0.2 pA. With VCTL of 3.4 V the start
+   gate stays at 100 mV at ss_cold and 83 mV at ff_passive_high_3v6. The
+   sensor carries none of the core current, so the output current at the
+   four corners moved by less than 0.01%, and it adds 28 fF to gate_n.
+   Where the start-up had been on, the current now falls to the core's
+   own value (8.69 uA at ss_cold_3v6, 10.63 uA at ff_passive_high_3v6).
+   The bias bench (schematic, no mismatch) gives the figures below,
+   before and after the change.
+
+   ====================  ==========  ==========  =========  =========  =========
+   corner                kick ns     kick ns     current    current    overshoot
+                         before      after       uA before  uA after   % after
+   ====================  ==========  ==========  =========  =========  =========
+   tt                    126.5       126.9       10.274     10.274     6.8
+   ss_cold               143.0       143.1       7.879      7.879      8.3
+   ss_hot                134.6       135.5       10.300     10.300     6.0
+   ff_hot                105.6       106.0       15.493     15.493     4.9
+   ss_cold_3v6           561.2       137.3       11.759     8.688      7.8
+   ff_hot_2v8            109.1       109.8       14.572     14.572     5.0
+   ss_passive_low_2v8    116.0       116.7       11.390     11.390     6.8
+   ss_passive_low_3v6    288.1       111.3       12.500     12.500     6.5
+   ff_passive_high_2v8   134.9       135.7       9.994      9.994      6.1
+   ff_passive_high_3v6   127.6       131.2       11.622     10.631     6.0
+   ====================  ==========  ==========  =========  =========  =========
+
+   Ringing after the kick is gone at every corner (under 0.001%), the
+   start from the ramp takes 1.57 to 2.04 us, the release settles in 204
+   to 282 ns at the four corners and BIAS_OK rises at 0.9 to 1.9 times the
+   final current. Power-down current and bias supply current are unchanged
+   at the four corners (0.054 nA and 32.38 uA at tt). The core itself
+   still moves the current by 25% from 1.9 to 3.4 V of VCTL at ss_cold
+   (7.25 to 9.04 uA), against 14.68 uA at 3.4 V before the change.
+
 5. Whole circuit
 ================
 

@@ -240,7 +240,7 @@ C {lab_pin.sym} 2120 -120 2 0 {name=l105 lab=startup_gate}
 C {lab_pin.sym} 2120 -180 2 0 {name=l106 lab=VCTL}
 C {lab_pin.sym} 2120 -150 2 0 {name=l107 lab=VCTL}
 C {lab_pin.sym} 2080 -150 0 0 {name=l108 lab=PD}
-T {W 0.42 L 20: about 0.4 uA at 2.6 V, off in PD} 2210 -160 0 0 0.15 0.15 {}
+T {W 0.42 L 20: 0.84 uA at 2.6 V, 1.3 uA at 3.1 V ss 0 C, off in PD} 2210 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -30 0 0 {name=Mstart_clamp W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,7 +259,7 @@ C {lab_pin.sym} 2120 120 2 0 {name=l114 lab=GND}
 C {lab_pin.sym} 2120 90 2 0 {name=l115 lab=GND}
 C {lab_pin.sym} 2080 90 0 0 {name=l116 lab=startup_gate}
 T {W 8 L 1: mirrors about 38 x the pull-up current} 2210 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 210 0 0 {name=Mstart_sense W=3 L=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 210 0 0 {name=Mstart_sense W=6 L=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 2120 180 2 0 {name=l117 lab=startup_gate}
 C {lab_pin.sym} 2120 240 2 0 {name=l118 lab=GND}
 C {lab_pin.sym} 2120 210 2 0 {name=l119 lab=GND}
 C {lab_pin.sym} 2080 210 0 0 {name=l120 lab=gate_n}
-T {quarter of Mdiode_n: outruns the pull-up} 2210 200 0 0 0.15 0.15 {}
+T {half of Mdiode_n: 2.1 uA, outruns the pull-up up to 3.4 V} 2210 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 330 0 0 {name=Mstart_clear W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -58,8 +58,11 @@ power-stage benches ran at the six corners of table 1 with every row that
 applies to them. Of the 84 row results, 78 were met. The sampling bench was
 run again at the six corners after the sample delay became a ramp-driven
 replica (design note 3.2), and dr3_sampling_instant is now met at all of
-them (-0.003 to +0.106 ns, schematic). Table 2 lists the five results still
-missed.
+them (-0.003 to +0.106 ns, schematic). The sequencer bench was run again at
+the six corners after its guard capacitor became an accumulation-mode PMOS
+(design note 2.12), and dr6_zero_offset_free and dr6_on_guard are now met at
+all of them (guard 1.79 to 2.47 ns, schematic). Table 2 lists the four
+results still missed.
 
 .. list-table:: Table 2. Rows missed at a crossing
    :header-rows: 1
@@ -69,13 +72,6 @@ missed.
      - Figure
      - Limit
      - Outcome
-   * - dr6_zero_offset_free (sequencer)
-     - ss_passive_low_3v6
-     - 0.139 ns
-     - 0 ns
-     - Listed. With slow transistors and fast passives the unlock's RC
-       delay ends before the on-offset is back, the case of design note
-       2.10 at another corner.
    * - bias_supply_kick (bias)
      - ss_cold_3v6
      - 561 ns

@@ -187,6 +187,50 @@ are from schematic simulations of the block bench named, at tt unless stated.
    times its area halves its share), a larger bias unit, and a gain stage
    whose mirror is not on the fast path.
 
+2.12 Driver free with no offset after a short pulse at ss with low passives
+   At the crossing of ss transistors, 0 C, low resistors and capacitors and
+   3.6 V peak the sequencer bench showed 0.139 ns in which the driver was
+   free with neither offset in. As in 2.10 the window lies in the 1.5 ns
+   pulse case and not in the unlock. The guard, res_high_po into MIM, had
+   fallen to 1.53 ns there, so SHORT_ON rose as the gate fell, while the
+   lock, set by gates alone, still took 0.165 ns to follow the gate. The
+   window closes only while the guard outlasts the pulse by more than the
+   lock delay. Because res_high_po and MIM move together over the passive
+   corners, a bare 37 k and 27 fF reached 0.46 of its step in 0.43 ns at
+   low passives and in 0.83 ns at ss_hot, and the guard spread from 1.53 to
+   2.67 ns over the ten corners, so a longer RC would have broken the
+   3 ns limit at ss_hot first. The guard capacitor is now a 4/3 PMOS with
+   gate on the guard node and source, drain and well at ground. It works in
+   accumulation, and its oxide capacitance does not move with the kit's
+   corners, which leaves the resistor's spread alone. A 4.5/3 device
+   (first attempt) closed the window with a guard of 1.89 to 2.76 ns, but
+   lengthened the guard at ss_cold by 0.15 ns, which moved the off code
+   there from 5.81 to 6.32 on the extracted half (codescan), out of its
+   range. At 4/3 the guard at ss_cold is 2.47 ns against 2.46 ns before,
+   and the figures below are from the sequencer bench on the schematic.
+
+   ===================  =========  ==========  ===========  =========
+   corner               guard, ns  lock, ns    free, ns     before
+   ===================  =========  ==========  ===========  =========
+   tt                   2.15       0.205       0            0
+   ss_cold              2.47       0.252       0            0
+   ss_hot               2.61       0.261       0            0
+   ff_hot               1.91       0.143       0            0
+   ss_cold_3v6          2.17       0.166       0            0
+   ff_hot_2v8           2.06       0.211       0            0
+   ss_passive_low_2v8   2.08       0.250       0            0
+   ss_passive_low_3v6   1.79       0.165       0            0.139
+   ff_passive_high_2v8  2.47       0.212       0            0
+   ff_passive_high_3v6  2.34       0.144       0            0
+   ===================  =========  ==========  ===========  =========
+
+   On the extracted half the on code centres at 5.11 at ss_cold and 1.38
+   at ff_hot, and the off code at 5.86 and 1.22, with off steps of 0.33 to
+   0.54 ns and 0.40 to 0.64 ns (codescan, sweeps 0 and 1). After a 1.5 ns
+   pulse at ss_passive_low_3v6 SHORT_ON still rises to 1.61 V, but only
+   after the lock is in, and the bench's own short-pulse check fails there
+   as it did before at that corner.
+
 
 3. Sign path
 ============

@@ -8,7 +8,7 @@ T {============================================================
 offset_sequencer.sch  offset sequence and lock from gate and AC
 ============================================================} -40 -520 0 0 0.4 0.4 {}
 T {LOCKB falls with the gate and rises only after AC has risen past about VCTL/2, so a half fires once per low phase of AC.} -40 -420 0 0 0.3 0.3 {}
-T {Every delay is res_high_po into MIM. The guard sense has a strong PMOS so that it trips near 0.6 VCTL, where the slow corner at 1.9 V lags least.} -40 -380 0 0 0.3 0.3 {}
+T {Every delay is res_high_po into MIM, except the guard, whose capacitor is a PMOS in accumulation because MIM and poly move together over the passive corners. The guard sense has a strong PMOS so that it trips near 0.6 VCTL, where the slow corner at 1.9 V lags least.} -40 -380 0 0 0.3 0.3 {}
 C {ipin.sym} 0 -240 0 0 {name=p1 lab=GATE}
 C {ipin.sym} 120 -240 0 0 {name=p2 lab=AC}
 C {opin.sym} 240 -240 0 0 {name=p3 lab=SHORT_ON}
@@ -65,11 +65,16 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2300 0 0 0 {name=RGUARD L=36 model=res_hig
 C {lab_pin.sym} 2300 -30 2 0 {name=l21 lab=GUARD_HIGH}
 C {lab_pin.sym} 2300 30 2 0 {name=l22 lab=GUARD}
 C {lab_pin.sym} 2280 0 0 0 {name=l23 lab=GND}
-T {37 k: t_on_guard with CGUARD} 2350 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 0 0 0 {name=CGUARD model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2740 -30 2 0 {name=l24 lab=GUARD}
-C {lab_pin.sym} 2740 30 2 0 {name=l25 lab=GND}
-T {27 fF MIM} 2790 -40 0 0 0.2 0.2 {}
+T {37 k: t_on_guard with MPGUARDCAP} 2350 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2740 0 0 0 {name=MPGUARDCAP W=4 L=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2760 -30 2 0 {name=l24 lab=GND}
+C {lab_pin.sym} 2720 0 0 0 {name=l25 lab=GUARD}
+C {lab_pin.sym} 2760 30 2 0 {name=l289 lab=GND}
+C {lab_pin.sym} 2760 0 2 0 {name=l290 lab=GND}
+T {4/3 in accumulation: oxide C, flat over corners; sized to keep the guard at ss_cold} 2790 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3180 0 0 0 {name=MNGUARD W=3 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

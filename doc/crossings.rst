@@ -59,9 +59,15 @@ applies to them. Of the 84 row results of that run, 78 were met. The
 sampling bench was run again at the six corners after the sample delay
 became a ramp-driven replica (design note 3.2), and dr3_sampling_instant is
 now met at all of them (-0.003 to +0.106 ns, schematic). The bias bench was
-run again at the six corners after the start-up's sensor was widened
-(design note 4.6), and bias_supply_kick is now met at all of them (109.8 to
-137.3 ns, schematic). Table 2 lists the four results still missed.
+run again after the start-up's sensor was widened (design note 4.6), and
+bias_supply_kick is now met at all six (109.8 to 137.3 ns, schematic). The
+sequencer bench was run again after its guard capacitor became an
+accumulation-mode PMOS (design note 2.12), and dr6_zero_offset_free and
+dr6_on_guard are now met at all six (guard 1.79 to 2.47 ns, schematic). The
+comparator bench was run again after the ladders were re-set (design note
+7.14), and its two low-supply rows are met at all six (on step 11.0 mV or
+more, output 1.90 V, schematic). Table 2 lists the three results still
+missed, all of one row.
 
 .. list-table:: Table 2. Rows missed at a crossing
    :header-rows: 1
@@ -71,13 +77,6 @@ run again at the six corners after the start-up's sensor was widened
      - Figure
      - Limit
      - Outcome
-   * - dr6_zero_offset_free (sequencer)
-     - ss_passive_low_3v6
-     - 0.139 ns
-     - 0 ns
-     - Listed. With slow transistors and fast passives the unlock's RC
-       delay ends before the on-offset is back, the case of design note
-       2.10 at another corner.
    * - dr5_on_resistance_typical (power_stage)
      - ff_hot_2v8, ff_passive_high_2v8, ff_passive_high_3v6
      - 14.26 Ohm

@@ -176,7 +176,10 @@ are from schematic simulations of the block bench named, at tt unless stated.
    Because the mirror's matching and its bandwidth trade against each
    other at a given current, a comparator that meets 2 mV at the present
    speed needs its branch currents and devices scaled up together, with
-   the ladders' units scaled down to keep their steps.
+   the ladders' units scaled down to keep their steps. After the off
+   ladder was re-set on the extraction (7.14) the first sizing spreads by
+   12.7 mV (CI run), because the ladder's larger drop at code 4 follows
+   MN2's current.
 
    The 2 mV of the plan cannot be reached by the comparator's other
    devices. On the 30 seeds the input pair alone spreads by 1.89 mV, the
@@ -1035,6 +1038,22 @@ are from schematic simulations of the block bench named, at tt unless stated.
    0.39 code at ss_cold. With the on unit at 10.5 kOhm the low-supply on trip still
    rises by 11.0 mV or more a code at VCTL 1.9 V and ss_cold (comparator
    bench), against 10 mV.
+
+7.15 Calibrated on codes below the scan's centre
+   In the CI run with the re-set ladders the calibrated rect runs ended
+   with on codes 0 to 2 at every corner and seed, and off codes 4 at tt, 7
+   at ss_cold and ss_hot and 1 to 2 at ff_hot, while the code scan centres
+   the on code at 5.10 at ss_cold and 1.35 at ff_hot and the off code at
+   5.73, 1.25 and 2.96 at tt. The scan takes the drain at the moment the
+   gate passes 0.8 V, and the search takes the sign detector's reading at
+   the sample delay's instant, so the two need not agree, and the first
+   circuit's runs also found on codes about two below the scan. The
+   calibrated runs meet PCE, VCR, one pulse a cycle and the NMOS part of
+   reverse conduction at every corner (the NMOS switches read at most
+   0.17 ns on any seed), so the offset between the two criteria costs
+   little here. No run has yet separated the sign detector's own trip from
+   the sampling instant at the on edge, and no row judges the agreement;
+   the model bench, which fits the delays per corner, is the place for it.
 
 8. Calibration logic
 ====================

@@ -233,11 +233,11 @@ run for each and its result.
        margin, a gate between the threshold and 0.3 of VCTL counts, and a
        PMOS held on past the output reads its length. reverse_conduction at
        every corner with three seeds.
-     - Tests pass. In CI (extracted half, after calibration) the NMOS
-       switches read 0 to 0.41 ns on the nominal runs and up to 4.31 ns on
-       a mismatch seed, while the PMOS pair conducts in reverse for 7.6 to
-       12.7 ns a cycle at every corner (design notes, 6.6), so the row is
-       not met (pending).
+     - Tests pass. In CI (extracted half, after calibration, ladders
+       re-set on the extraction) the NMOS switches read 0 on the nominal
+       runs and at most 0.17 ns on a mismatch seed, while the PMOS pair
+       conducts in reverse for 7.4 to 9.3 ns a cycle at every corner
+       (design notes, 6.6), so the row is not met (pending, three attempts).
    * - C2
      - Every off code opened the switch about 2 ns early, and one code
        moved the edge by under 0.1 ns at the high codes.
@@ -313,8 +313,9 @@ run for each and its result.
        1.5 us, the forced-code runs stop at 4 us, and the extracted half's
        fingers are merged back into devices (7.7).
      - CPU minutes of the whole .ci/run, measured in a clean clone.
-     - 128.7 CPU minutes and 18.0 minutes on 8 cores, within 140. One
-       calibrated rect run at tt took 180 CPU seconds beside seven others,
+     - 120.0 CPU minutes and 16.9 minutes on 8 cores, within 140, after
+       the search was run at a looser charge tolerance (6.18). One
+       calibrated rect run at tt took 145 CPU seconds beside seven others,
        over the 2 minutes aimed at (pending, ci_time).
 
 5. Review of the changed plan
@@ -364,10 +365,11 @@ what it showed and what was done.
      - Open. A code of each half's own is the fix if the seeded runs miss.
      - reverse_conduction with three seeds at every corner, and row
        comparator_offset_sigma (30 seeds).
-     - Missed. On the extracted half the NMOS switches read up to 4.31 ns
-       on a mismatch seed (ss_hot), with the off code pinned at 7, and the
-       comparator's trip spreads with a sigma of 10.6 mV, not 2 mV
-       (comparator_offset, 30 seeds). Both are pending.
+     - Partly met. On the extracted half with the re-set ladders the NMOS
+       switches read at most 0.17 ns on any of the twelve seeds, but the
+       comparator's trip spreads with a sigma of 12.7 mV, not 2 mV
+       (comparator_offset, 30 seeds, pending), and the PMOS pair keeps
+       reverse_conduction open.
    * - R3.4
      - In power-down with the coil driving, the 120 fF neutraliser drives
        node K with every AC edge while the bias and K's clamp are off.

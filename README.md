@@ -28,22 +28,20 @@ The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the t
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| PCE at 3.0 V peak, % (rect) | at least 75 | 84.1 | 84.9 | 82.9 | 81.4 |
-| VCR at 2.8, 3.0 and 3.6 V peak (rect) | at least 0.85 | 0.941, 0.944, 0.950 | 0.940, 0.946, 0.947 | 0.926, 0.932, 0.941 | 0.933, 0.938, 0.945 |
-| reverse conduction at 3.0 V, worst switch, nominal and worst of 3 seeds, ns (rect) | at most 1.5 | **7.97, 11.6** | **7.62, 9.00** (a) | **9.56, 12.7** | **8.98, 9.93** |
-| the same, NMOS switches alone, ns (rect) | | 0, 3.74 | 0, 1.60 (a) | 0.41, 4.31 | 0, 1.42 |
+| PCE at 3.0 V peak, % (rect) | at least 75 | 84.2 | 85.4 | 83.3 | 81.4 |
+| VCR at 2.8, 3.0 and 3.6 V peak (rect) | at least 0.85 | 0.941, 0.945, 0.952 | 0.943, 0.947, 0.954 | 0.929, 0.933, 0.942 | 0.935, 0.938, 0.946 |
+| reverse conduction at 3.0 V, worst switch, nominal and worst of 3 seeds, ns (rect) | at most 1.5 | **8.21, 8.17** | **7.49, 7.84** | **9.06, 9.26** | **9.01, 9.11** |
+| the same, NMOS switches alone, ns (rect) | | 0, 0 | 0, 0.17 | 0, 0 | 0, 0 |
 | gate pulses per cycle, every rect run (rect) | exactly 1 | 1 | 1 | 1 | 1 |
-| control power at 3.0 V, mW (rect) | at most 1.4 | 1.04 | (0.97) | (1.04) | (1.28) |
-| output power at 3.0 V, mW (rect) | at least 6.5 | 8.03 | (8.06) | (7.82) | (7.92) |
-| codes found at 3.0 V, on and off (rect) | | 6, 7 | 6, 7 | 7, 7 | 5, 3 |
-| control current in power-down, coil idle, uA (pdown) | at most 1 | | | | 0.014 |
-| wake-up to PCE within 2 points, us (wake) | at most 3 | 0.37 | 0.30 | 0.67 | 0.89 |
-| bias within 5% after release, ns (wake) | at most 1000 | 228 | 227 | 227 | 227 |
-| PCE at typical, stretch, % (rect) | at least 85 | 84.1 | | | |
+| control power at 3.0 V, mW (rect) | at most 1.4 | 1.04 | (0.93) | (1.03) | (1.28) |
+| output power at 3.0 V, mW (rect) | at least 6.5 | 8.04 | (8.07) | (7.84) | (7.92) |
+| codes found at 3.0 V, on and off (rect) | | 1, 4 | 1, 7 | 2, 7 | 0, 1 |
+| control current in power-down, coil idle, uA (pdown) | at most 1 | | | | 0.015 |
+| wake-up to PCE within 2 points, us (wake) | at most 3 | 0.52 | 0.15 | 0.60 | 0.67 |
+| bias within 5% after release, ns (wake) | at most 1000 | 227 | 227 | 300 | 228 |
+| PCE at typical, stretch, % (rect) | at least 85 | 84.2 | | | |
 
-(a) Mismatch sample 2 at ss_cold is rejected by the measurement for 0.17% of VRECT drift over its window, so the worst is of two seeds there.
-
-Every search ended 59 gate cycles (58.98 at tt) after the first gate edge. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.14 us (row wake_from_low_passive_level). With the coil driving at 3.0 V peak in power-down the control current is -0.07 uA at ff_hot (row pd_current_coil_driving). The comparator's static turn-off trip spreads with a sigma of 10.6 mV over 30 seeds (row comparator_offset_sigma, missed) and its input noise is estimated at 0.32 mV rms from .noise. The calibrated runs pin the off code at 7 at tt, ss_cold and ss_hot, because the drawn comparator turns off later than the ladders were set for (design notes, 7.13).
+Every search ended 59 gate cycles (59.01 at tt) after the first gate edge, and every seed's window passed the 0.1% drift check. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.14 us (row wake_from_low_passive_level). With the coil driving at 3.0 V peak in power-down the control current is -0.11 uA at ff_hot (row pd_current_coil_driving). The comparator's static turn-off trip spreads with a sigma of 12.7 mV over 30 seeds (row comparator_offset_sigma, missed after four sizings, design notes 2.11) and its input noise is estimated at 0.36 mV rms from .noise. On the extracted half the code scan centres the on code at 5.10 at ss_cold and 1.35 at ff_hot and the off code at 5.73 and 1.25 (rows dr4_on_code_range and dr4_off_code_range), with the ladders beside the pair and set on the extraction (design notes, 7.14). The calibrated runs settle on lower on codes than the scan's centre, and on off code 7 at ss_cold and ss_hot (design notes, 7.15).
 
 The figures in bold miss their limits and stand in `signoff/pending`. The reverse-conduction figure is set by the cross-coupled PMOS pair, whose gate is the opposite terminal, at every corner; the NMOS switches alone are given beside it (design notes, 6.6). The rows of the design reviews, with their results, are in `doc/design_review.rst`, and the block benches at the crossings of the ranges in `doc/crossings.rst`.
 
@@ -53,19 +51,19 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ## CPU time
 
-The whole of `.ci/run` took 128.7 CPU minutes (7664 s user and 61 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 18.0 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 110 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.1 minutes.
+The whole of `.ci/run` took 120.0 CPU minutes (7143 s user and 55 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 16.9 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 120 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.1 minutes.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| rect | 31 | 79.5 |
-| wake | 5 | 22.6 |
-| codescan | 5 | 13.3 |
-| powerup | 2 | 6.4 |
-| comparator_offset (30 seeds and nominal) | 31 | 2.4 |
-| pdown | 2 | 1.3 |
+| rect | 31 | 73.3 |
+| wake | 5 | 21.2 |
+| codescan | 5 | 12.9 |
+| powerup | 2 | 6.2 |
+| comparator_offset (30 seeds and nominal) | 31 | 2.1 |
+| pdown | 2 | 1.1 |
 | sequencer, bias, level_up, gate_driver, sampling, comparator, power_stage, half_core | 27 | 2.1 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, extracted half) took 180 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck at 5.1 us took 124 CPU seconds alone. This stands in `signoff/pending` (ci_time).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) took 145 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck took 110 CPU seconds beside one other run. This stands in `signoff/pending` (ci_time).
 
 ## Calibration logic
 

@@ -11,9 +11,10 @@ CONFIG   := signoff/pirogue_rect.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 COSIM    := build/cosim/rect_cal_cosim.vvp
+MODEL    := build/model/pirogue_rect.osdi
 LOGIC_TB := build/logic/rect_cal_tb.vvp
 
-.PHONY: all netlists layout extracted picture sim test logic-sim logic-synth plots crossings clean
+.PHONY: all netlists model layout extracted picture sim test logic-sim logic-synth plots crossings clean
 
 all: netlists layout extracted
 
@@ -21,7 +22,7 @@ all: netlists layout extracted
 # Leaf netlists from the schematics
 # ---------------------------------------------------------------------------
 
-netlists: $(NETLISTS) $(COSIM)
+netlists: $(NETLISTS) $(COSIM) $(MODEL)
 
 build/xschem/half_core.spice: $(wildcard xschem/*.sym)
 
@@ -34,6 +35,16 @@ build/xschem/%.spice: xschem/%.sch $$(wildcard xschem/$$*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# ---------------------------------------------------------------------------
+# Switch-delay model, compiled for ngspice
+# ---------------------------------------------------------------------------
+
+model: $(MODEL)
+
+$(MODEL): model/pirogue_rect.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Drawn half core

@@ -12,8 +12,10 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(LEAVES)))
 COSIM    := build/cosim/rect_cal_cosim.vvp
 LOGIC_TB := build/logic/rect_cal_tb.vvp
+RESET_TB := build/logic/rect_cal_reset_tb.vvp
 
-.PHONY: all netlists layout extracted picture sim test logic-sim logic-synth plots crossings clean
+.PHONY: all netlists layout extracted picture sim test logic-sim logic-reset logic-synth logic-flow \
+        plots crossings clean
 
 all: netlists layout extracted
 
@@ -76,6 +78,18 @@ $(LOGIC_TB): rtl/rect_cal.sv tests/logic/rect_cal_tb.sv
 
 logic-sim: $(LOGIC_TB)
 	vvp -n $(LOGIC_TB)
+
+$(RESET_TB): rtl/rect_cal.sv tests/logic/rect_cal_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Prints unknown_outputs for the reset row
+logic-reset: $(RESET_TB)
+	vvp -n $(RESET_TB)
+
+# Stock OpenROAD flow on sky130hd, slow and fast views, in build/flow/orfs
+logic-flow:
+	bash flow/run_flow.sh
 
 # Synthesis with no latch
 logic-synth:

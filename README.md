@@ -22,7 +22,7 @@ pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively 
 
 ## Status
 
-The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The Verilog-A model, the logic's self-checking bench, its reset test and its flow are not built yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The logic's reset test and its run through the stock OpenROAD flow are built; the Verilog-A model and the logic's self-checking bench are not built yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
 
@@ -83,6 +83,25 @@ The table below lists its ports.
 
 The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes driving the macro through 2 kOhm with 1 ns edges, and print the codes found and the cycle at which the search ended. The bench parameter cal = 0 drives fixed codes instead, for the rows that force codes 0 and 7. `make logic-sim` runs the Icarus sequence bench (53 checks: plain search, unequal halves, reset with PD low, RECAL in power-down, power-down in the wait and in each bit) and `make logic-synth` checks that rect_cal synthesises with no latch.
 
+### Reset test
+
+`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 5439, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code register, and on a patched copy the same bench finds 4662 of 5439, every code bit at every sample.
+
+### Flow
+
+`make logic-flow` (bench flow) runs `flow/run_flow.sh`, which takes rect_cal through the kit's stock OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) from synthesis, with Yosys reading the SystemVerilog through slang, to detailed routing, fill and the final report. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty views, and the constraints carry a 5% derate (0.95 early, 1.05 late). GATE_A and GATE_B are timed as related clocks of 73.75 ns, GATE_B half a period after GATE_A with 2 ns of phase error, because the votes read GATE_B's samples at GATE_A's edges. Each sign is taken as set 1 ns ahead of every edge of its gate and held 1 ns past it, PD, RST_N and RECAL are false paths, and the outputs are given half a period. `flow/report.tcl` then reads the final database with its OpenRCX extraction once for each view and prints the worst slacks. The flow's own `make lvs` fails as installed and is not run, so the routed block has no LVS here.
+
+The table below gives the figures printed by `signoff sim signoff/pirogue_rect.toml flow --corner tt` on this change, from the routed layout with its extracted parasitics.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack, ns (row setup_slack, at least 0) | 0.777 | 0.810 |
+| worst hold slack, ns (row hold_slack, at least 0) | 0.450 | 0.269 |
+
+The detailed router left 0 violations (row route_violations). The block has 184 cells, fillers, well taps and antenna diodes aside, 38 of them registers. Its power is 53.5 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The run took 216 CPU seconds (205 s user and 11 s system, `/usr/bin/time -v` over the signoff command) in 3.65 minutes, the flow using one thread since nproc gives 1 under signoff.
+
+Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
+
 ## Drawn half core
 
 half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then both ladders, each drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and the turn-off ladder's bodies are on GND, with an n-well ring at VCTL round its junctions. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND.
@@ -124,7 +143,7 @@ VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, netgen, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests). KLayout draws the layout picture.
+The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests). KLayout draws the layout picture and merges the flow's GDS.
 
 On a fresh machine these two commands do all the set-up and the work:
 
@@ -145,8 +164,9 @@ make test    # netlists, layout, logic checks, measurement tests, then signoff r
 | spice/ | rect_half and pirogue_rect, hand-written above the leaves |
 | benches/ | ngspice testbenches, one per figure, and the coil source |
 | pirogue_meas/ | waveform measurement called by the benches (numpy, scipy) |
-| tests/ | measurement tests, the logic's sequence bench in tests/logic, planted faults in tests/faults |
+| tests/ | measurement tests, the logic's sequence and reset benches in tests/logic, planted faults in tests/faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | rtl/ | rect_cal, the calibration logic |
+| flow/ | configuration, constraints and scripts of the logic's stock OpenROAD flow |
 | layout/ | Magic script of the drawn half core, its finger merge and its picture script |
 | doc/ | design reviews, design notes, changes to the plan, crossings, pictures |

@@ -16,7 +16,7 @@
 * pd_release, rises again at pd_on and falls at pd_off. RST_N rises at
 * rst_release, and RECAL pulses for 100 ns from recal_at. Times past tstop
 * leave an event out.
-.param pd_start=0 pd_release=1 pd_on=1 pd_off=1.1 rst_release=20n recal_at=1
+.param pd_start=0 pd_release=1 pd_on=2 pd_off=3 rst_release=20n recal_at=4
 
 * source and terminal probe
 xsource  src1 ac2 coil_level vpk={vpk}

@@ -67,7 +67,7 @@ foreach index 0 1 2 3 4 5 6 7
   alter Von0 dc = $&bypass0
   alter Von1 dc = $&bypass1
   alter Von2 dc = $&bypass2
-  dc Vdrain -0.1 1.2 2m
+  dc Vdrain -0.1 2.0 2m
   meas dc trip find v(ac) when v(out)=$level
   let trip_mv = trip * 1000
   echo "on_trip_mv_$index = $&trip_mv"

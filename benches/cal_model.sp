@@ -16,10 +16,14 @@
 * pd_release, rises again at pd_on and falls at pd_off. RST_N rises at
 * rst_release, and RECAL pulses for 100 ns from recal_at. Times past tstop
 * leave an event out.
-.param pd_start=0 pd_release=1 pd_on=2 pd_off=3 rst_release=20n recal_at=4
+.param pd_start=0 pd_release=1n pd_on=2 pd_off=3 rst_release=20n recal_at=4
+
+* The source holds its active amplitude through one power-down window with
+* lowpd=1, from tpd to trelease, as the primary's power control would.
+.param lowpd=0 tpd=1 trelease=1
 
 * source and terminal probe
-xsource  src1 ac2 coil_level vpk={vpk}
+xsource  src1 ac2 coil_level vpk={vpk} lowpd={lowpd} tpd={tpd} trelease={trelease}
 viin     src1 ac1 0
 
 * macro on the model

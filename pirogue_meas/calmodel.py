@@ -21,10 +21,10 @@ DRIVE_FREQUENCY = 13.56e6
 SEARCH_TSTOP = "8u"
 
 
-def run_case(corner, name, overrides):
+def run_case(corner, name, overrides, card=None):
     """One run of the calibration deck on the model; its waveform table."""
-    deck = spice_run.compose(CAL_DECK, corner, name, overrides,
-                             extra=(f".include {corner.folder / 'card.spice'}",))
+    card = card or corner.folder / "card.spice"
+    deck = spice_run.compose(CAL_DECK, corner, name, overrides, extra=(f".include {card}",))
     spice_run.simulate(deck, corner.folder)
     table = corner.folder / f"{name}.txt"
     (corner.folder / "cal_model.txt").replace(table)

@@ -11,10 +11,12 @@ RECT_DECK = spice_run.ROOT / "benches" / "rect.sp"
 MODEL_WRAPPER = spice_run.ROOT / "spice" / "pirogue_rect_model.spice"
 
 # Fixed codes hold from 10 ns, so the transistors settle within the drift
-# check in a shorter run. The model's edges are sharp, so its runs take a
-# 100 ps largest step, without which the turn-on jitters by 0.1 ns from cycle
-# to cycle and VRECT wanders with the level loop for 10 us.
+# check in a shorter run, at ten times the default charge tolerance up to
+# the last 1.55 us as in a calibrated run. The model's edges are sharp, so
+# its runs take a 100 ps largest step, without which the turn-on jitters by
+# 0.1 ns from cycle to cycle and VRECT wanders with the level loop for 10 us.
 TRANSISTOR_TSTOP = "3u"
+TRANSISTOR_TFINE = "1.45u"
 MODEL_TSTOP      = "14u"
 MODEL_TMAX       = "100p"
 
@@ -52,7 +54,8 @@ def bench(corner):
                                              {"tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
     fixed = {"cal": 0, "code_on": code_on, "code_off": code_off}
     model, *_ = rect_run(corner, "model_fixed", True, {**fixed, "tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
-    transistors, *_ = rect_run(corner, "transistor_fixed", False, {**fixed, "tstop": TRANSISTOR_TSTOP})
+    transistors, *_ = rect_run(corner, "transistor_fixed", False, {**fixed, "tstop": TRANSISTOR_TSTOP,
+                                                                         "tfine": TRANSISTOR_TFINE})
 
     return {
         "pce_error_pts": abs(model["pce_pct"] - transistors["pce_pct"]),

@@ -75,12 +75,14 @@ def write_trajectory(rows, path):
 
 
 def search_cycles(columns, vdd):
-    """Gate cycles of half A from its first edge to the end of the search, and that end."""
+    """Whole gate cycles from the first gate edge to the end of the search,
+    counted as the rising edges of GATE_A after it; also that edge and end."""
     time = columns["time"]
     start = calibration.first_edge(time, [columns["clock_a"], columns["clock_b"]])
     end = calibration.search_end(time, columns["cal_busy"])
     edges = rising_edges(time, columns["clock_a"], vdd)
-    return int(np.count_nonzero((edges >= start) & (edges <= end))), start, end
+    counted = (edges > start + 0.25 / DRIVE_FREQUENCY) & (edges <= end)
+    return int(np.count_nonzero(counted)), start, end
 
 
 def bench(corner):

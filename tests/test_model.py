@@ -1,0 +1,187 @@
+# ============================================================================
+# test_model.py  known-answer tests of the model fit and logic benches
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from pirogue_meas import MeasurementError, calmodel, logic_bench, model_fit, waveform
+
+PERIOD = 1 / 13.56e6
+VDD = 1.8
+
+
+# ---------------------------------------------------------------------------
+# Model fit
+# ---------------------------------------------------------------------------
+
+def test_ladder_segments_known_answer():
+    codes = np.arange(8)
+    trips = 0.3 + 0.01 * (codes & 1) + 0.02 * ((codes >> 1) & 1) + 0.04 * ((codes >> 2) & 1)
+    solution, residual = model_fit.ladder_segments(trips)
+    assert solution == pytest.approx([0.3, 0.01, 0.02, 0.04])
+    assert residual < 1e-12
+
+
+def test_ladder_segments_see_swapped_bits():
+    codes = np.arange(8)
+    swapped = 0.3 + 0.04 * (codes & 1) + 0.02 * ((codes >> 1) & 1) + 0.01 * ((codes >> 2) & 1)
+    solution, _ = model_fit.ladder_segments(swapped)
+    assert solution[1] == pytest.approx(0.04)
+    assert solution[3] == pytest.approx(0.01)
+
+
+def test_ladder_segments_need_eight_finite_trips():
+    with pytest.raises(MeasurementError):
+        model_fit.ladder_segments([0.1] * 7)
+    with pytest.raises(MeasurementError):
+        model_fit.ladder_segments([0.1] * 7 + [math.nan])
+
+
+def test_channel_exponent_known_answer():
+    # conductance as overdrive squared: R falls by four when overdrive doubles
+    assert model_fit.channel(1.0, 4.0, 2.6, 1.7, 0.8) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        model_fit.channel(4.0, 1.0, 2.6, 1.7, 0.8)
+
+
+def test_diode_known_answer():
+    thermal = model_fit.BOLTZMANN_OVER_CHARGE * 300.0
+    saturation, ideality = 1e-12, 1.5
+    drops = [ideality * thermal * math.log(current / saturation) for current in (1e-3, 10e-3)]
+    found = model_fit.diode(*drops, 1e-3, 10e-3, 300.0 - 273.15)
+    assert found[0] == pytest.approx(saturation, rel=1e-6)
+    assert found[1] == pytest.approx(ideality)
+
+
+def test_crossing_direction():
+    time = np.linspace(0, 10e-9, 1001)
+    signal = np.sin(2 * np.pi * time / 10e-9)
+    assert model_fit.crossing(time, signal, 0.0, False) == pytest.approx(5e-9, abs=2e-11)
+    assert model_fit.crossing(time, signal, 0.5, True) == pytest.approx(10e-9 / 12, abs=2e-11)
+    with pytest.raises(MeasurementError):
+        model_fit.crossing(time, signal, 2.0, True)
+
+
+# ---------------------------------------------------------------------------
+# Calibration runs on the model
+# ---------------------------------------------------------------------------
+
+def clock(time, first, duty=0.3):
+    """Logic clock rising at first and once a period after it."""
+    phase = (time - first) / PERIOD
+    return VDD * ((phase >= 0) & (phase - np.floor(phase) < duty))
+
+
+def run_table(cycles=80, busy_cycles=59.3, first=0.4, codes=((0.0, 4, 4), (10.0, 2, 6), (50.0, 1, 3))):
+    time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
+    columns = {name: np.zeros_like(time) for name in calmodel.COLUMNS}
+    columns["time"] = time
+    columns["clock_a"] = clock(time, first * PERIOD)
+    columns["clock_b"] = clock(time, (first + 0.5) * PERIOD)
+    columns["cal_busy"] = VDD * (time < (first + busy_cycles) * PERIOD)
+    for start, code_on, code_off in codes:
+        after = time >= start * PERIOD
+        for bit in range(3):
+            columns[f"on{bit}"][after] = VDD * ((code_on >> bit) & 1)
+            columns[f"off{bit}"][after] = VDD * ((code_off >> bit) & 1)
+    return columns
+
+
+def test_code_words_weight_each_bit():
+    columns = run_table()
+    code_on, code_off = calmodel.code_words(columns, VDD)
+    assert (code_on[0], code_off[0]) == (4, 4)
+    assert (code_on[-1], code_off[-1]) == (1, 3)
+    assert calmodel.codes_at(columns, VDD, 20 * PERIOD) == (2, 6)
+
+
+def test_search_cycles_known_answer():
+    count, start, end = calmodel.search_cycles(run_table(), VDD)
+    assert start == pytest.approx(0.4 * PERIOD, abs=PERIOD / 200)
+    assert end == pytest.approx(59.7 * PERIOD, abs=PERIOD / 200)
+    assert count == 59
+
+
+def test_search_cycles_need_an_end():
+    with pytest.raises(MeasurementError):
+        calmodel.search_cycles(run_table(busy_cycles=200), VDD)
+
+
+def test_trajectory_rows_at_each_change():
+    rows = calmodel.trajectory(run_table(), VDD, 0.4 * PERIOD)
+    states = [tuple(int(value) for value in row[2:]) for row in rows]
+    assert states == [(4, 4, 1), (2, 6, 1), (1, 3, 1), (1, 3, 0)]
+
+
+def test_run_table_needs_every_column(tmp_path):
+    path = tmp_path / "cal_model.txt"
+    path.write_text("time ac1\n" + "\n".join(f"{index}e-9 0" for index in range(20)) + "\n")
+    with pytest.raises(MeasurementError):
+        waveform.read(path, calmodel.COLUMNS)
+
+
+# ---------------------------------------------------------------------------
+# Logic bench readings
+# ---------------------------------------------------------------------------
+
+def signed(columns, late_on, late_off):
+    """Signs that read late turn-ons and turn-offs at the chosen gate edges.
+
+    The sign is low around a rising edge that is not late and high around a
+    falling edge that is not late.
+    """
+    time = columns["time"]
+    result = {}
+    for half in ("a", "b"):
+        sign = np.full_like(time, 0.0)
+        rises = calmodel.rising_edges(time, columns[f"clock_{half}"], VDD)
+        falls = logic_bench.falling_edges(time, columns[f"clock_{half}"], VDD)
+        for number, edge in enumerate(rises):
+            sign[np.abs(time - edge) < 2e-9] = VDD * late_on[half](number)
+        for number, edge in enumerate(falls):
+            sign[np.abs(time - edge) < 2e-9] = VDD * (not late_off[half](number))
+        result[f"sign_{half}"] = sign
+    return columns | result
+
+
+def test_late_counts_read_each_edge():
+    columns = signed(run_table(), {"a": lambda n: True, "b": lambda n: n % 2 == 0},
+                     {"a": lambda n: False, "b": lambda n: True})
+    counts = logic_bench.late_counts(columns, VDD, columns["time"][-1], 14)
+    assert counts == {"on_a": 14, "off_a": 0, "on_b": 7, "off_b": 14}
+
+
+def test_late_counts_need_enough_cycles():
+    columns = signed(run_table(cycles=10), {"a": lambda n: True, "b": lambda n: True},
+                     {"a": lambda n: True, "b": lambda n: True})
+    with pytest.raises(MeasurementError):
+        logic_bench.late_counts(columns, VDD, columns["time"][-1], 14)
+
+
+def test_votes_and_rules_in_both_orders():
+    late, early, marginal = logic_bench.LATE, logic_bench.EARLY, logic_bench.MARGINAL
+    assert [logic_bench.vote(count) for count in (14, 0, 1, 13)] == [late, early, marginal, marginal]
+    for first, second in ((late, early), (early, late)):
+        assert logic_bench.both(first, second) is early
+        assert logic_bench.either(first, second) is late
+    for first, second in ((late, marginal), (marginal, late)):
+        assert logic_bench.both(first, second) is marginal
+        assert logic_bench.either(first, second) is late
+    assert logic_bench.options(2, 1, late) == {3}
+    assert logic_bench.options(2, 1, early) == {2}
+    assert logic_bench.options(2, 1, marginal) == {2, 3}
+
+
+def test_monotonic_readings():
+    assert logic_bench.monotonic([14, 14, 5, 0, 0, 0, 0, 0])
+    assert not logic_bench.monotonic([14, 0, 14, 0, 14, 0, 14, 0])
+    assert not logic_bench.monotonic([0, 0, 14, 14, 14, 14, 14, 14])
+
+
+def test_held_sees_a_change():
+    columns = run_table()
+    assert logic_bench.held(columns, VDD, 60 * PERIOD, 70 * PERIOD, logic_bench.CODE_PINS)
+    assert not logic_bench.held(columns, VDD, 5 * PERIOD, 15 * PERIOD, logic_bench.CODE_PINS)

@@ -1070,3 +1070,70 @@ are from schematic simulations of the block bench named, at tt unless stated.
    2.8 V for a high one, every code read 7 with cal=0, and the first
    calibrated runs were void. The weights now stay inside one quoted
    expression, and the cal=0 run at tt reads codes 4 and 0 as asked.
+
+8.3 Non-monotonic PWL accepted without an error
+   The calibration deck on the model first had PD released at 1 s by
+   default, so a power-down later in the run put its PWL times out of
+   order. ngspice ran the deck without an error and PD never rose, and the
+   logic bench's first cases of a power-down in each bit read codes held
+   through a power-down that had not happened. The defaults now keep the
+   times in order, and every power-down case checks that PD was high and
+   that no gate edge came while it was.
+
+8.4 Level loop blind after a power-down
+   The logic bench's first run of a reset released in power-down ended
+   with on code 0 where the reference search gave 1. In power-down the
+   source's level loop raised the EMF to hold 3.0 V on the passive path,
+   and after the release the terminal peak fell to 2.3 V and VRECT to
+   2.1 V. The loop copies a peak only above 0.8 of its target, so it never
+   saw the fall and held the wrong amplitude through the search. The
+   power-down cases now hold the active amplitude through their window
+   (lowpd=1), as the wake bench does and as the primary's power control
+   would, and VRECT returns to its level before the wait ends.
+
+8.5 Reference search against a flickering sign
+   The reference codes first came from runs at equal codes (c, c), read
+   over the last 7 cycles, with 2 to 5 late cycles taken as marginal. In
+   the case with unequal halves the search ended at off code 4 or 5 where
+   the reference gave 3 or 6. Near a trip the sign flickers from cycle to
+   cycle (one late reading in 7 at 2 us of a fixed run, four in 7 during
+   the search), and the turn-on code changes the turn-off's timing, so
+   equal codes are not the pairs that the search tries. The reference now
+   follows the search's own trial pairs, reads 14 cycles of a 3 us run,
+   and takes any reading that is not the same in all 14 as marginal.
+
+8.6 Later half read as late after a correct search
+   The unequal-halves case first required the later half's sign to read
+   early at turn-off once the search had ended. In the sign-off run at tt
+   the search ended at off code 5, as the reference allowed, and half B
+   read late at all 7 turn-offs while its switch conducted backwards for
+   0.00 ns. The search keeps a bit whose trial reads late, so it ends on
+   the last code at which the later half still reads late, less than one
+   step from its trip. The case now holds both halves to the
+   reverse-conduction limit after the search, which is the failure that
+   the review's case guards against.
+
+9. Verilog-A model
+==================
+
+9.1 Ladder sweep short of the top on codes
+   At ff_hot (3.6 V peak) the on trips at codes 6 and 7 lay above the
+   1.2 V end of the ladder bench's sweep, so the fit stopped there. The
+   sweep now runs to 2.0 V.
+
+9.2 Jitter of the sharp model edges
+   The model's gate is a step of the driver state, and with the rect
+   bench's 400 ps largest step its turn-on moved by about 0.1 ns from cycle
+   to cycle and VRECT wandered with the level loop for 10 us. The model's
+   runs take a 100 ps largest step, at about 0.8 CPU seconds per
+   microsecond.
+
+9.3 Model against transistors at tt
+   In the model bench at tt outside CI (schematic half), the model's own
+   search found codes 1 and 3, where the transistors calibrate to 1 and 4,
+   and at codes 1 and 3 the model's PCE was 84.39% against 84.22% on the
+   transistors. The fit gives an on step of 94.1 mV and an off step of
+   6.93 mV, with the on ladder 7.6 mV from a binary fit and the off ladder
+   0.1 mV. The comparator's turn-off lag (5.4 ns) is taken from a single
+   ramp at code 4, so the model holds one delay where the transistors'
+   delay depends on the overdrive at each code.

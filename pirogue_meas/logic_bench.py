@@ -28,8 +28,6 @@ SEARCH_CYCLES = WAIT_CYCLES + 3 * BIT_CYCLES
 # either outcome of the bit is accepted there.
 SCAN_TSTOP = 3e-6
 READ_CYCLES = 14
-VOTE_CYCLES = 7
-MAJORITY = 4
 
 # Each step of a ladder must lie within this share of its mean step, or
 # the search is no longer a binary search of the trip.
@@ -311,7 +309,7 @@ def cases(record, corner, card, allowed):
 
 def unequal(record, corner, params, base_card, sign):
     """Unequal halves (DR8): half B's comparator offset by sign times two
-    off-ladder steps; the later half must not conduct backwards at the end."""
+    off-ladder steps; neither half may conduct backwards at the end."""
     case = f"unequal_{'plus' if sign > 0 else 'minus'}"
     shift = sign * UNEQUAL_STEPS * params["off_seg1"]
     card = corner.folder / f"card_{case}.spice"
@@ -322,13 +320,14 @@ def unequal(record, corner, params, base_card, sign):
     end = search_checks(record, case, columns, vdd, 0, 3, allowed)
     if end is None:
         return
+    # The search keeps a bit whose trial reads late, so the later half may
+    # still read late at its sampling instant by less than one step; what
+    # must not remain is conduction backwards through its switch.
     reverse = reverse_times(columns, params["vth_n"], end + 0.1e-6, columns["time"][-1])
-    later = "b" if sign > 0 else "a"
-    record.check(case, f"later half ({later.upper()}) within the reverse-conduction limit after the search",
-                 reverse[later] <= REVERSE_LIMIT, f"{reverse[later] * 1e9:.2f} ns")
-    counts = late_counts(columns, vdd, columns["time"][-1], VOTE_CYCLES)
-    record.check(case, f"later half ({later.upper()}) not late at turn-off at the end",
-                 counts[f"off_{later}"] < MAJORITY, f"{counts[f'off_{later}']} of {VOTE_CYCLES} late")
+    for half in ("a", "b"):
+        role = "later" if half == ("b" if sign > 0 else "a") else "earlier"
+        record.check(case, f"{role} half ({half.upper()}) within the reverse-conduction limit after the search",
+                     reverse[half] <= REVERSE_LIMIT, f"{reverse[half] * 1e9:.2f} ns")
 
 
 # ---------------------------------------------------------------------------

@@ -1113,6 +1113,15 @@ are from schematic simulations of the block bench named, at tt unless stated.
    reverse-conduction limit after the search, which is the failure that
    the review's case guards against.
 
+8.7 Sampling registers clocked late inside the routed block
+   On the min-delay paths of the routed rect_cal at the slow and fast
+   views, the clock tree delivers the gate edges to the sampling
+   registers 0.09 to 0.29 ns after the rising edge at the pins and 0.34 to
+   0.41 ns after the falling edge, while the signs arrive sooner. This
+   offset adds to the sampling instant that the sample delay sets at the
+   pins, and row dr3_sampling_instant judges the pins alone. It is open:
+   no bench yet takes the routed block's sampling instant into the search.
+
 9. Verilog-A model
 ==================
 

@@ -129,9 +129,12 @@ The faults of the first review are listed in table 1.
      - reverse_conduction with 3 seeds; a logic bench case with unequal
        halves.
      - The rule is in rect_cal and its Icarus sequence run (make logic-
-       sim) passes the unequal-halves case both ways round.
-       reverse_conduction with 3 seeds is missed (table 3, C1). The
-       logic bench around the model is not built (pending).
+       sim) passes the unequal-halves case both ways round. In the logic
+       bench at tt (model) half B's comparator is moved by two off steps
+       each way, and both searches end on the codes of the reference
+       search with no reverse conduction in either half (cases
+       unequal_plus and unequal_minus, row logic_bench).
+       reverse_conduction with 3 seeds is missed (table 3, C1).
    * - DR9
      - A RECAL in power-down started the search with the bias at half and
        the output settling; a power-down in a search froze a trial code.
@@ -140,8 +143,11 @@ The faults of the first review are listed in table 1.
        the enable; a power-down repeats the bit in progress.
      - Logic bench cases.
      - The rule is in rect_cal and its Icarus sequence run (make logic-
-       sim) passes both cases. The logic bench around the model is not
-       built (pending).
+       sim) passes both cases. The logic bench at tt (model) passes a
+       RECAL in power-down (CAL_BUSY rises, codes held, a full search 59
+       cycles after the first gate edge after release) and a power-down
+       in each bit (cases recal_in_powerdown and powerdown_bit2 to 0, row
+       logic_bench).
 
 3. Second review
 ================
@@ -178,8 +184,9 @@ A second reading of the plan gave the cases of table 2.
      - A logic bench case that releases reset with PD held low and expects
        a completed search.
      - rect_cal sets a calibration-pending flag at reset, and its Icarus
-       sequence run passes the case. The logic bench around the model is
-       not built (pending).
+       sequence run passes the case. The logic bench at tt (model) passes
+       it with PD low from reset and with reset released in power-down
+       (cases reset_pd_low and reset_in_powerdown, row logic_bench).
    * - R2.3
      - With the EMF frozen, the coil keeps VRECT near 2.6 V through power-
        down, so the wake bench never starts from the low passive level.
@@ -197,8 +204,11 @@ A second reading of the plan gave the cases of table 2.
      - A logic bench case with a power-down during each bit.
      - rect_cal waits 32 gate cycles after the first edge following the
        enable on every resumed search, and its Icarus sequence run
-       passes a power-down in the wait and in each bit. The logic bench
-       around the model is not built (pending).
+       passes a power-down in the wait and in each bit. In the logic
+       bench at tt (model) each of the three bits, interrupted, is
+       repeated after a new wait, and the search ends 32 plus 9 cycles a
+       bit left after the first gate edge after release, with the bits
+       decided before kept (cases powerdown_bit2 to 0, row logic_bench).
 
 4. Review of the first circuit
 ==============================

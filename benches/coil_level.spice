@@ -12,11 +12,12 @@
 * tpd to trelease, so the terminals sit at vpk on the passive path, and the
 * EMF steps back to the held active amplitude at trelease.
 
-.subckt coil_level OUT1 OUT2 params: vpk=3.0 tfreeze=1 gain=3 lowpd=0 tpd=1 trelease=1
+.subckt coil_level OUT1 OUT2 params: vpk=3.0 tfreeze=1 gain=3 lowpd=0 tpd=1 trelease=1 rin=560
 * cin, rin and shape describe the rectifier at the carrier (rect bench at
-* tt, 3.0 V peak, schematic): input capacitance, input resistance, and the
-* fundamental of the terminal voltage over its peak.
-.param f0=13.56meg rs=5 lcoil=1.5u qcoil=30 cin=10p rin=560 shape=1.08
+* tt, 3.0 V peak, schematic, 1 kOhm load): input capacitance, input
+* resistance, and the fundamental of the terminal voltage over its peak.
+* rin sets only the start, so a bench at another load gives its own.
+.param f0=13.56meg rs=5 lcoil=1.5u qcoil=30 cin=10p shape=1.08
 .param omega={6.283185307179586*f0}
 .param rcoil={omega*lcoil/qcoil} c2={1/(omega**2*lcoil)-cin}
 .param ki={6e5*gain} kp={0.3*gain}

@@ -8,8 +8,15 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3
-.param vcr0=0.94 vrect0={vcr0*vpk}
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 rload=1k
+
+* start point at the load
+* Fitted to this bench at tt and 3.0 V peak from 500 Ohm to 5 kOhm. The
+* output's drop goes about with the root of the load's conductance, and
+* the input resistance with the load to the power 0.75, as the control
+* supply's fixed current takes a growing share of a light load.
+.param vcr0={1-0.06*sqrt(1000/rload)} vrect0={vcr0*vpk}
+.param rin0={560*(rload/1000)**0.75}
 
 * The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns.
 * The last code then moves VRECT, which needs about a microsecond to settle
@@ -25,7 +32,7 @@
 .param tsettle=1.55u tfine={cal*(tstop-tsettle)}
 
 * source and terminal probe
-xsource  src1 ac2 coil_level vpk={vpk}
+xsource  src1 ac2 coil_level vpk={vpk} rin={rin0}
 viin     src1 ac1 0
 
 * macro
@@ -36,7 +43,7 @@ vsw_a    0 pgnd_a 0
 vsw_b    0 pgnd_b 0
 
 * load
-rload    vrect 0 1k
+rload    vrect 0 {rload}
 cload    vrect 0 1n
 
 * logic supply and inputs, through 2 kOhm with 1 ns edges
@@ -81,7 +88,7 @@ vfine    fine 0 {tfine}
 
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp)
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp) v(cal_busy) v(gate_a) v(gate_b)
-+     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source)
++     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source) i(vvdd) @rload[i]
 +     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .tran 50p {tstop} 0 {tmax}
 
@@ -114,12 +121,16 @@ let emf_amplitude = emf[length(emf)-1]
 print emf_amplitude
 let cal_busy = v(cal_busy)
 let code_source = v(code_source)
+let iload = @rload[i]
+let vdd = v(vdd)
+let ivdd = -i(vvdd)
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code_on = (v(con0)[last] gt half) + 2*(v(con1)[last] gt half) + 4*(v(con2)[last] gt half)
 let code_off = (v(coff0)[last] gt half) + 2*(v(coff1)[last] gt half) + 4*(v(coff2)[last] gt half)
 print code_on code_off
 wrdata rect.txt vin iin vout vctl ictl gate_a gate_b ac1 ac2 cal_busy clock_a clock_b code_source
++ iload vdd ivdd
 let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
 let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
 echo "vth_n = $&vth_n" > thresholds.txt

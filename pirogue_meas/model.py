@@ -31,7 +31,7 @@ def rect_run(corner, name, model, overrides):
     (corner.folder / "rect.txt").replace(table)
     cal = int(overrides.get("cal", 1))
     found = rect.figures(waveform.read(table, rect.COLUMNS), corner.params["vpk"], 8,
-                         rect.read_thresholds(corner.folder / "thresholds.txt"), cal)
+                         rect.read_thresholds(corner.folder / "thresholds.txt"), cal, logic_supply=not model)
     codes = spice_run.figures(log, ["code_on", "code_off"])
     return found, int(codes["code_on"]), int(codes["code_off"])
 

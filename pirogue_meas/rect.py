@@ -10,8 +10,9 @@ import numpy as np
 from . import MeasurementError, calibration, rectifier, report, waveform
 
 COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "ac1", "ac2", "cal_busy",
-           "clock_a", "clock_b", "code_source"]
+           "clock_a", "clock_b", "code_source", "iload", "vdd", "ivdd"]
 LEVEL_TOLERANCE = 0.01
+LOAD_TOLERANCE  = 0.01
 
 
 def channels(columns):
@@ -60,11 +61,26 @@ def check_code_source(columns, cal):
         raise MeasurementError(f"the run took its codes from {found}, not from {'rect_cal' if cal else 'fixed codes'}")
 
 
-def figures(columns, vpk, cycles, thresholds, cal=1):
+def check_load(columns, load, start, stop):
+    """The load that P_out is taken across must be the run's own.
+
+    Output power comes from VRECT and the load given, so a wrong load would
+    read a wrong PCE with nothing else amiss. The deck's resistor is exact
+    and the rows' loads lie a factor of two or more apart, hence 1%.
+    """
+    found = rectifier.load_resistance(columns["time"], columns["vout"], columns["iload"], start, stop)
+    if abs(found - load) > LOAD_TOLERANCE * load:
+        raise MeasurementError(f"the run's load is {found:.6g} Ohm, not the {load:g} Ohm given, so the run is rejected")
+
+
+def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, logic_supply=True):
+    """Figures of one run. The switch-delay model draws nothing from VDD,
+    so a run on it is read with logic_supply False."""
     time = columns["time"]
     check_code_source(columns, cal)
     edges = rectifier.cycle_edges(time, columns["vin"], cycles)
     start, stop = edges[0], edges[-1]
+    check_load(columns, load, start, stop)
 
     # Level loop check
     peak = rectifier.input_peak(time, columns["vin"], edges)
@@ -81,7 +97,7 @@ def figures(columns, vpk, cycles, thresholds, cal=1):
         drift = calibration.check_drift(time, columns["vout"], edges)
 
     # Conversion
-    pce, pin, pout = rectifier.efficiency(time, columns["vin"], columns["iin"], columns["vout"], edges)
+    pce, pin, pout = rectifier.efficiency(time, columns["vin"], columns["iin"], columns["vout"], edges, load)
     vout = rectifier.average(time, columns["vout"], start, stop)
     control = rectifier.average(time, columns["vctl"] * columns["ictl"], start, stop)
     resistance, capacitance = rectifier.input_admittance(time, columns["vin"], columns["iin"], start, stop)
@@ -112,6 +128,11 @@ def figures(columns, vpk, cycles, thresholds, cal=1):
     }
     if cal:
         found["cal_end_cycle"] = (search_end - first_edge) * rectifier.FREQUENCY
+
+    # Logic supply
+    if logic_supply:
+        found["vdd_current_ua"] = rectifier.supply_current(time, columns["ivdd"], start, stop) * 1e6
+        found["vdd_power_uw"] = rectifier.average(time, columns["vdd"] * columns["ivdd"], start, stop) * 1e6
     return found
 
 
@@ -123,9 +144,10 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=8, help="whole cycles measured at the end of the run, after the search")
     parser.add_argument("--cal", type=int, choices=(0, 1), default=1,
                         help="1: codes from rect_cal, window after the search; 0: fixed codes")
+    parser.add_argument("--load", type=float, default=rectifier.LOAD_OHM, help="load resistance of the run, Ohm")
     args = parser.parse_args(argv)
     return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles,
-                                      read_thresholds(args.thresholds), args.cal))
+                                      read_thresholds(args.thresholds), args.cal, args.load))
 
 
 if __name__ == "__main__":

@@ -92,6 +92,22 @@ def input_peak(time, vin, edges):
     return float(np.mean(peaks))
 
 
+def load_resistance(time, vout, iload, start, stop):
+    """Mean output over mean load current; i flows from VRECT to ground."""
+    current = average(time, iload, start, stop)
+    if current <= 0:
+        raise MeasurementError(f"load current {current * 1e3:.3g} mA is not positive: the current probe is reversed")
+    return average(time, vout, start, stop) / current
+
+
+def supply_current(time, current, start, stop):
+    """Mean current drawn from a supply; i flows out of its positive end."""
+    mean = average(time, current, start, stop)
+    if mean <= 0:
+        raise MeasurementError(f"supply current {mean * 1e6:.3g} uA is not positive: the current probe is reversed")
+    return mean
+
+
 def efficiency(time, vin, iin, vout, edges, load=LOAD_OHM):
     start, stop = edges[0], edges[-1]
     pin = input_power(time, vin, iin, start, stop)

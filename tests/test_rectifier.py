@@ -23,8 +23,18 @@ def table(**columns):
             "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
             "ac1": vin / 2, "ac2": -vin / 2,
             "cal_busy": 1.8 * (time < 2 * PERIOD), "clock_a": 1.8 * (time > 0.5 * PERIOD), "clock_b": np.zeros_like(time),
-            "code_source": np.ones_like(time)}
+            "code_source": np.ones_like(time), "iload": vout / 1000, **logic_supply(time)}
     return base | columns
+
+
+def logic_supply(time, mean=4e-6):
+    """VDD with a ripple at twice the carrier and a current in phase with it.
+
+    Over whole cycles the current averages to mean, and the power to
+    1.8 V times mean plus half the product of the ripples.
+    """
+    ripple = np.sin(2 * OMEGA * time + 0.3)
+    return {"vdd": 1.8 + 0.01 * ripple, "ivdd": mean * (1 + ripple)}
 
 
 def write_thresholds(path, text="vth_n = 0.72\nvth_p = -0.95\n"):
@@ -235,7 +245,84 @@ def test_rect_figures_from_a_file(tmp_path, capsys):
     assert float(printed["pce_pct"]) == pytest.approx(100 * 2.55 ** 2 / 1000 / 12e-3, rel=1e-3)
     assert float(printed["vcr"]) == pytest.approx(0.85, rel=1e-3)
     assert float(printed["control_power_mw"]) == pytest.approx(2.55 * 0.2, rel=1e-6)
+    assert float(printed["vdd_current_ua"]) == pytest.approx(4.0, rel=1e-4)
     assert float(printed["gate_pulses_per_cycle"]) == 1
+
+
+# ---------------------------------------------------------------------------
+# Load and logic supply
+# ---------------------------------------------------------------------------
+
+def loaded(columns, load, ipk=8e-3):
+    """The table at another load, with the input current scaled to ipk."""
+    return columns | {"iin": ipk / 8e-3 * columns["iin"], "iload": columns["vout"] / load}
+
+
+def test_other_load_known_answer():
+    found = rect.figures(loaded(table(), 500, ipk=20e-3), 3.0, 16, THRESHOLDS, load=500)
+    assert found["pout_mw"] == pytest.approx(2.55 ** 2 / 500 * 1e3, rel=1e-9)
+    assert found["pce_pct"] == pytest.approx(100 * 2.55 ** 2 / 500 / 30e-3, rel=1e-3)
+
+
+def test_load_other_than_the_run_is_rejected():
+    with pytest.raises(MeasurementError, match="load is 1000 Ohm, not the 2000 Ohm"):
+        rect.figures(table(), 3.0, 16, THRESHOLDS, load=2000)
+    with pytest.raises(MeasurementError, match="load is 500 Ohm, not the 1000 Ohm"):
+        rect.figures(loaded(table(), 500, ipk=20e-3), 3.0, 16, THRESHOLDS)
+
+
+def test_load_option_reaches_the_output_power(tmp_path, capsys):
+    path = tmp_path / "rect.txt"
+    write_table(path, loaded(table(), 2000))
+    thresholds = write_thresholds(tmp_path / "vth.txt")
+    assert rect.main([str(path), "--vpk", "3.0", "--thresholds", thresholds, "--load", "2000"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    assert float(printed["pout_mw"]) == pytest.approx(2.55 ** 2 / 2000 * 1e3, rel=1e-5)
+    assert rect.main([str(path), "--vpk", "3.0", "--thresholds", thresholds]) == 1
+
+
+def test_reversed_load_probe_is_refused():
+    columns = table()
+    with pytest.raises(MeasurementError, match="load current .* reversed"):
+        rect.figures(columns | {"iload": -columns["iload"]}, 3.0, 16, THRESHOLDS)
+
+
+def test_vdd_current_known_answer():
+    found = rect.figures(table(), 3.0, 16, THRESHOLDS)
+    assert found["vdd_current_ua"] == pytest.approx(4.0, rel=1e-4)
+    assert found["vdd_power_uw"] == pytest.approx(1.8 * 4.0 + 0.5 * 0.01 * 4.0, rel=1e-4)
+
+
+def test_doubled_vdd_current_doubles_the_figures():
+    time = table()["time"]
+    once = rect.figures(table(), 3.0, 16, THRESHOLDS)
+    twice = rect.figures(table(**logic_supply(time, mean=8e-6)), 3.0, 16, THRESHOLDS)
+    assert twice["vdd_current_ua"] == pytest.approx(2 * once["vdd_current_ua"], rel=1e-9)
+    assert twice["vdd_power_uw"] == pytest.approx(2 * once["vdd_power_uw"], rel=1e-9)
+
+
+def test_reversed_vdd_probe_is_refused():
+    columns = table()
+    with pytest.raises(MeasurementError, match="supply current .* reversed"):
+        rect.figures(columns | {"ivdd": -columns["ivdd"]}, 3.0, 16, THRESHOLDS)
+
+
+def test_run_on_the_model_leaves_the_logic_supply_out():
+    columns = table()
+    columns["ivdd"] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasurementError, match="supply current 0 uA"):
+        rect.figures(columns, 3.0, 16, THRESHOLDS)
+    found = rect.figures(columns, 3.0, 16, THRESHOLDS, logic_supply=False)
+    assert "vdd_current_ua" not in found and "vdd_power_uw" not in found
+
+
+@pytest.mark.parametrize("column", ["ivdd", "vdd", "iload"])
+def test_missing_supply_or_load_column_fails(tmp_path, column):
+    columns = table()
+    del columns[column]
+    write_table(tmp_path / "rect.txt", columns)
+    with pytest.raises(MeasurementError, match=f"no column {column}$"):
+        waveform.read(tmp_path / "rect.txt", rect.COLUMNS)
 
 
 def test_level_outside_one_percent_is_rejected():

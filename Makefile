@@ -140,7 +140,7 @@ crossings: netlists
 	done 2>&1 | tee build/crossings/crossings.log
 
 # ---------------------------------------------------------------------------
-# Datasheet plots, from the tables of the last signoff run
+# Datasheet plots and results, from the tables of the last signoff run
 # ---------------------------------------------------------------------------
 
 RECT_TT := build/signoff/pirogue_rect/spec/rect/tt_vpk_3.0/rect.txt
@@ -148,6 +148,7 @@ RECT_TT := build/signoff/pirogue_rect/spec/rect/tt_vpk_3.0/rect.txt
 plots:
 	$(PYTHON) -m pirogue_meas.plot $(RECT_TT) doc/rect_tt.png \
 	  --title "rect bench, tt, 3.0 V peak, extracted half, after calibration"
+	$(PYTHON) -m pirogue_meas.datasheet build/signoff/pirogue_rect
 
 clean:
 	rm -rf build

@@ -1,0 +1,795 @@
+.. ===========================================================================
+.. datasheet.rst  13.56 MHz active rectifier macro datasheet
+.. ===========================================================================
+
+=========================
+pirogue-rect: datasheet
+=========================
+
+1. Description
+==============
+
+pirogue-rect is a hard macro on SKY130 for the power receiver of an
+inductively powered neural implant. It rectifies the 13.56 MHz voltage of
+a tuned secondary coil into VRECT. Its power conversion efficiency (PCE)
+at 3.0 V peak is 81.4% or more at every corner (rect bench, extracted
+half, sign-off run of this release). A cross-coupled PMOS pair
+connects the higher coil terminal to VRECT, and each lower terminal is
+switched to ground by an NMOS whose gate is driven by a common-gate
+comparator through a tapered inverter driver. Every device in the power
+and control path is g5v0d10v5.
+
+Each comparator carries two voltage-mode offsets, taken from res_high_po
+ladders whose taps are switched by NMOS. The turn-on offset closes the
+switch early by the comparator and driver delay, and the turn-off offset
+opens it before the current reverses. A sequencer removes the turn-on
+offset before it adds the turn-off offset, and holds the driver off after
+each pulse until the drain has risen again, so each gate pulses once a
+cycle. The calibration logic, rect_cal, trims both offsets with a 3-bit
+code each from the sign of the drain voltage sampled at the gate edges. A
+power-down pin leaves only the passive path of the PMOS pair and the body
+diodes conducting and keeps the codes.
+
+The block diagram below shows one half in full. The second half is the
+same cell on AC2.
+
+::
+
+               L2 (Q = 30)                 VRECT --+-- 1 nF -- 1 kOhm -- GND
+      EMF -Rs- ))))) -+- AC1 -+- MP1 -+            |
+                      C2      |       +------------+   power_pmos (cross-coupled)
+      ----------------+- AC2 -+- MP2 -+
+                              |
+      rect_half A (AC1)       |   rect_half B (AC2, same cell)
+      +--------------------------------------------------------------+
+      | offset_ladder_on/off - comparator - gate_driver - power_nmos  |
+      |        ^                               |                      |
+      |        +-- offset_sequencer (gate, AC) +- sample_delay         |
+      |                                             +- level_down - GATE_A
+      | sign_detector (AC1 against GND) - level_down -------- SIGN_A  |
+      +--------------------------------------------------------------+
+      bias (beta multiplier, start-up, BIAS_OK) -- both halves
+      level_up x6, level_up_set x1 (PD and the six code bits, VDD to VCTL)
+      rect_cal (SystemVerilog, VDD) -- GATE_A/B, SIGN_A/B in, codes out
+
+The comparator, both offset ladders, the gate driver and the power NMOS of
+each half are drawn as one cell, half_core. Every figure of the rect,
+wake, pdown, powerup, codescan and model benches in this datasheet is
+simulated with the extraction of that cell in place and every other block
+as its schematic, and the rect and wake figures are taken after
+calibration by rect_cal running in Icarus through ngspice's d_cosim.
+
+2. Pins
+=======
+
+The macro's pins and their ranges are listed in table 1. VCTL is brought
+out so that the integrator can filter it, and every testbench ties it to
+VRECT through a current probe. PGND_A and PGND_B are the sources of the
+two power switches, kept apart from GND so that a testbench can probe each
+switch's current.
+
+.. list-table:: Table 1. Pins
+   :header-rows: 1
+   :widths: 18 8 9 30 35
+
+   * - Pin
+     - Direction
+     - Domain
+     - Range
+     - Function
+   * - AC1, AC2
+     - in
+     - coil
+     - 2.8 to 3.6 V peak differential, 13.56 MHz
+     - secondary coil terminals
+   * - VRECT
+     - out
+     - power
+     - 2.60 to 3.44 V mean into 1 kOhm over the input range and corners
+     - rectified output
+   * - VCTL
+     - supply
+     - control
+     - VRECT, or VRECT less the drop of the integrator's filter
+     - comparators, drivers, sequencers, bias and up-shifters
+   * - VDD
+     - supply
+     - 1.8 V
+     - 1.62 to 1.98 V
+     - down-shifters and the calibration logic
+   * - GND
+     - supply
+     -
+     - 0 V
+     - ground and substrate
+   * - PGND_A, PGND_B
+     - supply
+     - power
+     - 0 V, tied to GND outside the macro
+     - power switch sources
+   * - PD
+     - in
+     - VDD
+     - 0 V to VDD
+     - power-down, active high
+   * - CODE_ON0..2, CODE_OFF0..2
+     - in
+     - VDD
+     - 0 V to VDD
+     - trim codes from rect_cal
+   * - GATE_A, GATE_B
+     - out
+     - VDD
+     - 0 V to VDD
+     - down-shifted switch gates, delayed to the sampling instant
+   * - SIGN_A, SIGN_B
+     - out
+     - VDD
+     - 0 V to VDD
+     - drain below ground, down-shifted
+
+The range of VRECT is the least and greatest mean output of the rect bench
+at 2.8, 3.0 and 3.6 V peak over the four corners, in the sign-off run of
+this release (extracted half). The range of VDD and the input range are
+the specification's.
+
+3. Operating conditions
+=======================
+
+The figures of this datasheet are taken under the conditions of table 2,
+which are those of the specification.
+
+.. list-table:: Table 2. Operating conditions
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Condition
+     - Value
+   * - input
+     - 2.8 to 3.6 V peak differential at the terminals, 13.56 MHz
+   * - source
+     - EMF behind 5 Ohm, 1.5 uH coil with a Q of 30, C2 tuned with the
+       rectifier's input capacitance at tt
+   * - load
+     - 1 kOhm in parallel with 1 nF
+   * - temperature
+     - 0 to 85 C
+   * - VDD
+     - 1.62 to 1.98 V
+   * - logic inputs
+     - driven through 2 kOhm with 1 ns edges
+
+Each figure is judged at the corners of table 3. The passive devices move
+with the transistors, and each corner has its own input peak, which a row
+may replace by its own levels.
+
+.. list-table:: Table 3. Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Passives
+     - Temperature
+     - VDD
+     - Input peak
+   * - tt
+     - tt
+     - typical
+     - 27 C
+     - 1.8 V
+     - 3.0 V
+   * - ss_cold
+     - ss
+     - high R and C
+     - 0 C
+     - 1.62 V
+     - 2.8 V
+   * - ss_hot
+     - ss
+     - high R and C
+     - 85 C
+     - 1.62 V
+     - 2.8 V
+   * - ff_hot
+     - ff
+     - low R and C
+     - 85 C
+     - 1.98 V
+     - 3.6 V
+
+VDD must stay above 1.62 V through power-down at the lowest passive VRECT,
+ripple included. The second design review puts that level at about 1.9 V
+at 2.8 V peak and ss_cold (pirogue-rect: design review, section 3). With VDD
+lost the codes are lost and the shifters read enabled, so the rectifier
+would leave power-down by itself. A regulator that cannot hold VDD there
+needs a separate retained supply for VDD.
+
+4. Electrical characteristics
+=============================
+
+Table 4 gives the main figures at 3.0 V peak at each corner. They come
+from the rect bench in the sign-off run of this release, on the extracted
+half after calibration, without mismatch. Reverse conduction is the worst
+of the four switches in any measured cycle, and the NMOS switches are
+given alone beside it.
+
+.. list-table:: Table 4. Main figures at 3.0 V peak
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - PCE, %
+     - 84.19
+     - 85.42
+     - 83.28
+     - 81.39
+   * - VCR
+     - 0.945
+     - 0.947
+     - 0.933
+     - 0.938
+   * - output power, mW
+     - 8.04
+     - 8.07
+     - 7.84
+     - 7.92
+   * - control power, mW
+     - 1.04
+     - 0.93
+     - 1.03
+     - 1.28
+   * - input resistance at the carrier, Ohm
+     - 552
+     - 558
+     - 551
+     - 538
+   * - input capacitance at the carrier, pF
+     - 10.2
+     - 9.9
+     - 9.8
+     - 10.2
+   * - reverse conduction, worst switch, ns
+     - 8.21
+     - 7.49
+     - 9.06
+     - 9.01
+   * - reverse conduction, NMOS switches alone, ns
+     - 0
+     - 0
+     - 0
+     - 0
+   * - gate pulses per cycle
+     - 1
+     - 1
+     - 1
+     - 1
+
+The reverse conduction is set by the cross-coupled PMOS pair, whose gate is
+the opposite terminal, at every corner (pirogue-rect: design notes,
+section 6.6). The row is open and stands in section 11.
+
+Tables 5 and 6 are generated from the same sign-off run. They give each
+row's limit, its worst value over the corners, levels and seeds that the
+row names, where that value was found, and whether it comes from the
+model, the schematic or the extracted half. Rows with the logic alone
+come from the RTL in Icarus or from the routed rect_cal.
+
+.. include:: datasheet_results.rst
+
+5. Typical curves
+=================
+
+Figure 1 shows PCE and VCR against the input peak at each corner, from
+the rect bench's runs at 2.8, 3.0 and 3.6 V peak in the sign-off run of
+this release (extracted half, after calibration, no mismatch). The dashed
+lines are the specification's limits of 75% and 0.85.
+
+.. figure:: pce_vcr_vpk.png
+
+   Figure 1. PCE and VCR against the input peak
+
+PCE rises with the input peak at every corner, by 0.6 to 1.4 points from
+2.8 to 3.6 V peak. ff_hot is the lowest corner, at 81.12% at 2.8 V peak,
+and ss_cold the highest. VCR is lowest at ss_hot and 2.8 V peak, at
+0.929.
+
+Figure 2 shows two cycles of the typical rect run (tt, 3.0 V peak,
+extracted half, after calibration) from the same sign-off run.
+
+.. figure:: rect_tt.png
+
+   Figure 2. Terminal voltages, output and gates at tt
+
+PCE against the load (500 Ohm to 5 kOhm, with 1 nF) at tt and 3.0 V peak
+will be drawn from the stretch row pce_load, whose runs at 500, 2000 and
+5000 Ohm join the 1 kOhm run of row pce. The sign-off run of this release
+does not hold that row, so the curve is not shown yet.
+
+6. Calibration
+==============
+
+rect_cal searches the 3-bit turn-on and turn-off codes of both halves at
+once, MSB first. It is clocked by GATE_A and GATE_B and samples SIGN_A and
+SIGN_B at both edges of each half's own gate. For each bit it waits 2
+cycles, then each half votes over 7 cycles. The off bit is kept if either
+half is late, and the on bit only if both are. Each search starts 32 gate
+cycles after the first gate edge that follows the enable and ends within
+59 cycles of it. A search runs after reset, even with PD held low from
+reset, and after a RECAL pulse, and a RECAL pulse in power-down is kept
+until release. A power-down during a search repeats the bit in progress
+after a new wait. The codes reset to 4 and 4 and are held in power-down.
+
+The ports of rect_cal are listed in table 7.
+
+.. list-table:: Table 7. Ports of rect_cal
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Direction
+     - Function
+   * - PD
+     - in
+     - power-down, active high
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - RECAL
+     - in
+     - a pulse of 100 ns or more starts a new search
+   * - GATE_A, GATE_B
+     - in
+     - down-shifted switch gates, the clocks
+   * - SIGN_A, SIGN_B
+     - in
+     - drain below ground, down-shifted
+   * - CODE_ON[2:0], CODE_OFF[2:0]
+     - out
+     - trim codes, to the macro's code inputs
+   * - CAL_BUSY
+     - out
+     - high while a search runs
+
+Table 8 gives the codes found at each corner at 3.0 V peak. The transistor
+codes come from the rect bench (extracted half, no mismatch) and the model
+codes from the calmodel bench, which runs rect_cal against the model
+fitted at the same corner (section 10). Both are from the sign-off run of
+this release, and every search there ended 59 gate cycles after the first
+gate edge.
+
+.. list-table:: Table 8. Codes found at 3.0 V peak, on and off
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rect (extracted half)
+     - 1, 4
+     - 1, 7
+     - 2, 7
+     - 0, 1
+   * - calmodel (model)
+     - 1, 3
+     - 2, 7
+     - 2, 6
+     - 1, 2
+
+Figure 3 shows the calmodel bench's code trajectories. The trial codes
+change at the end of each bit's vote, 41, 50 and 59 cycles after the
+first gate edge, and the dashed line marks the stretch limit of 100
+cycles. Each corner's trace is lifted by a few hundredths of a code so
+that none hides another.
+
+.. figure:: calmodel_codes.png
+
+   Figure 3. Code trajectories of the calibration on the model
+
+The off code ends at 7 at ss_cold and ss_hot on the extracted half, the
+top of its range. The code scan centres the off code at 5.7 at ss_cold on
+the same extraction, and the search's reading of the sign detector at the
+sample delay's instant differs from the scan's criterion, so the two need
+not agree (pirogue-rect: design notes, section 7.15). The calibrated runs
+meet PCE, VCR and one pulse a cycle there.
+
+7. Power-down and wake-up
+=========================
+
+With PD high the bias and its start-up stop, every node of the comparators
+is held and the drivers are held off, so the PMOS pair and the NMOS body
+diodes rectify passively. The codes are held by rect_cal and by the up-shifters.
+When PD is released the bias starts, and its BIAS_OK flag enables the
+drivers once its current is up. The codes are not searched again.
+
+Table 9 gives the wake-up at each corner at 3.0 V peak from the wake
+bench in the sign-off run of this release (extracted half). The bench
+calibrates, freezes the EMF, asserts PD at 5.15 us and releases it at
+6.65 us. The wake-up is the time from release until every later cycle's
+PCE lies within 2 points of the settled PCE before power-down, and the
+bias time is the time until every later cycle's mean current of a probe
+device on the bias line lies within 5% of its final value.
+
+.. list-table:: Table 9. Wake-up at 3.0 V peak
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - wake-up to PCE within 2 points, us (limit 3)
+     - 0.52
+     - 0.15
+     - 0.60
+     - 0.67
+   * - bias within 5% after release, ns (limit 1000)
+     - 227
+     - 227
+     - 300
+     - 228
+   * - settled PCE before power-down, %
+     - 83.87
+     - 85.18
+     - 82.81
+     - 81.08
+   * - final bias probe current, uA
+     - 10.33
+     - 8.05
+     - 10.47
+     - 14.87
+
+Figure 4 shows the typical wake run. VRECT falls to the passive level
+while PD is high (shaded), the per-cycle PCE drops to the passive path's
+value and the bias current to zero. After release the bias overshoots
+once and settles, and PCE is back within 2 points at the dotted line.
+
+.. figure:: wake_tt.png
+
+   Figure 4. Wake-up at tt, 3.0 V peak
+
+The wake bench also starts from the lowest passive level. With lowpd = 1
+the level loop holds the terminals at the corner's peak through
+power-down, so VRECT falls further than with the EMF frozen, and the
+active EMF is restored at release. At ss_cold and 2.8 V peak the wake-up
+takes 2.14 us and the bias 374 ns (row wake_from_low_passive_level, wake
+bench, extracted half, sign-off run of this release).
+
+8. Supply currents
+==================
+
+Table 10 gives the current drawn from each supply. The VCTL current while
+active is the control power divided by the mean output voltage, both from
+the rect bench at 3.0 V peak, because VCTL is tied to VRECT there.
+
+.. list-table:: Table 10. Supply currents
+   :header-rows: 1
+   :widths: 10 34 26 30
+
+   * - Supply
+     - State
+     - Current
+     - Source
+   * - VCTL
+     - active, 3.0 V peak, after calibration
+     - 0.368 mA at tt, 0.326 mA at ss_cold, 0.369 mA at ss_hot, 0.454 mA
+       at ff_hot
+     - rect bench, extracted half, sign-off run of this release
+   * - VCTL
+     - power-down, coil idle, VRECT held at 3.4 V, ff_hot
+     - 0.015 uA (row pd_current, at most 1 uA)
+     - pdown bench, extracted half, sign-off run of this release
+   * - VCTL
+     - power-down, coil driving the terminals at 3.0 V peak, ff_hot
+     - -0.11 uA (row pd_current_coil_driving, at most 1 uA)
+     - pdown bench, extracted half, sign-off run of this release
+   * - VDD
+     - calibration logic, both clocks at 13.56 MHz
+     - 29.7 uA (53.5 uW at 1.8 V)
+     - report_power of the routed rect_cal at the typical library, flow
+       bench, sign-off run of this release
+   * - VDD
+     - level shifters, active
+     - to come from the figure vdd_current_ua of the rect bench
+     - rect bench, tt, 3.0 V peak, extracted half, in the next sign-off run
+
+The active VCTL current covers the comparators, drivers, sequencers,
+bias, sign detectors, sample delays and up-shifters, which draw 1.04 mW
+at tt (row control_power, at most 1.4 mW). In power-down with the coil idle
+only leakage remains. With the coil driving, each passive pulse pulls AC
+to -0.70 V, and the comparator's input device then carries a few tenths
+of a microampere from VCTL into AC in each half. The AC-side inputs return
+more than that to VCTL on the high half-cycles, so the net current is
+negative (pirogue-rect: design notes, section 5.5). In that run the
+terminals reach 3.11 V peak and VRECT settles at 2.20 V.
+
+The logic's figure is OpenROAD's report_power on the routed block with its
+extracted parasitics, with each sign moving twice a gate cycle and PD,
+RST_N and RECAL static. The VDD current of the shifters (the down-shifters
+of GATE and SIGN and the VDD side of the up-shifters) is not printed by
+the sign-off run of this release. It will be the rect bench's figure
+vdd_current_ua at tt and 3.0 V peak.
+
+9. Layout
+=========
+
+half_core is drawn with the kit's Magic device generators. The devices
+stand along one row, the comparator's and driver's in shared guard rings
+ordered along the signal path, with the driver's output stage beside the
+switch's gate strip. The comparator's static bias devices sit at the left
+end, then both ladders, each drawn from its bottom end so that its top
+faces the input pair, then the neutralising capacitor with its mirror
+devices, the input pair, the VP mirror and gain node, the driver and the
+switch. The comparator's fast nets run on metal1 just above the devices,
+and every other net rises on metal2 to its metal3 track in the channel
+above the row. The input pair is in common centroid with dummy fingers and
+its bodies at the sources, in one deep n-well at VCTL. Each ladder has a
+dummy resistor at both ends, and the turn-off ladder's bodies are on GND
+with an n-well ring at VCTL round its junctions. The power NMOS (46
+fingers) has its body ring at PGND over its own substrate region, inside
+an n-well ring at VCTL and a p+ ring at GND.
+
+The drawn half core measures 344.7 um by 42.8 um (0.0147 mm2), from the
+bounding box of the GDS in the sign-off run of this release. In that run
+signoff extracted the GDS again, and netgen found the project's
+extraction, with each device's fingers merged back, to match it uniquely.
+Only the half core is drawn. The PMOS pair, the sequencers, the sign
+path, the bias, the shifters and the top level are schematics, so the
+macro's area is not given yet. Figure 5 shows the drawn half core.
+
+.. figure:: half_core_layout.png
+
+   Figure 5. Drawn half core
+
+10. Verilog-A model
+===================
+
+The Verilog-A model pirogue_rect_va, compiled by OpenVAF, stands in for
+the whole macro where a run is too long for the transistors, such as the
+calibration's trajectory and the logic's self-checking bench. It has the
+macro's pins and two more that carry the switch gates, so that a bench
+reads the gates on the model as on the transistors. Each half is a
+comparator that compares AC with the on trip and then with the off trip
+below ground, a driver held low after each pulse until the offset mode
+clears, and a switch with its body diode. The comparator, driver, sign
+detector and sample delay are continuous lags of first order whose state
+crosses half way after the fitted delay. The PMOS pair is two switches
+gated by the opposite terminal, each with its body diode. The bias rises
+with its own time constant after release and stops at once in
+power-down, and the drivers are held until it has passed half of its
+current. With VDD absent the model reads enabled and codes 4 and 4, as the
+shifters do.
+
+The model bench fits the parameters at each corner from four block
+benches, simulated on the same netlists as the rect bench. The ladder
+bench gives the static trips of both ladders at all eight codes, and a
+least-squares fit gives each ladder's fixed part and its three segments.
+The switches bench gives each switch's on-resistance at two gate drives,
+its threshold and its body diode at two currents. The half timing bench
+drives the drain of one half with ramps at code 4 and gives the lags of
+the comparator, driver, sequence, sign detector and sample delay, with
+the gate's edge times and the driver's charge. The control bench gives
+the terminal capacitance, the control current enabled and in power-down
+and the bias start time. Table 11 gives the main parameters at each
+corner, from the fits of the calmodel bench in the sign-off run of this
+release. The fit at tt is the same in the model bench.
+
+.. list-table:: Table 11. Model parameters fitted at each corner
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - Parameter
+     - Bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - t_comp_on, comparator lag at turn-on, ns
+     - half timing
+     - 1.68
+     - 1.52
+     - 2.07
+     - 1.89
+   * - t_comp_off, comparator lag at turn-off, ns
+     - half timing
+     - 5.40
+     - 6.11
+     - 6.14
+     - 4.67
+   * - t_drv_rise, driver lag, rising gate, ns
+     - half timing
+     - 0.88
+     - 1.00
+     - 1.15
+     - 0.75
+   * - t_drv_fall, driver lag, falling gate, ns
+     - half timing
+     - 1.02
+     - 1.15
+     - 1.31
+     - 0.89
+   * - t_guard, on offset kept after the rise, ns
+     - half timing
+     - 3.05
+     - 3.50
+     - 3.85
+     - 2.68
+   * - t_sign_rise, t_sign_fall, sign detector, ns
+     - half timing
+     - 1.96, 4.73
+     - 2.20, 5.54
+     - 2.10, 5.27
+     - 1.60, 4.50
+   * - t_clock_rise, t_clock_fall, sample delay, ns
+     - half timing
+     - 1.35, 5.21
+     - 1.66, 6.53
+     - 1.61, 5.80
+     - 1.09, 4.06
+   * - on_fixed, on trip at code 0, mV
+     - ladder
+     - 367
+     - 298
+     - 414
+     - 553
+   * - on_seg1, on LSB, mV
+     - ladder
+     - 94.1
+     - 79.1
+     - 101.5
+     - 124.8
+   * - off_fixed, off trip at code 0, mV
+     - ladder
+     - 42.2
+     - 40.1
+     - 52.6
+     - 41.1
+   * - off_seg1, off LSB, mV
+     - ladder
+     - 6.93
+     - 6.05
+     - 8.14
+     - 9.04
+   * - r_nmos, NMOS on-resistance, Ohm
+     - switches
+     - 5.54
+     - 5.59
+     - 7.30
+     - 5.63
+   * - r_pmos, PMOS on-resistance, Ohm
+     - switches
+     - 6.22
+     - 6.56
+     - 7.96
+     - 5.82
+   * - vth_n, vth_p, thresholds, V
+     - switches
+     - 0.837, 0.958
+     - 0.917, 1.060
+     - 0.818, 0.886
+     - 0.723, 0.794
+   * - c_term, terminal capacitance, pF
+     - control
+     - 2.49
+     - 2.49
+     - 2.52
+     - 2.56
+   * - i_active, control current enabled, uA
+     - control
+     - 166.5
+     - 126.5
+     - 165.5
+     - 258.2
+   * - i_pd, control current in power-down, nA
+     - control
+     - 0.69
+     - 0.46
+     - 2.28
+     - 14.85
+   * - t_bias, bias start time, ns
+     - control
+     - 114
+     - 141
+     - 156
+     - 80
+
+The NMOS on-resistance is taken with the gate at 0.94 of the corner's
+input peak, the control supply of the rect bench (2.82, 2.63, 2.63 and
+3.38 V at the four corners), and the PMOS's with a source-gate voltage of
+2.88, 2.70, 2.71 and 3.44 V. The
+ladder fit leaves a largest residual of 7.6 mV on the on ladder and
+0.1 mV on the off ladder at tt.
+
+The model bench compares the model with the transistors at tt and 3.0 V
+peak. The model's own search sets the codes, and then the model and the
+transistors (extracted half) run the rect bench at those codes. Table 12
+gives the result from the model bench in the sign-off run of this
+release. The row model_agreement holds the PCE error to 3 points.
+
+.. list-table:: Table 12. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Difference
+   * - PCE, %
+     - 84.39
+     - 84.23
+     - 0.17 points
+   * - VCR
+     - 0.937
+     - 0.945
+     - -0.007
+   * - control power, mW
+     - 0.965
+     - 1.046
+     - -0.081
+
+The model's own calibrated run reaches 84.41% and its search ends 59.02
+gate cycles after the first gate edge, as on the transistors.
+
+11. Open items
+==============
+
+The sign-off run of this release ended SIGNOFF FAIL. Two rows of the
+specification and one of the design reviews are missed, and one more
+item concerns CI time. Table 13 lists them in plain words with their
+figures.
+
+.. list-table:: Table 13. Open items
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Item
+     - What is open
+     - Figures
+   * - reverse_conduction
+     - Once an NMOS opens, the PMOS gated by its terminal holds the other
+       terminal at VRECT and stays on until the tank voltage has fallen to
+       the PMOS threshold, so the tank's swing and not the switches sets
+       the interval (pirogue-rect: design notes, section 6.6). Three
+       attempts were recorded and none was kept. The fix needs the PMOS
+       gates driven apart from the opposite terminal, which is a change of
+       the architecture.
+     - Worst 9.26 ns at ss_hot, seed 3, against 1.5 ns, and 7.49 to
+       9.06 ns without mismatch (rect bench, extracted half, sign-off run
+       of this release). The NMOS switches alone read 0 without mismatch
+       and 0.17 ns at most on a seed. Best attempt 7.26 ns at tt with the
+       PMOS pair 1.5 times wider, not kept.
+   * - comparator_offset_sigma
+     - The comparator's static turn-off trip spreads far more than the
+       plan's 2 mV. The input pair, the bias diode and the off ladder set
+       most of it, so the row needs a larger input pair and bias unit and
+       a mirror off the fast path (pirogue-rect: design notes, section
+       2.11). Three resizings after the first were tried. None is in the
+       drawn half, because the better two add comparator delay worth one
+       to three codes of both trims, beyond the margin of the trim
+       ranges.
+     - 12.7 mV over 30 seeds at tt against 2 mV (comparator_offset bench,
+       schematic, sign-off run of this release). Best attempt 5.85 mV, not
+       kept.
+   * - logic_bench
+     - In the case with unequal halves where half B turns off later, the
+       logic bench found half B still late at turn-off in all 7 votes at
+       the end of the search, although the codes were those the reference
+       search allows. Because the logic bench fails without a fault, the
+       planted fault of the ladder's swapped code bits cannot be shown to
+       be caught, so the faults check failed as well. The row is not yet
+       in the project's list of open items.
+     - 1 failure in 71 checks at tt (logic bench on the model fitted at
+       tt, sign-off run of this release).
+   * - CI time
+     - One calibrated rect run takes longer than the 2 CPU minutes aimed
+       at, although the whole of CI fits within its budget.
+     - 145 CPU seconds at tt beside seven other runs, in the CI run that
+       the list of open items records. The sign-off run of this release
+       does not measure it.
+
+The stretch row pce_stretch is missed at 84.19% against 85% at tt (rect
+bench, extracted half, sign-off run of this release). It gates nothing.

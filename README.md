@@ -2,6 +2,8 @@
 
 pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively powered neural implant. It is a 13.56 MHz full-wave active rectifier: a cross-coupled PMOS pair connects the higher coil terminal to VRECT, and each lower terminal is switched to ground by an NMOS whose gate is driven by a common-gate comparator. Each comparator carries two voltage-mode offsets, taken from res_high_po ladders whose taps are switched by NMOS. The turn-on offset closes the switch early by the comparator and driver delay, and the turn-off offset opens it before the current reverses. A sequencer removes the turn-on offset before it adds the turn-off offset, and holds the driver off after each pulse until the drain has risen again, so no comparator pulses twice in a cycle. A power-down pin leaves only the passive path conducting, and 3-bit codes trim both offsets.
 
+The pins, operating conditions, results of every row, typical curves, supply currents, layout and model are given in [pirogue-rect: datasheet](doc/datasheet.rst).
+
 ```
             L2 (Q = 30)                 VRECT --+-- 1 nF -- 1 kOhm -- GND
    EMF -Rs- ))))) -+- AC1 -+- MP1 -+            |

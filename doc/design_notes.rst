@@ -470,6 +470,18 @@ are from schematic simulations of the block bench named, at tt unless stated.
    from the coil into the on ladder. The current stays within the row
    pd_current_coil_driving.
 
+5.6 Trim ranges short at light loads
+   The rect bench at tt and 3.0 V peak with 2 kOhm and 5 kOhm loads (row
+   pce_load, a stretch row outside the specification, which names 1 kOhm)
+   ended each search at on code 0 and off code 7, the ends of both ranges.
+   At 5 kOhm the NMOS switches still conducted backwards for 1.3 ns at off
+   code 7, and PCE was 59.8%, because the control supply's 1.07 mW is fixed
+   while the output falls to 1.70 mW. With the lighter load the current
+   through each switch is smaller and its drain crosses zero more slowly,
+   so the turn-off needs more offset than the ladder gives. It is not
+   mended, since the specification's load is 1 kOhm. A load below about
+   2 kOhm keeps both codes inside their ranges at tt.
+
 6. Testbenches and measurement
 ==============================
 
@@ -756,6 +768,16 @@ are from schematic simulations of the block bench named, at tt unless stated.
    and 0.006% of drift, and no reference run was made there. The three
    fixed-code rows at tt keep one gate pulse per cycle, and the PCE of
    those 4 us runs, which no row judges, moved by up to 0.1 point.
+
+6.19 Level loop started for the 1 kOhm load
+   The source's level loop starts from an EMF computed for the input
+   resistance at 1 kOhm (560 Ohm). At 5 kOhm the terminals overshot to
+   3.32 V in the first microsecond, and at 500 Ohm the level was still
+   0.4% low when the search began, although neither run failed the level
+   or drift checks. The start EMF and the starting VRECT now follow the
+   load by a fit over 500 Ohm to 5 kOhm that gives 560 Ohm and 0.94 at
+   1 kOhm, so the runs at 1 kOhm are unchanged; the overshoot at 5 kOhm
+   is 0.4% and the 500 Ohm run settles by 1.2 us.
 
 7. Drawn half core
 ==================

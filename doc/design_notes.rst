@@ -476,11 +476,10 @@ are from schematic simulations of the block bench named, at tt unless stated.
    ended each search at on code 0 and off code 7, the ends of both ranges.
    At 5 kOhm the NMOS switches still conducted backwards for 1.3 ns at off
    code 7, and PCE was 59.8%, because the control supply's 1.07 mW is fixed
-   while the output falls to 1.70 mW. With the lighter load the current
-   through each switch is smaller and its drain crosses zero more slowly,
-   so the turn-off needs more offset than the ladder gives. It is not
-   mended, since the specification's load is 1 kOhm. A load below about
-   2 kOhm keeps both codes inside their ranges at tt.
+   while the output falls to 1.70 mW. The turn-off at light load has not
+   been analysed further and is not mended, since the specification's
+   load is 1 kOhm, where the search ends at codes 1 and 4, inside both
+   ranges.
 
 6. Testbenches and measurement
 ==============================

@@ -304,10 +304,50 @@ extracted half, after calibration) from the same sign-off run.
 
    Figure 2. Terminal voltages, output and gates at tt
 
-PCE against the load (500 Ohm to 5 kOhm, with 1 nF) at tt and 3.0 V peak
-will be drawn from the stretch row pce_load, whose runs at 500, 2000 and
-5000 Ohm join the 1 kOhm run of row pce. The sign-off run of this release
-does not hold that row, so the curve is not shown yet.
+Figure 3 shows PCE against the load, 500 Ohm to 5 kOhm with 1 nF, at tt
+and 3.0 V peak (rect bench, extracted half, after calibration, sign-off run
+of this release). The runs at 500, 2000 and 5000 Ohm are the stretch row
+pce_load, and the 1 kOhm point is the run of row pce.
+
+.. figure:: pce_load.png
+
+   Figure 3. PCE against the load at tt, 3.0 V peak
+
+Table 7 gives the figures of those runs. The control supply draws about
+1.05 mW at every load, so PCE falls as the output power falls. At 2 kOhm
+and 5 kOhm the search ends at on code 0 and off code 7, the ends of both
+ranges, and at 5 kOhm the NMOS switches still conduct backwards for
+1.29 ns at off code 7 (pirogue-rect: design notes, section 5.6). The
+specification's load is 1 kOhm.
+
+.. list-table:: Table 7. Rect bench against the load, tt, 3.0 V peak
+   :header-rows: 1
+
+   * - Load, Ohm
+     - PCE, %
+     - VCR
+     - Codes, on and off
+     - NMOS reverse conduction, ns
+   * - 500
+     - 87.43
+     - 0.923
+     - 6, 3
+     - 0
+   * - 1000
+     - 84.19
+     - 0.945
+     - 1, 4
+     - 0
+   * - 2000
+     - 77.00
+     - 0.961
+     - 0, 7
+     - 0
+   * - 5000
+     - 59.76
+     - 0.972
+     - 0, 7
+     - 1.29
 
 6. Calibration
 ==============
@@ -323,9 +363,9 @@ reset, and after a RECAL pulse, and a RECAL pulse in power-down is kept
 until release. A power-down during a search repeats the bit in progress
 after a new wait. The codes reset to 4 and 4 and are held in power-down.
 
-The ports of rect_cal are listed in table 7.
+The ports of rect_cal are listed in table 8.
 
-.. list-table:: Table 7. Ports of rect_cal
+.. list-table:: Table 8. Ports of rect_cal
    :header-rows: 1
    :widths: 30 10 60
 
@@ -354,14 +394,14 @@ The ports of rect_cal are listed in table 7.
      - out
      - high while a search runs
 
-Table 8 gives the codes found at each corner at 3.0 V peak. The transistor
+Table 9 gives the codes found at each corner at 3.0 V peak. The transistor
 codes come from the rect bench (extracted half, no mismatch) and the model
 codes from the calmodel bench, which runs rect_cal against the model
 fitted at the same corner (section 10). Both are from the sign-off run of
 this release, and every search there ended 59 gate cycles after the first
 gate edge.
 
-.. list-table:: Table 8. Codes found at 3.0 V peak, on and off
+.. list-table:: Table 9. Codes found at 3.0 V peak, on and off
    :header-rows: 1
 
    * - Bench
@@ -380,7 +420,7 @@ gate edge.
      - 2, 6
      - 1, 2
 
-Figure 3 shows the calmodel bench's code trajectories. The trial codes
+Figure 4 shows the calmodel bench's code trajectories. The trial codes
 change at the end of each bit's vote, 41, 50 and 59 cycles after the
 first gate edge, and the dashed line marks the stretch limit of 100
 cycles. Each corner's trace is lifted by a few hundredths of a code so
@@ -388,7 +428,7 @@ that none hides another.
 
 .. figure:: calmodel_codes.png
 
-   Figure 3. Code trajectories of the calibration on the model
+   Figure 4. Code trajectories of the calibration on the model
 
 The off code ends at 7 at ss_cold and ss_hot on the extracted half, the
 top of its range. The code scan centres the off code at 5.7 at ss_cold on
@@ -396,6 +436,45 @@ the same extraction, and the search's reading of the sign detector at the
 sample delay's instant differs from the scan's criterion, so the two need
 not agree (pirogue-rect: design notes, section 7.15). The calibrated runs
 meet PCE, VCR and one pulse a cycle there.
+
+The logic is also checked on its own, and table 10 gives the results
+from the sign-off run of this release. The logic bench runs rect_cal in
+Icarus through d_cosim around the model fitted at tt. A reference search
+in Python runs the model at the trial codes of each bit and reads each
+half's sign at every gate edge. The bench's cases are a reset released
+with PD low, a reset released in power-down, a RECAL in power-down after
+a finished search, a power-down in each of the three bits, and half B's
+comparator moved by two turn-off steps each way. In each case the codes
+and CAL_BUSY must hold through power-down and the wait, the search must
+end 32 plus 9 cycles a bit left after the first gate edge after release,
+on the codes that the reference allows, and no switch may conduct
+backwards beyond 1.5 ns after the search in the unequal cases.
+
+.. list-table:: Table 10. Checks of the logic alone
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - Result
+     - Source
+   * - logic bench (rows logic_bench and logic_checks)
+     - 0 failures in 71 checks
+     - model at tt, with rect_cal's RTL
+   * - reset test from power-up (row reset_test)
+     - 0 unknown output bits in 5439 samples
+     - RTL in Icarus
+   * - stock OpenROAD flow on sky130hd, 5% derate (rows route_violations,
+       setup_slack and hold_slack)
+     - 0 routing violations, setup slack 0.777 ns (slow) and 0.810 ns
+       (fast), hold slack 0.450 ns (slow) and 0.269 ns (fast), 184 cells
+     - routed rect_cal with its extracted parasitics
+
+Two planted faults guard the logic. A code register without reset leaves
+every code bit unknown after reset and fails the reset test. The turn-off
+ladder's one-unit and four-unit segments wired to each other's code bits
+move the fitted turn-off step from 6.93 mV to 27.7 mV and fail the logic
+bench. The flow's own LVS step fails as installed with the kit and is not
+run, so the routed block has no LVS.
 
 7. Power-down and wake-up
 =========================
@@ -406,7 +485,7 @@ diodes rectify passively. The codes are held by rect_cal and by the up-shifters.
 When PD is released the bias starts, and its BIAS_OK flag enables the
 drivers once its current is up. The codes are not searched again.
 
-Table 9 gives the wake-up at each corner at 3.0 V peak from the wake
+Table 11 gives the wake-up at each corner at 3.0 V peak from the wake
 bench in the sign-off run of this release (extracted half). The bench
 calibrates, freezes the EMF, asserts PD at 5.15 us and releases it at
 6.65 us. The wake-up is the time from release until every later cycle's
@@ -414,7 +493,7 @@ PCE lies within 2 points of the settled PCE before power-down, and the
 bias time is the time until every later cycle's mean current of a probe
 device on the bias line lies within 5% of its final value.
 
-.. list-table:: Table 9. Wake-up at 3.0 V peak
+.. list-table:: Table 11. Wake-up at 3.0 V peak
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -444,14 +523,14 @@ device on the bias line lies within 5% of its final value.
      - 10.47
      - 14.87
 
-Figure 4 shows the typical wake run. VRECT falls to the passive level
+Figure 5 shows the typical wake run. VRECT falls to the passive level
 while PD is high (shaded), the per-cycle PCE drops to the passive path's
 value and the bias current to zero. After release the bias overshoots
 once and settles, and PCE is back within 2 points at the dotted line.
 
 .. figure:: wake_tt.png
 
-   Figure 4. Wake-up at tt, 3.0 V peak
+   Figure 5. Wake-up at tt, 3.0 V peak
 
 The wake bench also starts from the lowest passive level. With lowpd = 1
 the level loop holds the terminals at the corner's peak through
@@ -463,11 +542,11 @@ bench, extracted half, sign-off run of this release).
 8. Supply currents
 ==================
 
-Table 10 gives the current drawn from each supply. The VCTL current while
+Table 12 gives the current drawn from each supply. The VCTL current while
 active is the control power divided by the mean output voltage, both from
 the rect bench at 3.0 V peak, because VCTL is tied to VRECT there.
 
-.. list-table:: Table 10. Supply currents
+.. list-table:: Table 12. Supply currents
    :header-rows: 1
    :widths: 10 34 26 30
 
@@ -494,9 +573,11 @@ the rect bench at 3.0 V peak, because VCTL is tied to VRECT there.
      - report_power of the routed rect_cal at the typical library, flow
        bench, sign-off run of this release
    * - VDD
-     - level shifters, active
-     - to come from the figure vdd_current_ua of the rect bench
-     - rect bench, tt, 3.0 V peak, extracted half, in the next sign-off run
+     - down-shifters and the VDD side of the up-shifters, active, 3.0 V
+       peak, after calibration
+     - 1.36 uA at tt, 1.20 uA at ss_cold, 1.22 uA at ss_hot, 1.58 uA at
+       ff_hot (2.44, 1.94, 1.98 and 3.14 uW)
+     - rect bench, extracted half, sign-off run of this release
 
 The active VCTL current covers the comparators, drivers, sequencers,
 bias, sign detectors, sample delays and up-shifters, which draw 1.04 mW
@@ -510,10 +591,10 @@ terminals reach 3.11 V peak and VRECT settles at 2.20 V.
 
 The logic's figure is OpenROAD's report_power on the routed block with its
 extracted parasitics, with each sign moving twice a gate cycle and PD,
-RST_N and RECAL static. The VDD current of the shifters (the down-shifters
-of GATE and SIGN and the VDD side of the up-shifters) is not printed by
-the sign-off run of this release. It will be the rect bench's figure
-vdd_current_ua at tt and 3.0 V peak.
+RST_N and RECAL static. The shifters' figure is the mean current drawn
+from the rect bench's VDD source over the measured cycles (vdd_current_ua),
+which feeds the down-shifters of GATE and SIGN and the VDD side of the
+up-shifters. It does not include the logic, which runs in Icarus there.
 
 9. Layout
 =========
@@ -540,11 +621,11 @@ signoff extracted the GDS again, and netgen found the project's
 extraction, with each device's fingers merged back, to match it uniquely.
 Only the half core is drawn. The PMOS pair, the sequencers, the sign
 path, the bias, the shifters and the top level are schematics, so the
-macro's area is not given yet. Figure 5 shows the drawn half core.
+macro's area is not given yet. Figure 6 shows the drawn half core.
 
 .. figure:: half_core_layout.png
 
-   Figure 5. Drawn half core
+   Figure 6. Drawn half core
 
 10. Verilog-A model
 ===================
@@ -575,11 +656,11 @@ drives the drain of one half with ramps at code 4 and gives the lags of
 the comparator, driver, sequence, sign detector and sample delay, with
 the gate's edge times and the driver's charge. The control bench gives
 the terminal capacitance, the control current enabled and in power-down
-and the bias start time. Table 11 gives the main parameters at each
+and the bias start time. Table 13 gives the main parameters at each
 corner, from the fits of the calmodel bench in the sign-off run of this
 release. The fit at tt is the same in the model bench.
 
-.. list-table:: Table 11. Model parameters fitted at each corner
+.. list-table:: Table 13. Model parameters fitted at each corner
    :header-rows: 1
    :widths: 34 16 12 12 12 12
 
@@ -707,11 +788,11 @@ ladder fit leaves a largest residual of 7.6 mV on the on ladder and
 
 The model bench compares the model with the transistors at tt and 3.0 V
 peak. The model's own search sets the codes, and then the model and the
-transistors (extracted half) run the rect bench at those codes. Table 12
+transistors (extracted half) run the rect bench at those codes. Table 14
 gives the result from the model bench in the sign-off run of this
 release. The row model_agreement holds the PCE error to 3 points.
 
-.. list-table:: Table 12. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
+.. list-table:: Table 14. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
    :header-rows: 1
 
    * - Figure
@@ -737,12 +818,12 @@ gate cycles after the first gate edge, as on the transistors.
 11. Open items
 ==============
 
-The sign-off run of this release ended SIGNOFF FAIL. Two rows of the
-specification and one of the design reviews are missed, and one more
-item concerns CI time. Table 13 lists them in plain words with their
-figures.
+The sign-off run of this release ended SIGNOFF OPEN: every row is met but
+two rows of the specification, which stand in the project's list of open
+items, and the three planted faults are each caught. Table 15 lists the
+open items in plain words with their figures.
 
-.. list-table:: Table 13. Open items
+.. list-table:: Table 15. Open items
    :header-rows: 1
    :widths: 20 45 35
 
@@ -774,22 +855,21 @@ figures.
      - 12.7 mV over 30 seeds at tt against 2 mV (comparator_offset bench,
        schematic, sign-off run of this release). Best attempt 5.85 mV, not
        kept.
-   * - logic_bench
-     - In the case with unequal halves where half B turns off later, the
-       logic bench found half B still late at turn-off in all 7 votes at
-       the end of the search, although the codes were those the reference
-       search allows. Because the logic bench fails without a fault, the
-       planted fault of the ladder's swapped code bits cannot be shown to
-       be caught, so the faults check failed as well. The row is not yet
-       in the project's list of open items.
-     - 1 failure in 71 checks at tt (logic bench on the model fitted at
-       tt, sign-off run of this release).
    * - CI time
      - One calibrated rect run takes longer than the 2 CPU minutes aimed
        at, although the whole of CI fits within its budget.
-     - 145 CPU seconds at tt beside seven other runs, in the CI run that
-       the list of open items records. The sign-off run of this release
-       does not measure it.
+     - 125 s at tt beside seven other runs, by the run folder's file
+       times, in the sign-off run of this release. The whole of CI took
+       126.1 CPU minutes.
 
-The stretch row pce_stretch is missed at 84.19% against 85% at tt (rect
-bench, extracted half, sign-off run of this release). It gates nothing.
+Two stretch rows are missed and gate nothing. PCE at tt is 84.19% against
+the stretch goal of 85% (row pce_stretch), and PCE at 5 kOhm is 59.76%
+against 75% (row pce_load, section 5), both from the rect bench on the
+extracted half in the sign-off run of this release.
+
+Two findings outside the rows are open. The search ends at the ends of
+both trim ranges at 2 kOhm and 5 kOhm (section 5). In the routed rect_cal
+the clock tree takes the gate edges to the sampling registers 0.09 to
+0.41 ns later than the pins see them, on top of the sampling instant that
+row dr3_sampling_instant judges at the pins (pirogue-rect: design notes,
+section 8.7).

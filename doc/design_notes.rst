@@ -529,10 +529,10 @@ are from schematic simulations of the block bench named, at tt unless stated.
    its gate is AC2 and AC2 is at ground. MP1 then holds AC1 at VRECT, and
    the tank voltage, which goes on falling, lifts AC2 instead. The current
    that charges AC2 is drawn from VRECT through MP1 in reverse, and MP1
-   turns off only once AC2 has risen to VRECT less |Vtp|, which is when the
-   tank voltage has fallen to |Vtp|. The length of the interval is
+   turns off only once AC2 has risen to VRECT less \|Vtp\|, which is when the
+   tank voltage has fallen to \|Vtp\|. The length of the interval is
    therefore set by the tank's swing and not by the switches. For a tank
-   peak Vpk it is (acos(|Vtp|/Vpk) - acos(VRECT/Vpk))/omega, 10.7 ns at tt.
+   peak Vpk it is (acos(\|Vtp\|/Vpk) - acos(VRECT/Vpk))/omega, 10.7 ns at tt.
    The terminal capacitance and the slope of the tank voltage set only the
    current, which starts near zero when the NMOS opens at the current's
    zero and grows with the slope. The measurement counts the interval only
@@ -546,7 +546,7 @@ are from schematic simulations of the block bench named, at tt unless stated.
    ====================================================  ================
    figure (rect bench, tt, extracted half)               value
    ====================================================  ================
-   tank peak, VRECT, |Vtp| of the probe device, V         3.00, 2.83, 0.96
+   tank peak, VRECT, Vtp of the probe device, V           3.00, 2.83, 0.96
    MP1 reversed at any drain-source voltage, ns          12.4
    MP1 reversed by more than 2 mV (the figure), ns       7.97
    rise of AC2 while MP1 is reversed, V                  1.87

@@ -17,6 +17,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 
 from . import MeasurementError, rectifier, spice_run, waveform, wake
 
@@ -209,6 +210,7 @@ def plot_load(loads, pce, path):
     axes.axhline(75, color="grey", linestyle="--", linewidth=1)
     axes.set_xticks(loads)
     axes.set_xticklabels([f"{load:g}" for load in loads])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("load, Ohm (with 1 nF)")
     axes.set_ylabel("PCE, %")
     axes.grid(alpha=0.3)

@@ -24,7 +24,7 @@ The pins, operating conditions, results of every row, typical curves, supply cur
 
 ## Status
 
-The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The logic's reset test and its run through the stock OpenROAD flow are built; the Verilog-A model and the logic's self-checking bench are not built yet. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The logic has its reset test, its run through the stock OpenROAD flow and a self-checking bench around a Verilog-A model of the macro, which is fitted at each corner from block benches and compared with the transistors. Rows not met are listed in `signoff/pending`, which CI prints.
 
 The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
 
@@ -42,6 +42,10 @@ The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the t
 | wake-up to PCE within 2 points, us (wake) | at most 3 | 0.52 | 0.15 | 0.60 | 0.67 |
 | bias within 5% after release, ns (wake) | at most 1000 | 227 | 227 | 300 | 228 |
 | PCE at typical, stretch, % (rect) | at least 85 | 84.2 | | | |
+| model PCE against transistors, points (model) | at most 3 | 0.17 | | | |
+| calibration cycles on the model, stretch (calmodel) | at most 100 | 59 | 59 | 59 | 59 |
+| logic bench failures and checks (logic, model) | 0 and at least 20 | 0, 71 | | | |
+| VDD current of the shifters at 3.0 V, uA (rect) | | 1.36 | (1.20) | (1.22) | (1.58) |
 
 Every search ended 59 gate cycles (59.01 at tt) after the first gate edge, and every seed's window passed the 0.1% drift check. The wake-up from the low passive level at ss_cold, with the terminals held at 2.8 V peak through power-down, takes 2.14 us (row wake_from_low_passive_level). With the coil driving at 3.0 V peak in power-down the control current is -0.11 uA at ff_hot (row pd_current_coil_driving). The comparator's static turn-off trip spreads with a sigma of 12.7 mV over 30 seeds (row comparator_offset_sigma, missed after four sizings, design notes 2.11) and its input noise is estimated at 0.36 mV rms from .noise. On the extracted half the code scan centres the on code at 5.10 at ss_cold and 1.35 at ff_hot and the off code at 5.73 and 1.25 (rows dr4_on_code_range and dr4_off_code_range), with the ladders beside the pair and set on the extraction (design notes, 7.14). The calibrated runs settle on lower on codes than the scan's centre, and on off code 7 at ss_cold and ss_hot (design notes, 7.15).
 
@@ -53,19 +57,23 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ## CPU time
 
-The whole of `.ci/run` took 120.0 CPU minutes (7143 s user and 55 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 16.9 minutes on 8 cores, so it fits the 120 minutes of CI on a 2-core machine with room for about 120 CPU minutes more. The table below gives each bench's share, taken from its runs' folders in that CI run; the builds, the measurement and logic tests, the layout checks and the two planted faults take the remaining 1.1 minutes.
+The whole of `.ci/run` took 126.1 CPU minutes (7444 s user and 120 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 18.6 minutes on 8 cores, so it keeps within the 180 CPU minutes that let it land within the 120 minutes of CI on a 2-core machine. The table below gives each bench's share in that CI run. For the model, calmodel and logic benches it is the CPU time of their simulations as each records it in `cpu_seconds.txt`. For the others it is the time from the first to the last file written in each run's folder, which equals the CPU time of a one-thread run only while the machine is not oversubscribed, as it was not there (8 runs on 8 cores). The builds, the measurement and logic tests, the half core's sign-off and the three planted faults take the remaining 2.1 minutes.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| rect | 31 | 73.3 |
-| wake | 5 | 21.2 |
-| codescan | 5 | 12.9 |
-| powerup | 2 | 6.2 |
+| rect (with the three pce_load runs) | 34 | 72.7 |
+| wake | 5 | 22.1 |
+| codescan | 5 | 11.6 |
+| powerup | 2 | 5.9 |
 | comparator_offset (30 seeds and nominal) | 31 | 2.1 |
-| pdown | 2 | 1.1 |
-| sequencer, bias, level_up, gate_driver, sampling, comparator, power_stage, half_core | 27 | 2.1 |
+| model (fit, two model runs, one transistor run) | 1 | 2.0 |
+| flow | 1 | 1.9 |
+| logic | 1 | 1.5 |
+| calmodel | 4 | 1.3 |
+| pdown | 2 | 0.9 |
+| sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 2.0 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) took 145 CPU seconds at tt in that run, beside seven other runs, against the 2 minutes aimed at; the same deck took 110 CPU seconds beside one other run. This stands in `signoff/pending` (ci_time).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) took 125 s at tt in that run by its folder's file times, beside seven other runs, against the 2 minutes aimed at. This stands in `signoff/pending` (ci_time).
 
 ## Calibration logic
 
@@ -103,6 +111,33 @@ The table below gives the figures printed by `signoff sim signoff/pirogue_rect.t
 The detailed router left 0 violations (row route_violations). The block has 184 cells, fillers, well taps and antenna diodes aside, 38 of them registers. Its power is 53.5 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The run took 216 CPU seconds (205 s user and 11 s system, `/usr/bin/time -v` over the signoff command) in 3.65 minutes, the flow using one thread since nproc gives 1 under signoff.
 
 Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
+
+## Verilog-A model
+
+`model/pirogue_rect.va` (module pirogue_rect_va) is a model of the whole macro for OpenVAF, used where a run is too long for the transistors: the calibration's trajectory at every corner and the logic's self-checking bench. Each half is a comparator that compares AC with the on trip and then with the off trip below ground, a driver held low after each pulse until the offset mode clears, and a switch with its body diode. The comparator, driver, sign detector and sample delay are first-order lags, the trips are the ladders' fixed parts plus their segments chosen by the code bits, the PMOS pair and the power NMOS are on-resistances with body diodes, and the control current follows the bias, which starts with its own time constant after release. `make model` compiles it to `build/model/pirogue_rect.osdi`, and `spice/pirogue_rect_model.spice` puts it behind the macro's pins.
+
+Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents and bias start. No parameter is typed in from an earlier run.
+
+The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set the codes, then runs the rect bench at those codes on the model and on the transistors (extracted half). The table below gives its figures from the CI run of this change, where the PCE error was 0.17 points. The model's own calibrated run reached 84.41%.
+
+| figure at tt, 3.0 V peak | model | transistors |
+|---|---|---|
+| PCE at codes 1 and 3, % | 84.39 | 84.23 |
+| VCR | 0.937 | 0.945 |
+| control power, mW | 0.965 | 1.046 |
+
+## Logic benches on the model
+
+The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with codes 4 and 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and the codes found. It writes each corner's code trajectory for the datasheet. The table below gives its figures from the CI run of this change.
+
+| figure (calmodel, model) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| cycles from the first gate edge to the search's end | 59 | 59 | 59 | 59 |
+| codes found, on and off | 1, 3 | 2, 7 | 2, 6 | 1, 2 |
+
+The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python runs the model at the trial codes of each bit and reads each half's sign at every gate edge over 14 cycles. A bit whose readings are not all alike is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a bit left after the first gate edge after release, that the codes are those the reference allows and stay put, that bits decided before a power-down are kept, and in the unequal cases that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In the CI run of this change it made 71 checks at tt, with no failure. Every check and its result is written to `logic_checks.txt` in the run's folder.
+
+The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires the turn-off ladder's one-unit and four-unit segments to each other's code bits, in the schematic and in the drawn half alike. On the patched copy the fitted off step moves from 6.93 mV to 27.7 mV and the logic bench fails 4 of its checks (the ladder's steps, the turn-off readings of both halves, and 2.58 ns of reverse conduction in one unequal case).
 
 ## Drawn half core
 
@@ -145,7 +180,7 @@ VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about
 
 ## Tools
 
-The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests). KLayout draws the layout picture and merges the flow's GDS.
+The project needs the sign-off command `signoff`, which runs the benches at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice, xschem, OpenVAF, Magic, netgen, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`, GNU make, and Python 3 with numpy and scipy (pytest for the tests). KLayout draws the layout picture and merges the flow's GDS.
 
 On a fresh machine these two commands do all the set-up and the work:
 
@@ -164,11 +199,12 @@ make test    # netlists, layout, logic checks, measurement tests, then signoff r
 |---|---|
 | xschem/ | leaf schematics, one cell a file |
 | spice/ | rect_half and pirogue_rect, hand-written above the leaves |
-| benches/ | ngspice testbenches, one per figure, and the coil source |
+| benches/ | ngspice testbenches, one per figure, the coil source, and the model's block benches in benches/model |
 | pirogue_meas/ | waveform measurement called by the benches (numpy, scipy) |
 | tests/ | measurement tests, the logic's sequence and reset benches in tests/logic, planted faults in tests/faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | rtl/ | rect_cal, the calibration logic |
+| model/ | the Verilog-A model of the macro for OpenVAF |
 | flow/ | configuration, constraints and scripts of the logic's stock OpenROAD flow |
 | layout/ | Magic script of the drawn half core, its finger merge and its picture script |
-| doc/ | design reviews, design notes, changes to the plan, crossings, pictures |
+| doc/ | datasheet with its curves, design reviews, design notes, changes to the plan, crossings, pictures |

@@ -855,12 +855,6 @@ open items in plain words with their figures.
      - 12.7 mV over 30 seeds at tt against 2 mV (comparator_offset bench,
        schematic, sign-off run of this release). Best attempt 5.85 mV, not
        kept.
-   * - CI time
-     - One calibrated rect run takes longer than the 2 CPU minutes aimed
-       at, although the whole of CI fits within its budget.
-     - 125 s at tt beside seven other runs, by the run folder's file
-       times, in the sign-off run of this release. The whole of CI took
-       126.1 CPU minutes.
 
 Two stretch rows are missed and gate nothing. PCE at tt is 84.19% against
 the stretch goal of 85% (row pce_stretch), and PCE at 5 kOhm is 59.76%

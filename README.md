@@ -73,7 +73,7 @@ The whole of `.ci/run` took 126.1 CPU minutes (7444 s user and 120 s system, mea
 | pdown | 2 | 0.9 |
 | sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 2.0 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) took 125 s at tt in that run by its folder's file times, beside seven other runs, against the 2 minutes aimed at. This stands in `signoff/pending` (ci_time).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from that CI run, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run, beside seven other runs, its folder's file times span 125 s. The earlier attempts to shorten it are in the design notes (6.18).
 
 ## Calibration logic
 

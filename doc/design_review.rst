@@ -323,10 +323,11 @@ run for each and its result.
        1.5 us, the forced-code runs stop at 4 us, and the extracted half's
        fingers are merged back into devices (7.7).
      - CPU minutes of the whole .ci/run, measured in a clean clone.
-     - 120.0 CPU minutes and 16.9 minutes on 8 cores, within 140, after
-       the search was run at a looser charge tolerance (6.18). One
-       calibrated rect run at tt took 145 CPU seconds beside seven others,
-       over the 2 minutes aimed at (pending, ci_time).
+     - 126.1 CPU minutes and 18.6 minutes on 8 cores with the model, the
+       logic's benches and the flow added, within 180. One calibrated rect
+       run at tt takes 105.7 CPU seconds alone and 109.4 to 109.7 s two at
+       a time, within 2 minutes, and 114.1 to 121.4 s with eight copies
+       side by side on 8 cores.
 
 5. Review of the changed plan
 =============================

@@ -7,13 +7,12 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, calibration, report, spice_run, waveform
+from . import MeasurementError, calibration, rectifier, report, spice_run, waveform
 from .model import fitted
 
 CAL_DECK = spice_run.ROOT / "benches" / "cal_model.sp"
 COLUMNS = ["time", "ac1", "ac2", "vout", "clock_a", "clock_b", "sign_a", "sign_b", "cal_busy", "pd",
            "on0", "on1", "on2", "off0", "off1", "off2", "switch_a", "switch_b"]
-DRIVE_FREQUENCY = 13.56e6
 
 # The wait of 32 cycles and at most 59 for the search end by 6.8 us; the
 # run goes on to 8 us so that a search longer than the logic's own bound is
@@ -24,10 +23,7 @@ SEARCH_TSTOP = "8u"
 def run_case(corner, name, overrides, card=None):
     """One run of the calibration deck on the model; its waveform table."""
     card = card or corner.folder / "card.spice"
-    deck = spice_run.compose(CAL_DECK, corner, name, overrides, extra=(f".include {card}",))
-    spice_run.simulate(deck, corner.folder)
-    table = corner.folder / f"{name}.txt"
-    (corner.folder / "cal_model.txt").replace(table)
+    _, table = spice_run.run_deck(CAL_DECK, corner, name, overrides, "cal_model.txt", (f".include {card}",))
     return waveform.read(table, COLUMNS)
 
 
@@ -50,10 +46,7 @@ def codes_at(columns, vdd, instant):
 
 def rising_edges(time, clock, vdd):
     """Instants at which a logic clock rises through half the supply."""
-    above = clock > 0.5 * vdd
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (0.5 * vdd - clock[index]) / (clock[index + 1] - clock[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    return rectifier.rising_crossings(time, clock, 0.5 * vdd)
 
 
 def trajectory(columns, vdd, start):
@@ -63,7 +56,7 @@ def trajectory(columns, vdd, start):
     state = np.stack([code_on, code_off, busy], axis=1)
     changes = np.concatenate([[0], np.nonzero(np.any(np.diff(state, axis=0) != 0, axis=1))[0] + 1])
     time = columns["time"]
-    return [((time[index] - start) * DRIVE_FREQUENCY, time[index], *state[index]) for index in changes]
+    return [((time[index] - start) * rectifier.FREQUENCY, time[index], *state[index]) for index in changes]
 
 
 def write_trajectory(rows, path):
@@ -81,7 +74,7 @@ def search_cycles(columns, vdd):
     start = calibration.first_edge(time, [columns["clock_a"], columns["clock_b"]])
     end = calibration.search_end(time, columns["cal_busy"])
     edges = rising_edges(time, columns["clock_a"], vdd)
-    counted = (edges > start + 0.25 / DRIVE_FREQUENCY) & (edges <= end)
+    counted = (edges > start + 0.25 / rectifier.FREQUENCY) & (edges <= end)
     return int(np.count_nonzero(counted)), start, end
 
 

@@ -134,19 +134,11 @@ def read_codes(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such code trajectory")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines()
+    lines = [(number, line) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)
              if line.strip() and not line.lstrip().startswith("#")]
-    if not lines or lines[0] != CODE_COLUMNS:
+    if not lines or lines[0][1].split() != CODE_COLUMNS:
         raise MeasurementError(f"{path}: the first line must name the columns {' '.join(CODE_COLUMNS)}")
-    rows = []
-    for words in lines[1:]:
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}: not a row of numbers: {' '.join(words)[:60]!r}") from None
-        if len(row) != len(CODE_COLUMNS) or not all(map(math.isfinite, row)):
-            raise MeasurementError(f"{path}: expected {len(CODE_COLUMNS)} finite numbers a row")
-        rows.append(row)
+    rows = waveform.numbers(path, lines[1:], len(CODE_COLUMNS))
     if len(rows) < 2:
         raise MeasurementError(f"{path}: only {len(rows)} rows")
     table = np.array(rows)

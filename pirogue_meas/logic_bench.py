@@ -8,19 +8,17 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import MeasurementError, calibration, rectifier, report, spice_run
-from .calmodel import codes_at, code_words, run_case, rising_edges
+from . import MeasurementError, rectifier, report, spice_run
+from .calmodel import codes_at, run_case, rising_edges
 from .model import fitted
 from .model_fit import printed
 
-DRIVE_FREQUENCY = 13.56e6
-PERIOD = 1 / DRIVE_FREQUENCY
+PERIOD = 1 / rectifier.FREQUENCY
 CODES = range(8)
 
 # Search timing of rect_cal
 WAIT_CYCLES = 32
 BIT_CYCLES = 9
-SEARCH_CYCLES = WAIT_CYCLES + 3 * BIT_CYCLES
 
 # A run at fixed codes holds them from 10 ns and reads its last 14
 # cycles. Near a trip the sign flickers from cycle to cycle as VRECT
@@ -37,7 +35,6 @@ STEP_SHARE = (0.5, 1.5)
 # cases, in off-ladder steps
 UNEQUAL_STEPS = 2
 REVERSE_LIMIT = 1.5e-9
-AFTER_SEARCH = 0.6e-6
 
 LATE, EARLY, MARGINAL = True, False, None
 
@@ -148,12 +145,13 @@ def options(code, bit, decision):
     return {code, code | bit}
 
 
-def reference(corner, label, card):
+def reference(corner, label, card, scanned=None):
     """Codes that the search may end at: the same most-significant-first
     search in Python, each trial a run at fixed codes and its votes. The on
-    bit is kept when both halves are late, the off bit when either is."""
+    bit is kept when both halves are late, the off bit when either is.
+    Readings of a scan on the same card stand for its trials at equal codes."""
     vdd = corner.params["vdd"]
-    runs = {}
+    runs = {(code, code): row for code, row in (scanned or {}).items()}
     paths = {(0, 0)}
     for bit in (4, 2, 1):
         following = set()
@@ -211,14 +209,14 @@ CODE_PINS = ["on0", "on1", "on2", "off0", "off1", "off2"]
 
 def search_checks(record, case, columns, vdd, release, bits, allowed):
     """A search that starts at the first gate edge after release ends after
-    the wait and the bits left, at codes that the scan allows."""
+    the wait and the bits left, at codes that the reference allows."""
     start = first_edge_after(columns, vdd, release)
     falls = busy_falls(columns, vdd)
     falls = falls[falls > start]
     if not record.check(case, "CAL_BUSY falls after the enable", len(falls) > 0):
         return None
     end = falls[0]
-    cycles = (end - start) * DRIVE_FREQUENCY
+    cycles = (end - start) * rectifier.FREQUENCY
     target = WAIT_CYCLES + BIT_CYCLES * bits
     record.check(case, f"search ends {target} cycles after the first gate edge", abs(cycles - target) < 1,
                  f"{cycles:.2f} cycles")
@@ -359,7 +357,7 @@ def bench(corner):
     ladder_checks(record, params)
     table = scan(corner, "nominal", base_card)
     scan_checks(record, table)
-    allowed = reference(corner, "nominal", base_card)
+    allowed = reference(corner, "nominal", base_card, table)
     cases(record, corner, base_card, allowed)
     for sign in (1, -1):
         unequal(record, corner, params, base_card, sign)

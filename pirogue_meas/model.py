@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from . import MeasurementError, model_fit, rect, report, spice_run, waveform
+from . import model_fit, rect, report, spice_run, waveform
 
 RECT_DECK = spice_run.ROOT / "benches" / "rect.sp"
 MODEL_WRAPPER = spice_run.ROOT / "spice" / "pirogue_rect_model.spice"
@@ -27,10 +27,7 @@ def rect_run(corner, name, model, overrides):
     if model:
         extra = (f".include {MODEL_WRAPPER}", f".include {corner.folder / 'card.spice'}")
         dropped = ("pirogue_rect.spice",)
-    deck = spice_run.compose(RECT_DECK, corner, name, overrides, extra, dropped)
-    log = spice_run.simulate(deck, corner.folder)
-    table = corner.folder / f"{name}.txt"
-    (corner.folder / "rect.txt").replace(table)
+    log, table = spice_run.run_deck(RECT_DECK, corner, name, overrides, "rect.txt", extra, dropped)
     cal = int(overrides.get("cal", 1))
     found = rect.figures(waveform.read(table, rect.COLUMNS), corner.params["vpk"], 8,
                          rect.read_thresholds(corner.folder / "thresholds.txt"), cal, logic_supply=not model)

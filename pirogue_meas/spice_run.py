@@ -115,6 +115,15 @@ def simulate(deck, folder):
     return text
 
 
+def run_deck(deck, corner, name, overrides, written, extra=(), dropped=()):
+    """Compose and run one deck in the run folder; its log, and the table
+    that it writes as written kept under the run's own name."""
+    log = simulate(compose(deck, corner, name, overrides, extra, dropped), corner.folder)
+    table = corner.folder / f"{name}.txt"
+    (corner.folder / written).replace(table)
+    return log, table
+
+
 def figures(text, names):
     """The named 'name = number' lines of a log; every name must be there."""
     found = {}

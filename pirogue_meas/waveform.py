@@ -23,18 +23,7 @@ def read(path, needed):
     if absent:
         raise MeasurementError(f"{path}: no column {', '.join(absent)}")
 
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(row) != len(names) or not all(map(math.isfinite, row)):
-            raise MeasurementError(f"{path}:{number}: expected {len(names)} finite numbers")
-        rows.append(row)
+    rows = numbers(path, enumerate(lines[1:], start=2), len(names))
     if len(rows) < 10:
         raise MeasurementError(f"{path}: only {len(rows)} samples")
 
@@ -43,3 +32,20 @@ def read(path, needed):
     if np.any(np.diff(columns["time"]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return columns
+
+
+def numbers(path, numbered_lines, width):
+    """Rows of finite numbers, width to a row, from (line number, text)
+    pairs; blank lines are passed over."""
+    rows = []
+    for number, line in numbered_lines:
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(row) != width or not all(map(math.isfinite, row)):
+            raise MeasurementError(f"{path}:{number}: expected {width} finite numbers")
+        rows.append(row)
+    return rows

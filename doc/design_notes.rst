@@ -472,7 +472,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
 
 5.6 Trim ranges short at light loads
    The rect bench at tt and 3.0 V peak with 2 kOhm and 5 kOhm loads (row
-   pce_load, a stretch row outside the specification, which names 1 kOhm)
+   pce_load, a stretch row outside the specification, which names 1 kOhm;
+   extracted half, CI run of this change)
    ended each search at on code 0 and off code 7, the ends of both ranges.
    At 5 kOhm the NMOS switches still conducted backwards for 1.3 ns at off
    code 7, and PCE was 59.8%, because the control supply's 1.07 mW is fixed
@@ -770,7 +771,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
 
 6.19 Level loop started for the 1 kOhm load
    The source's level loop starts from an EMF computed for the input
-   resistance at 1 kOhm (560 Ohm). At 5 kOhm the terminals overshot to
+   resistance at 1 kOhm (560 Ohm). In rect bench runs at tt outside CI
+   (signoff sim, extracted half), at 5 kOhm the terminals overshot to
    3.32 V in the first microsecond, and at 500 Ohm the level was still
    0.4% low when the search began, although neither run failed the level
    or drift checks. The start EMF and the starting VRECT now follow the
@@ -1102,8 +1104,9 @@ are from schematic simulations of the block bench named, at tt unless stated.
    that no gate edge came while it was.
 
 8.4 Level loop blind after a power-down
-   The logic bench's first run of a reset released in power-down ended
-   with on code 0 where the reference search gave 1. In power-down the
+   The logic bench's first run of a reset released in power-down (model
+   at tt, signoff sim outside CI) ended with on code 0 where the reference
+   search gave 1. In power-down the
    source's level loop raised the EMF to hold 3.0 V on the passive path,
    and after the release the terminal peak fell to 2.3 V and VRECT to
    2.1 V. The loop copies a peak only above 0.8 of its target, so it never
@@ -1115,7 +1118,7 @@ are from schematic simulations of the block bench named, at tt unless stated.
 8.5 Reference search against a flickering sign
    The reference codes first came from runs at equal codes (c, c), read
    over the last 7 cycles, with 2 to 5 late cycles taken as marginal. In
-   the case with unequal halves the search ended at off code 4 or 5 where
+   the case with unequal halves (model at tt, signoff sim outside CI) the search ended at off code 4 or 5 where
    the reference gave 3 or 6. Near a trip the sign flickers from cycle to
    cycle (one late reading in 7 at 2 us of a fixed run, four in 7 during
    the search), and the turn-on code changes the turn-off's timing, so
@@ -1125,7 +1128,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
 
 8.6 Later half read as late after a correct search
    The unequal-halves case first required the later half's sign to read
-   early at turn-off once the search had ended. In the sign-off run at tt
+   early at turn-off once the search had ended. In a sign-off run at tt
+   outside CI (logic bench, model)
    the search ended at off code 5, as the reference allowed, and half B
    read late at all 7 turn-offs while its switch conducted backwards for
    0.00 ns. The search keeps a bit whose trial reads late, so it ends on
@@ -1156,14 +1160,14 @@ are from schematic simulations of the block bench named, at tt unless stated.
    bench's 400 ps largest step its turn-on moved by about 0.1 ns from cycle
    to cycle and VRECT wandered with the level loop for 10 us. The model's
    runs take a 100 ps largest step, at about 0.8 CPU seconds per
-   microsecond.
+   microsecond (model bench at tt, outside CI).
 
 9.3 Model against transistors at tt
-   In the model bench at tt outside CI (schematic half), the model's own
-   search found codes 1 and 3, where the transistors calibrate to 1 and 4,
-   and at codes 1 and 3 the model's PCE was 84.39% against 84.22% on the
-   transistors. The fit gives an on step of 94.1 mV and an off step of
-   6.93 mV, with the on ladder 7.6 mV from a binary fit and the off ladder
-   0.1 mV. The comparator's turn-off lag (5.4 ns) is taken from a single
+   In the model bench at tt in the CI run of this change (model against
+   the extracted half), the model's own search found codes 1 and 3, where
+   the transistors calibrate to 1 and 4, and at codes 1 and 3 the model's
+   PCE was 84.39% against 84.23% on the transistors. The fit gives an on
+   step of 94.1 mV and an off step of 6.93 mV, with the on ladder 7.6 mV
+   from a binary fit and the off ladder 0.1 mV. The comparator's turn-off lag (5.4 ns) is taken from a single
    ramp at code 4, so the model holds one delay where the transistors'
    delay depends on the overdrive at each code.

@@ -323,7 +323,7 @@ run for each and its result.
        1.5 us, the forced-code runs stop at 4 us, and the extracted half's
        fingers are merged back into devices (7.7).
      - CPU minutes of the whole .ci/run, measured in a clean clone.
-     - 126.1 CPU minutes and 18.6 minutes on 8 cores with the model, the
+     - 119.9 CPU minutes and 17.9 minutes on 8 cores with the model, the
        logic's benches and the flow added, within 180. One calibrated rect
        run at tt takes 105.7 CPU seconds alone and 109.4 to 109.7 s two at
        a time, within 2 minutes, and 114.1 to 121.4 s with eight copies

@@ -57,23 +57,23 @@ The picture below shows the typical rect run (`make plots` draws it from the run
 
 ## CPU time
 
-The whole of `.ci/run` took 126.1 CPU minutes (7444 s user and 120 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 18.6 minutes on 8 cores, so it keeps within the 180 CPU minutes that let it land within the 120 minutes of CI on a 2-core machine. The table below gives each bench's share in that CI run. For the model, calmodel and logic benches it is the CPU time of their simulations as each records it in `cpu_seconds.txt`. For the others it is the time from the first to the last file written in each run's folder, which equals the CPU time of a one-thread run only while the machine is not oversubscribed, as it was not there (8 runs on 8 cores). The builds, the measurement and logic tests, the half core's sign-off and the three planted faults take the remaining 2.1 minutes.
+The whole of `.ci/run` took 119.9 CPU minutes (7079 s user and 115 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 17.9 minutes on 8 cores, so it keeps within the 180 CPU minutes that let it land within the 120 minutes of CI on a 2-core machine. The table below gives each bench's share in that CI run. For the model, calmodel and logic benches it is the CPU time of their simulations as each records it in `cpu_seconds.txt`. For the others it is the time from the first to the last file written in each run's folder, which equals the CPU time of a one-thread run only while the machine is not oversubscribed, as it was not there (8 runs on 8 cores). The builds, the measurement and logic tests, the half core's sign-off and the three planted faults take the remaining 2.3 minutes.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| rect (with the three pce_load runs) | 34 | 72.7 |
-| wake | 5 | 22.1 |
-| codescan | 5 | 11.6 |
-| powerup | 2 | 5.9 |
-| comparator_offset (30 seeds and nominal) | 31 | 2.1 |
-| model (fit, two model runs, one transistor run) | 1 | 2.0 |
-| flow | 1 | 1.9 |
-| logic | 1 | 1.5 |
-| calmodel | 4 | 1.3 |
-| pdown | 2 | 0.9 |
-| sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 2.0 |
+| rect (with the three pce_load runs) | 34 | 68.5 |
+| wake | 5 | 19.9 |
+| codescan | 5 | 12.4 |
+| powerup | 2 | 6.1 |
+| comparator_offset (30 seeds and nominal) | 31 | 2.2 |
+| model (fit, two model runs, one transistor run) | 1 | 1.6 |
+| flow | 1 | 1.6 |
+| logic | 1 | 1.2 |
+| calmodel | 4 | 1.2 |
+| pdown | 2 | 1.0 |
+| sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 1.9 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from that CI run, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run, beside seven other runs, its folder's file times span 125 s. The earlier attempts to shorten it are in the design notes (6.18).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from an earlier CI run of this change, whose figures were the same, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run above, beside seven other runs, its folder's file times span 120 s. The earlier attempts to shorten it are in the design notes (6.18).
 
 ## Calibration logic
 

@@ -111,8 +111,13 @@ logic-synth:
 # Main job and tests
 # ---------------------------------------------------------------------------
 
+# One calibrated rect run at tt and 3.0 V peak. signoff judges only a
+# stretch row here, and the figures come from the run's own table.
+SIM_RUN := build/sim/spec/rect/tt_vpk_3.0
+
 sim: netlists layout extracted
-	signoff sim $(CONFIG) rect --corner tt
+	signoff sim benches/typical.toml rect --corner tt --out build/sim
+	$(PYTHON) -m pirogue_meas.rect $(SIM_RUN)/rect.txt --vpk 3.0 --thresholds $(SIM_RUN)/thresholds.txt
 
 test: netlists layout extracted logic-synth logic-sim
 	$(PYTHON) -m pytest -q tests

@@ -115,6 +115,7 @@ def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, lo
         "pce_pct": pce,
         "vcr": vout / peak,
         "reverse_ns": rectifier.worst_case(reverse).value * 1e9,
+        "reverse_nmos_ns": rectifier.worst_case({name: reverse[name] for name in ("nmos_a", "nmos_b")}).value * 1e9,
         **{f"reverse_ns_{name}": max(values) * 1e9 for name, values in reverse.items()},
         "control_power_mw": control * 1e3,
         "pout_mw": pout * 1e3,

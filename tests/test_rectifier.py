@@ -191,6 +191,23 @@ def test_pmos_held_on_past_the_output_reads_its_length():
     assert found["pmos_2"] == found["nmos_a"] == found["nmos_b"] == 0
 
 
+@pytest.mark.parametrize("late_ns", [(1.2, 0.6), (0.6, 1.2)])
+def test_nmos_figure_is_the_later_nmos_alone(late_ns):
+    # Both terminals stay below VRECT with the other terminal low, so the
+    # PMOS pair reads reverse for most of every cycle and sets reverse_ns.
+    columns = table()
+    cycle_time = columns["time"] % PERIOD
+    drain_a, gate_a = late_turn_off(cycle_time, 20e-9, 10, late_ns[0])
+    drain_b, gate_b = late_turn_off(cycle_time, 20e-9, 10, late_ns[1])
+    found = rect.figures(columns | {"ac1": drain_a, "gate_a": gate_a, "ac2": drain_b, "gate_b": gate_b},
+                         3.0, 16, THRESHOLDS)
+    # The table's 0.18 ns grid sets the tolerance, well inside the 0.6 ns
+    # between the two switches.
+    margin_ns = rectifier.REVERSE_MARGIN / 16e6 * 1e9
+    assert found["reverse_nmos_ns"] == pytest.approx(1.2 - margin_ns, abs=0.2)
+    assert found["reverse_ns"] > 10 * found["reverse_nmos_ns"]
+
+
 def test_pulse_count_with_a_double_pulse():
     time = np.linspace(0, PERIOD, 20001)
     gate = 2.6 * (((time > 10e-9) & (time < 14e-9)) | ((time > 20e-9) & (time < 30e-9)))

@@ -18,13 +18,14 @@ module reset_case #(
 
   logic       pd, rst_n, recal;
   logic       gate_a, gate_b, sign_a, sign_b;
-  logic [2:0] code_on, code_off;
+  logic [2:0] code_on_a, code_off_a, code_on_b, code_off_b;
   logic       cal_busy;
 
   rect_cal dut (
     .PD(pd), .RST_N(rst_n), .RECAL(recal),
     .GATE_A(gate_a), .GATE_B(gate_b), .SIGN_A(sign_a), .SIGN_B(sign_b),
-    .CODE_ON(code_on), .CODE_OFF(code_off), .CAL_BUSY(cal_busy)
+    .CODE_ON_A(code_on_a), .CODE_OFF_A(code_off_a), .CODE_ON_B(code_on_b), .CODE_OFF_B(code_off_b),
+    .CAL_BUSY(cal_busy)
   );
 
   // ---------------------------------------------------------------------------
@@ -73,11 +74,13 @@ module reset_case #(
   string phase;
 
   task automatic examine();
-    logic [6:0] outputs;
-    string      names [7] = '{"CODE_ON[0]", "CODE_ON[1]", "CODE_ON[2]", "CODE_OFF[0]",
-                              "CODE_OFF[1]", "CODE_OFF[2]", "CAL_BUSY"};
-    outputs = {cal_busy, code_off, code_on};
-    for (int position = 0; position < 7; position++) begin
+    logic [12:0] outputs;
+    string       names [13] = '{"CODE_ON_A[0]", "CODE_ON_A[1]", "CODE_ON_A[2]",
+                                "CODE_OFF_A[0]", "CODE_OFF_A[1]", "CODE_OFF_A[2]",
+                                "CODE_ON_B[0]", "CODE_ON_B[1]", "CODE_ON_B[2]",
+                                "CODE_OFF_B[0]", "CODE_OFF_B[1]", "CODE_OFF_B[2]", "CAL_BUSY"};
+    outputs = {cal_busy, code_off_b, code_on_b, code_off_a, code_on_a};
+    for (int position = 0; position < 13; position++) begin
       checks++;
       if (outputs[position] === 1'bx || outputs[position] === 1'bz) begin
         unknown++;

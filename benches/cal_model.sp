@@ -8,7 +8,7 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=4
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=4 code_on_b=-1 code_off_b=-1
 .param vcr0=0.94 vrect0={vcr0*vpk}
 .param tstop=5u tmax=100p
 
@@ -27,8 +27,9 @@ xsource  src1 ac2 coil_level vpk={vpk} lowpd={lowpd} tpd={tpd} trelease={treleas
 viin     src1 ac1 0
 
 * macro on the model
-xdut     ac1 ac2 vrect vctl vdd 0 0 0 pd con0 con1 con2 coff0 coff1 coff2
-+        gate_a gate_b sign_a sign_b pirogue_rect
+xdut     ac1 ac2 vrect vctl vdd 0 0 0 pd cal_busy
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 gate_a gate_b sign_a sign_b pirogue_rect
 vctlp    vrect vctl 0
 
 * load
@@ -44,8 +45,11 @@ vrst     rst_s 0 pwl(0 0 {rst_release} 0 {rst_release+1n} {vdd})
 vrecal   recal_s 0 pwl(0 0 {recal_at} 0 {recal_at+1n} {vdd} {recal_at+101n} {vdd} {recal_at+102n} 0)
 
 * calibration logic, or fixed codes with cal=0
-xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b con0 con1 con2 coff0 coff1 coff2 cal_busy
+xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 cal_busy
 +        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
++        code_on_b={code_on_b} code_off_b={code_off_b}
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
@@ -55,7 +59,8 @@ csign_b  sign_b 0 5f
 .option xtrtol=7
 
 .save v(ac1) v(ac2) v(vrect) v(gate_a) v(gate_b) v(sign_a) v(sign_b) v(cal_busy) v(pd)
-+     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(xdut.xa.gate) v(xdut.xb.gate)
++     v(con_a0) v(con_a1) v(con_a2) v(coff_a0) v(coff_a1) v(coff_a2)
++     v(con_b0) v(con_b1) v(con_b2) v(coff_b0) v(coff_b1) v(coff_b2) v(xdut.xa.gate) v(xdut.xb.gate)
 .tran 50p {tstop} 0 {tmax}
 
 .control
@@ -72,14 +77,21 @@ let sign_a = v(sign_a)
 let sign_b = v(sign_b)
 let cal_busy = v(cal_busy)
 let pd = v(pd)
-let on0 = v(con0)
-let on1 = v(con1)
-let on2 = v(con2)
-let off0 = v(coff0)
-let off1 = v(coff1)
-let off2 = v(coff2)
+let on_a0 = v(con_a0)
+let on_a1 = v(con_a1)
+let on_a2 = v(con_a2)
+let off_a0 = v(coff_a0)
+let off_a1 = v(coff_a1)
+let off_a2 = v(coff_a2)
+let on_b0 = v(con_b0)
+let on_b1 = v(con_b1)
+let on_b2 = v(con_b2)
+let off_b0 = v(coff_b0)
+let off_b1 = v(coff_b1)
+let off_b2 = v(coff_b2)
 let switch_a = v(xdut.xa.gate)
 let switch_b = v(xdut.xb.gate)
-wrdata cal_model.txt ac1 ac2 vout clock_a clock_b sign_a sign_b cal_busy pd on0 on1 on2 off0 off1 off2 switch_a switch_b
+wrdata cal_model.txt ac1 ac2 vout clock_a clock_b sign_a sign_b cal_busy pd on_a0 on_a1 on_a2 off_a0 off_a1 off_a2
++ on_b0 on_b1 on_b2 off_b0 off_b1 off_b2 switch_a switch_b
 .endc
 .end

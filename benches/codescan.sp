@@ -18,7 +18,8 @@ xsource  src1 ac2 coil_level vpk={vpk}
 viin     src1 ac1 0
 
 * macro
-xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd con0 con1 con2 coff0 coff1 coff2
+xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd cal_busy
++        con0 con1 con2 coff0 coff1 coff2 con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2
 +        gate_a gate_b sign_a sign_b pirogue_rect
 vctlp    vrect vctl 0
 vsw_a    0 pgnd_a 0
@@ -29,7 +30,10 @@ rload    vrect 0 1k
 cload    vrect 0 1n
 
 * logic supply and code steps, through 2 kOhm with 1 ns edges
-* The held code is selected by a testbench source.
+* The held code is selected by a testbench source. Both halves take the
+* same codes, each pin through its own resistor.
+* CAL_BUSY is held high, as during a search, whose trials the scan is
+* compared with, so that the sign path loads the terminals as it does then.
 vvdd     vdd_s 0 {vdd}
 rvdd     vdd_s vdd 1
 vpd      pd_s 0 0
@@ -53,6 +57,14 @@ rcon2    con2_s  con2  2k
 rcoff0   coff0_s coff0 2k
 rcoff1   coff1_s coff1 2k
 rcoff2   coff2_s coff2 2k
+rcon_b0  con0_s  con_b0 2k
+rcon_b1  con1_s  con_b1 2k
+rcon_b2  con2_s  con_b2 2k
+rcoff_b0 coff0_s coff_b0 2k
+rcoff_b1 coff1_s coff_b1 2k
+rcoff_b2 coff2_s coff_b2 2k
+vbusy    busy_s 0 {vdd}
+rbusy    busy_s cal_busy 2k
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f

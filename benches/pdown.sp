@@ -17,7 +17,8 @@ xsource  src1 ac2 coil_source vpk={drive*vpk_drive} emf0={drive*0.45*vpk_drive} 
 viin     src1 ac1 0
 
 * macro
-xdut     ac1 ac2 vrect vctl vdd 0 0 0 pd con0 con1 con2 coff0 coff1 coff2
+xdut     ac1 ac2 vrect vctl vdd 0 0 0 pd cal_busy
++        con0 con1 con2 coff0 coff1 coff2 con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2
 +        gate_a gate_b sign_a sign_b pirogue_rect
 vctlp    vrect vctl 0
 
@@ -28,6 +29,8 @@ cload    vrect 0 1n
 rload    vrect 0 1k
 
 * logic supply and inputs: power-down asserted, codes 4
+* CAL_BUSY is high, as after a reset or RECAL with the search still to
+* run, so that PD alone must hold the sign path off.
 vvdd     vdd_s 0 {vdd}
 rvdd     vdd_s vdd 1
 vpd      pd_s 0 {vdd}
@@ -40,6 +43,13 @@ rcon2    cset_s con2  2k
 rcoff0   con_s  coff0 2k
 rcoff1   con_s  coff1 2k
 rcoff2   cset_s coff2 2k
+rcon_b0  con_s  con_b0 2k
+rcon_b1  con_s  con_b1 2k
+rcon_b2  cset_s con_b2 2k
+rcoff_b0 con_s  coff_b0 2k
+rcoff_b1 con_s  coff_b1 2k
+rcoff_b2 cset_s coff_b2 2k
+rbusy    cset_s cal_busy 2k
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f

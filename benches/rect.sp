@@ -8,7 +8,7 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 rload=1k
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 code_on_b=-1 code_off_b=-1 rload=1k
 
 * start point at the load
 * Fitted to this bench at tt and 3.0 V peak from 500 Ohm to 5 kOhm. The
@@ -18,11 +18,12 @@
 .param vcr0={1-0.06*sqrt(1000/rload)} vrect0={vcr0*vpk}
 .param rin0={560*(rload/1000)**0.75}
 
-* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns.
+* The search ends 68 cycles (5.01 us) after the first gate edge near 70 ns.
 * The last code then moves VRECT, which needs about a microsecond to settle
-* within the 0.1% drift check, so the window's eight cycles end at 6 us.
+* within the 0.1% drift check, so the window's eight cycles end at 6.7 us.
+* Half B's fixed codes take half A's unless code_on_b or code_off_b is set.
 * Fixed-code rows judge gate pulses only and set a shorter run.
-.param tstop=6.0u tmax=400p
+.param tstop=6.7u tmax=400p
 
 * Up to tfine the calibrated run takes ten times the default charge
 * tolerance, which keeps the codes and the search's end and takes about
@@ -36,8 +37,9 @@ xsource  src1 ac2 coil_level vpk={vpk} rin={rin0}
 viin     src1 ac1 0
 
 * macro
-xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd con0 con1 con2 coff0 coff1 coff2
-+        gate_a gate_b sign_a sign_b pirogue_rect
+xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd cal_busy
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 gate_a gate_b sign_a sign_b pirogue_rect
 vctlp    vrect vctl 0
 vsw_a    0 pgnd_a 0
 vsw_b    0 pgnd_b 0
@@ -58,8 +60,11 @@ vrecal   recal_s 0 0
 * code_source carries cal into the table, so that the measurement can refuse
 * a calibrated run read as a fixed-code one.
 vcal     code_source 0 {cal}
-xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b con0 con1 con2 coff0 coff1 coff2 cal_busy
+xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 cal_busy
 +        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
++        code_on_b={code_on_b} code_off_b={code_off_b}
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
@@ -88,7 +93,8 @@ vfine    fine 0 {tfine}
 
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vctlp)
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp) v(cal_busy) v(gate_a) v(gate_b)
-+     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source) i(vvdd) @rload[i]
++     v(con_a0) v(con_a1) v(con_a2) v(coff_a0) v(coff_a1) v(coff_a2)
++     v(con_b0) v(con_b1) v(con_b2) v(coff_b0) v(coff_b1) v(coff_b2) v(vdd) v(code_source) i(vvdd) @rload[i]
 +     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
 .tran 50p {tstop} 0 {tmax}
 
@@ -124,13 +130,13 @@ let code_source = v(code_source)
 let iload = @rload[i]
 let vdd = v(vdd)
 let ivdd = -i(vvdd)
-let last = length(time) - 1
-let half = v(vdd)[last] / 2
-let code_on = (v(con0)[last] gt half) + 2*(v(con1)[last] gt half) + 4*(v(con2)[last] gt half)
-let code_off = (v(coff0)[last] gt half) + 2*(v(coff1)[last] gt half) + 4*(v(coff2)[last] gt half)
-print code_on code_off
+let half = v(vdd) / 2
+let code_on_a = (v(con_a0) gt half) + 2*(v(con_a1) gt half) + 4*(v(con_a2) gt half)
+let code_off_a = (v(coff_a0) gt half) + 2*(v(coff_a1) gt half) + 4*(v(coff_a2) gt half)
+let code_on_b = (v(con_b0) gt half) + 2*(v(con_b1) gt half) + 4*(v(con_b2) gt half)
+let code_off_b = (v(coff_b0) gt half) + 2*(v(coff_b1) gt half) + 4*(v(coff_b2) gt half)
 wrdata rect.txt vin iin vout vctl ictl gate_a gate_b ac1 ac2 cal_busy clock_a clock_b code_source
-+ iload vdd ivdd
++ iload vdd ivdd code_on_a code_off_a code_on_b code_off_b
 let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
 let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
 echo "vth_n = $&vth_n" > thresholds.txt

@@ -8,21 +8,22 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 lowpd=0
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 code_on_b=-1 code_off_b=-1 lowpd=0
 .param vcr0=0.94 vrect0={vcr0*vpk}
 
-* The search ends 59 cycles (4.35 us) after the first gate edge near 70 ns,
+* The search ends 68 cycles (5.01 us) after the first gate edge near 70 ns,
 * and eight settled cycles follow it before power-down. The run ends 3.6 us
 * after release, room for a 3 us wake and eight settled cycles.
-.param tfreeze=5.1u tpd=5.15u trelease=6.65u tstop=10.25u tmax=400p
+.param tfreeze=5.75u tpd=5.8u trelease=7.3u tstop=10.9u tmax=400p
 
 * source and terminal probe
 xsource  src1 ac2 coil_level vpk={vpk} tfreeze={tfreeze} lowpd={lowpd} tpd={tpd} trelease={trelease}
 viin     src1 ac1 0
 
 * macro
-xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd con0 con1 con2 coff0 coff1 coff2
-+        gate_a gate_b sign_a sign_b pirogue_rect
+xdut     ac1 ac2 vrect vctl vdd 0 pgnd_a pgnd_b pd cal_busy
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 gate_a gate_b sign_a sign_b pirogue_rect
 vctlp    vrect vctl 0
 vsw_a    0 pgnd_a 0
 vsw_b    0 pgnd_b 0
@@ -48,8 +49,11 @@ vrst     rst_s 0 pwl(0 0 20n 0 21n {vdd})
 vrecal   recal_s 0 0
 
 * calibration logic, or fixed codes with cal=0
-xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b con0 con1 con2 coff0 coff1 coff2 cal_busy
+xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b
++        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
++        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 cal_busy
 +        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
++        code_on_b={code_on_b} code_off_b={code_off_b}
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
@@ -63,7 +67,8 @@ csign_b  sign_b 0 5f
 .option xtrtol=7
 
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias) v(cal_busy) v(vdd)
-+     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2)
++     v(con_a0) v(con_a1) v(con_a2) v(coff_a0) v(coff_a1) v(coff_a2)
++     v(con_b0) v(con_b1) v(con_b2) v(coff_b0) v(coff_b1) v(coff_b2)
 .tran 50p {tstop} 0 {tmax}
 
 .control
@@ -78,9 +83,11 @@ let ibias = i(vibias)
 let cal_busy = v(cal_busy)
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-let code_on = (v(con0)[last] gt half) + 2*(v(con1)[last] gt half) + 4*(v(con2)[last] gt half)
-let code_off = (v(coff0)[last] gt half) + 2*(v(coff1)[last] gt half) + 4*(v(coff2)[last] gt half)
-print code_on code_off
+let code_on_a = (v(con_a0)[last] gt half) + 2*(v(con_a1)[last] gt half) + 4*(v(con_a2)[last] gt half)
+let code_off_a = (v(coff_a0)[last] gt half) + 2*(v(coff_a1)[last] gt half) + 4*(v(coff_a2)[last] gt half)
+let code_on_b = (v(con_b0)[last] gt half) + 2*(v(con_b1)[last] gt half) + 4*(v(con_b2)[last] gt half)
+let code_off_b = (v(coff_b0)[last] gt half) + 2*(v(coff_b1)[last] gt half) + 4*(v(coff_b2)[last] gt half)
+print code_on_a code_off_a code_on_b code_off_b
 wrdata wake.txt vin iin vout ibias cal_busy
 .endc
 .end

@@ -55,8 +55,8 @@ set_false_path -from [get_ports {PD RST_N RECAL}]
 
 # The codes and CAL_BUSY reach the level shifters through 2 kOhm, and the
 # votes of each bit wait two settle cycles for them. Half a period is given.
-set_output_delay -clock gate_a -max $half [get_ports {CODE_ON[*] CODE_OFF[*] CAL_BUSY}]
-set_output_delay -clock gate_a -min 0.0 [get_ports {CODE_ON[*] CODE_OFF[*] CAL_BUSY}]
+set_output_delay -clock gate_a -max $half [get_ports {CODE_ON_A[*] CODE_OFF_A[*] CODE_ON_B[*] CODE_OFF_B[*] CAL_BUSY}]
+set_output_delay -clock gate_a -min 0.0 [get_ports {CODE_ON_A[*] CODE_OFF_A[*] CODE_ON_B[*] CODE_OFF_B[*] CAL_BUSY}]
 set_load 0.01 [all_outputs]
 
 # The rect runs show 10 to 90% edges of 0.2 to 0.7 ns on the gates

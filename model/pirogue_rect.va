@@ -10,18 +10,25 @@
 `define RAMP(x, w)  ((w) * ln(1.0 + limexp((x) / (w))))
 `define HIGHER(x, y) (0.5 * ((x) + (y) + sqrt(((x) - (y)) * ((x) - (y)) + 1e-6)))
 
+// Logic pin read by its shifter, low or (for bit 2 of a code) high with VDD absent
+`define LOGIC(pin)     (logic_ok * `STEP(V(pin, gnd) - 0.5 * logic_supply, 0.05))
+`define LOGIC_SET(pin) (1.0 - logic_ok * (1.0 - `STEP(V(pin, gnd) - 0.5 * logic_supply, 0.05)))
+
 // Unit charge of the state nodes, so that a lag's conductance stays near 1 mS
 `define CSTATE 1e-12
 
-module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
-                        code_on0, code_on1, code_on2, code_off0, code_off1, code_off2,
+module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd, cal_busy,
+                        code_on_a0, code_on_a1, code_on_a2, code_off_a0, code_off_a1, code_off_a2,
+                        code_on_b0, code_on_b1, code_on_b2, code_off_b0, code_off_b1, code_off_b2,
                         gate_a, gate_b, sign_a, sign_b, switch_a, switch_b);
 
-  inout ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd;
-  inout code_on0, code_on1, code_on2, code_off0, code_off1, code_off2;
+  inout ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd, cal_busy;
+  inout code_on_a0, code_on_a1, code_on_a2, code_off_a0, code_off_a1, code_off_a2;
+  inout code_on_b0, code_on_b1, code_on_b2, code_off_b0, code_off_b1, code_off_b2;
   inout gate_a, gate_b, sign_a, sign_b, switch_a, switch_b;
-  electrical ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd;
-  electrical code_on0, code_on1, code_on2, code_off0, code_off1, code_off2;
+  electrical ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd, cal_busy;
+  electrical code_on_a0, code_on_a1, code_on_a2, code_off_a0, code_off_a1, code_off_a2;
+  electrical code_on_b0, code_on_b1, code_on_b2, code_off_b0, code_off_b1, code_off_b2;
   electrical gate_a, gate_b, sign_a, sign_b, switch_a, switch_b;
 
   // state of each half (0 to 1) and of the bias
@@ -93,6 +100,7 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
   // control supply and bias
   (* units = "A" *) parameter real i_active    = 150e-6  from [0:inf);
   (* units = "A" *) parameter real i_pd        = 10e-9   from [0:inf);
+  (* units = "A" *) parameter real i_sense     = 0       from [0:inf);
   (* units = "F" *) parameter real c_drive     = 20e-12  from [0:inf);
   (* units = "s" *) parameter real t_bias      = 200e-9  from (0:inf);
 
@@ -100,8 +108,8 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
   // Variables
   // ---------------------------------------------------------------------------
 
-  real supply, logic_supply, logic_ok, enable, power_down, bias;
-  real on_bit0, on_bit1, on_bit2, off_bit0, off_bit1, off_bit2, trip_on, trip_off;
+  real supply, logic_supply, logic_ok, enable, power_down, bias, sensing;
+  real trip_on_a, trip_off_a, trip_on_b, trip_off_b;
   real ac, mode, trip, target, rate, tau, gate, sharp, edge_rise, edge_fall, lock, vgs, conductance;
   real charging;
   real vsg1, vsg2, g1, g2;
@@ -115,18 +123,19 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
     supply       = V(vctl, gnd);
     logic_supply = V(vdd, gnd);
 
-    // With VDD absent the shifters read enabled and code 4.
+    // With VDD absent the shifters read enabled, every code 4 and CAL_BUSY low.
     logic_ok   = `STEP(logic_supply - 0.8, 0.05);
     power_down = logic_ok * `STEP(V(pd, gnd) - 0.5 * logic_supply, 0.05);
-    on_bit0    = logic_ok * `STEP(V(code_on0, gnd) - 0.5 * logic_supply, 0.05);
-    on_bit1    = logic_ok * `STEP(V(code_on1, gnd) - 0.5 * logic_supply, 0.05);
-    on_bit2    = 1.0 - logic_ok * (1.0 - `STEP(V(code_on2, gnd) - 0.5 * logic_supply, 0.05));
-    off_bit0   = logic_ok * `STEP(V(code_off0, gnd) - 0.5 * logic_supply, 0.05);
-    off_bit1   = logic_ok * `STEP(V(code_off1, gnd) - 0.5 * logic_supply, 0.05);
-    off_bit2   = 1.0 - logic_ok * (1.0 - `STEP(V(code_off2, gnd) - 0.5 * logic_supply, 0.05));
+    sensing    = `LOGIC(cal_busy);
 
-    trip_on  = on_fixed  + on_seg1  * on_bit0  + on_seg2  * on_bit1  + on_seg4  * on_bit2;
-    trip_off = off_fixed + off_seg1 * off_bit0 + off_seg2 * off_bit1 + off_seg4 * off_bit2;
+    trip_on_a  = on_fixed  + on_seg1  * `LOGIC(code_on_a0)  + on_seg2  * `LOGIC(code_on_a1)
+                 + on_seg4  * `LOGIC_SET(code_on_a2);
+    trip_off_a = off_fixed + off_seg1 * `LOGIC(code_off_a0) + off_seg2 * `LOGIC(code_off_a1)
+                 + off_seg4 * `LOGIC_SET(code_off_a2);
+    trip_on_b  = on_fixed  + on_seg1  * `LOGIC(code_on_b0)  + on_seg2  * `LOGIC(code_on_b1)
+                 + on_seg4  * `LOGIC_SET(code_on_b2)  + on_offset_b;
+    trip_off_b = off_fixed + off_seg1 * `LOGIC(code_off_b0) + off_seg2 * `LOGIC(code_off_b1)
+                 + off_seg4 * `LOGIC_SET(code_off_b2) + off_offset_b;
 
     // -------------------------------------------------------------------------
     // Bias: rises with t_bias after the release, stops at once in power-down
@@ -162,7 +171,7 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
     I(mode_a) <+ `CSTATE * (V(mode_a) - target) / tau;
 
     // comparator: AC against the on trip, then the off trip below ground
-    trip   = (1.0 - mode) * trip_on - mode * trip_off;
+    trip   = (1.0 - mode) * trip_on_a - mode * trip_off_a;
     target = enable * `STEP(trip - ac, v_gain);
     tau    = (target > V(comparator_a)) ? t_comp_on / `M_LN2 : t_comp_off / `M_LN2;
     I(comparator_a) <+ `CSTATE * ddt(V(comparator_a));
@@ -201,7 +210,7 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
     I(vctl, gnd)       <+ c_drive * supply * ((charging > 0) ? charging : 0);
 
     // -------------------------------------------------------------------------
-    // Half B, the same with its own trips moved by on_offset_b and off_offset_b
+    // Half B, the same on its own codes, its trips moved by on_offset_b and off_offset_b
     // -------------------------------------------------------------------------
 
     ac      = V(ac2, gnd);
@@ -216,7 +225,7 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
     I(mode_b) <+ `CSTATE * (V(mode_b) - target) / tau;
 
     // comparator: AC against the on trip, then the off trip below ground
-    trip   = (1.0 - mode) * (trip_on + on_offset_b) - mode * (trip_off + off_offset_b);
+    trip   = (1.0 - mode) * trip_on_b - mode * trip_off_b;
     target = enable * `STEP(trip - ac, v_gain);
     tau    = (target > V(comparator_b)) ? t_comp_on / `M_LN2 : t_comp_off / `M_LN2;
     I(comparator_b) <+ `CSTATE * ddt(V(comparator_b));
@@ -270,7 +279,7 @@ module pirogue_rect_va (ac1, ac2, vrect, vctl, vdd, gnd, pgnd_a, pgnd_b, pd,
     // terminals and control supply
     I(ac1, gnd)  <+ c_term * ddt(V(ac1, gnd));
     I(ac2, gnd)  <+ c_term * ddt(V(ac2, gnd));
-    I(vctl, gnd) <+ i_pd + (i_active - i_pd) * bias;
+    I(vctl, gnd) <+ i_pd + (i_active - i_pd + i_sense * sensing) * bias;
 
   end
 

@@ -11,12 +11,14 @@ from . import MeasurementError, calibration, rectifier, report, spice_run, wavef
 from .model import fitted
 
 CAL_DECK = spice_run.ROOT / "benches" / "cal_model.sp"
-COLUMNS = ["time", "ac1", "ac2", "vout", "clock_a", "clock_b", "sign_a", "sign_b", "cal_busy", "pd",
-           "on0", "on1", "on2", "off0", "off1", "off2", "switch_a", "switch_b"]
+CODES = ["code_on_a", "code_off_a", "code_on_b", "code_off_b"]
+PINS = {code: [f"{code[5:]}{bit}" for bit in range(3)] for code in CODES}
+COLUMNS = (["time", "ac1", "ac2", "vout", "clock_a", "clock_b", "sign_a", "sign_b", "cal_busy", "pd"]
+           + [pin for pins in PINS.values() for pin in pins] + ["switch_a", "switch_b"])
 
-# The wait of 32 cycles and at most 59 for the search end by 6.8 us; the
-# run goes on to 8 us so that a search longer than the logic's own bound is
-# still seen to end.
+# The wait and the search end 68 cycles (5.0 us) after the first gate edge;
+# the run goes on to 8 us so that a search longer than the logic's own
+# bound is still seen to end.
 SEARCH_TSTOP = "8u"
 
 
@@ -28,20 +30,17 @@ def run_case(corner, name, overrides, card=None):
 
 
 def code_words(columns, vdd):
-    """Turn-on and turn-off codes at each sample, from the code pins."""
-    bit = {name: (columns[name] > 0.5 * vdd).astype(int) for name in COLUMNS if name[:-1] in ("on", "off")}
-    code_on = bit["on0"] + 2 * bit["on1"] + 4 * bit["on2"]
-    code_off = bit["off0"] + 2 * bit["off1"] + 4 * bit["off2"]
-    return code_on, code_off
+    """Each half's turn-on and turn-off codes at each sample, from the code pins."""
+    return {code: sum((columns[pin] > 0.5 * vdd).astype(int) << bit for bit, pin in enumerate(pins))
+            for code, pins in PINS.items()}
 
 
 def codes_at(columns, vdd, instant):
-    """Turn-on and turn-off codes at an instant of the run."""
+    """Each half's codes at an instant of the run."""
     index = np.searchsorted(columns["time"], instant)
     if index >= len(columns["time"]):
         raise MeasurementError(f"no sample at {instant * 1e6:.3f} us, past the end of the run")
-    code_on, code_off = code_words(columns, vdd)
-    return int(code_on[index]), int(code_off[index])
+    return {code: int(word[index]) for code, word in code_words(columns, vdd).items()}
 
 
 def rising_edges(time, clock, vdd):
@@ -50,10 +49,10 @@ def rising_edges(time, clock, vdd):
 
 
 def trajectory(columns, vdd, start):
-    """Rows (cycle, time, code_on, code_off, busy) at each change of the codes or of CAL_BUSY."""
-    code_on, code_off = code_words(columns, vdd)
+    """Rows (cycle, time, each half's codes, busy) at each change of a code or of CAL_BUSY."""
+    words = code_words(columns, vdd)
     busy = (columns["cal_busy"] > 0.5 * vdd).astype(int)
-    state = np.stack([code_on, code_off, busy], axis=1)
+    state = np.stack([words[code] for code in CODES] + [busy], axis=1)
     changes = np.concatenate([[0], np.nonzero(np.any(np.diff(state, axis=0) != 0, axis=1))[0] + 1])
     time = columns["time"]
     return [((time[index] - start) * rectifier.FREQUENCY, time[index], *state[index]) for index in changes]
@@ -62,9 +61,9 @@ def trajectory(columns, vdd, start):
 def write_trajectory(rows, path):
     with open(path, "w") as table:
         table.write("# calmodel code trajectory: cycles from the first gate edge, time, codes, CAL_BUSY\n")
-        table.write("cycle time_s code_on code_off cal_busy\n")
-        for cycle, instant, code_on, code_off, busy in rows:
-            table.write(f"{cycle:.3f} {instant:.6e} {code_on} {code_off} {busy}\n")
+        table.write(" ".join(["cycle", "time_s", *CODES, "cal_busy"]) + "\n")
+        for cycle, instant, *state in rows:
+            table.write(f"{cycle:.3f} {instant:.6e} " + " ".join(str(value) for value in state) + "\n")
 
 
 def search_cycles(columns, vdd):
@@ -85,13 +84,12 @@ def bench(corner):
     cycles, start, end = search_cycles(columns, vdd)
     if columns["time"][-1] - end < 100e-9:
         raise MeasurementError("the run ends within 100 ns of the search end, so the codes are not settled")
-    code_on, code_off = codes_at(columns, vdd, end + 50e-9)
+    codes = codes_at(columns, vdd, end + 50e-9)
     write_trajectory(trajectory(columns, vdd, start), corner.folder / "calmodel_codes.txt")
     return {
         "cycles": cycles,
         "search_time_us": (end - start) * 1e6,
-        "code_on": code_on,
-        "code_off": code_off,
+        **codes,
     }
 
 

@@ -29,7 +29,7 @@ LEVELS = (2.8, 3.0, 3.6)
 LOADS = (500, 1000, 2000, 5000)
 NOMINAL_LOAD = 1000
 NOMINAL_LEVEL = 3.0
-CODE_COLUMNS = ["cycle", "time_s", "code_on", "code_off", "cal_busy"]
+CODE_COLUMNS = ["cycle", "time_s", "code_on_a", "code_off_a", "code_on_b", "code_off_b", "cal_busy"]
 FIRST_TABLE = 5
 
 SIZE = (6.4, 4.0)
@@ -249,9 +249,11 @@ def plot_codes(trajectories, path, limit=100):
         first = released[0]
         cycles = np.append(codes["cycle"][first:], end)
         lift = 0.08 * (number - 1.5)
-        for axes, name in ((top, "code_on"), (bottom, "code_off")):
-            steps = codes[name][first:]
-            axes.step(cycles, np.append(steps, steps[-1]) + lift, where="post", color=COLOURS[corner], label=corner)
+        for axes, edge in ((top, "on"), (bottom, "off")):
+            for half, style in (("a", "-"), ("b", ":")):
+                steps = codes[f"code_{edge}_{half}"][first:]
+                axes.step(cycles, np.append(steps, steps[-1]) + lift, where="post", color=COLOURS[corner],
+                          linestyle=style, label=f"{corner}, half {half.upper()}")
     top.set_ylabel("on code")
     bottom.set_ylabel("off code")
     bottom.set_xlabel("gate cycles from the first gate edge")
@@ -260,7 +262,7 @@ def plot_codes(trajectories, path, limit=100):
         axes.set_ylim(-0.5, 7.5)
         axes.set_yticks(range(8))
         axes.grid(alpha=0.3)
-    top.legend(fontsize=7, ncol=4, loc="upper right")
+    top.legend(fontsize=6, ncol=4, loc="upper right")
     top.set_title("calmodel bench, rect_cal on the model fitted at each corner", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)

@@ -5,20 +5,21 @@
 import argparse
 import sys
 from dataclasses import dataclass, field
+from itertools import product
 
 import numpy as np
 
 from . import MeasurementError, rectifier, report, spice_run
-from .calmodel import codes_at, run_case, rising_edges
+from .calmodel import CODES, PINS, codes_at, run_case, rising_edges
 from .model import fitted
 from .model_fit import printed
 
 PERIOD = 1 / rectifier.FREQUENCY
-CODES = range(8)
 
-# Search timing of rect_cal
+# Search timing of rect_cal: three bits and the neighbour vote
 WAIT_CYCLES = 32
 BIT_CYCLES = 9
+STEPS = 4
 
 # A run at fixed codes holds them from 10 ns and reads its last 14
 # cycles. Near a trip the sign flickers from cycle to cycle as VRECT
@@ -96,18 +97,6 @@ def vote(count, cycles=READ_CYCLES):
     return MARGINAL
 
 
-def both(first, second):
-    if EARLY in (first, second):
-        return EARLY
-    return LATE if first is LATE and second is LATE else MARGINAL
-
-
-def either(first, second):
-    if LATE in (first, second):
-        return LATE
-    return EARLY if first is EARLY and second is EARLY else MARGINAL
-
-
 def reverse_times(columns, vth, start, stop):
     """Worst reverse conduction of each NMOS over the whole cycles between start and stop."""
     time = columns["time"]
@@ -125,13 +114,22 @@ def reverse_times(columns, vth, start, stop):
 # Reference scan at fixed codes
 # ---------------------------------------------------------------------------
 
+# Readings of a run, in the order of CODES
+READINGS = ["on_a", "off_a", "on_b", "off_b"]
+
+
+def fixed(codes):
+    """Deck parameters that hold each half's codes."""
+    return {"cal": 0, "code_on": codes[0], "code_off": codes[1], "code_on_b": codes[2], "code_off_b": codes[3],
+            "tstop": SCAN_TSTOP}
+
+
 def scan(corner, label, card):
-    """Votes of each half at each code, both codes held equal."""
+    """Votes of each half at each code, every code held equal."""
     vdd = corner.params["vdd"]
     table = {}
-    for code in CODES:
-        columns = run_case(corner, f"{label}_scan_{code}", {"cal": 0, "code_on": code, "code_off": code,
-                                                            "tstop": SCAN_TSTOP}, card)
+    for code in range(8):
+        columns = run_case(corner, f"{label}_scan_{code}", fixed((code,) * 4), card)
         table[code] = late_counts(columns, vdd, SCAN_TSTOP)
     return table
 
@@ -145,29 +143,63 @@ def options(code, bit, decision):
     return {code, code | bit}
 
 
+def above(code):
+    return min(code + 1, 7)
+
+
+def neighbour(found):
+    """Code of the neighbour vote: the one of found and found + 1 that bit
+    0's trial did not read, and 7 again at 7."""
+    return above(found) if found % 2 else found
+
+
+def nearer(found, first, second, on, cycles=READ_CYCLES):
+    """Codes that the neighbour vote may end at, from the late readings at
+    bit 0's trial and at the neighbour. The upper code is the nearer when
+    the two together read more than one run's worth of late samples; a tie
+    keeps the late turn-on and the early turn-off. A marginal reading takes
+    both ways."""
+    if MARGINAL in (vote(first, cycles), vote(second, cycles)):
+        return {found, above(found)}
+    total = first + second
+    upper = total > cycles if on else total >= cycles
+    return {above(found) if upper else found}
+
+
 def reference(corner, label, card, scanned=None):
-    """Codes that the search may end at: the same most-significant-first
-    search in Python, each trial a run at fixed codes and its votes. The on
-    bit is kept when both halves are late, the off bit when either is.
-    Readings of a scan on the same card stand for its trials at equal codes."""
+    """Codes that each half's search may end at: the same search in Python,
+    most significant bit first and then the neighbour vote, all four codes
+    side by side, each trial a run at fixed codes and its votes. Readings of
+    a scan on the same card stand for its trials at equal codes."""
     vdd = corner.params["vdd"]
-    runs = {(code, code): row for code, row in (scanned or {}).items()}
-    paths = {(0, 0)}
+    runs = {(code,) * 4: row for code, row in (scanned or {}).items()}
+
+    def reading(trial):
+        if trial not in runs:
+            columns = run_case(corner, f"{label}_trial_{''.join(map(str, trial))}", fixed(trial), card)
+            runs[trial] = late_counts(columns, vdd, SCAN_TSTOP)
+        return runs[trial]
+
+    # Bits, each path with the readings at its bit 0 trial
+    paths = {((0, 0, 0, 0), None)}
     for bit in (4, 2, 1):
         following = set()
-        for code_on, code_off in sorted(paths):
-            trial = (code_on | bit, code_off | bit)
-            if trial not in runs:
-                columns = run_case(corner, f"{label}_trial_{trial[0]}{trial[1]}",
-                                   {"cal": 0, "code_on": trial[0], "code_off": trial[1], "tstop": SCAN_TSTOP}, card)
-                runs[trial] = late_counts(columns, vdd, SCAN_TSTOP)
-            row = runs[trial]
-            on = both(vote(row["on_a"]), vote(row["on_b"]))
-            off = either(vote(row["off_a"]), vote(row["off_b"]))
-            following |= {(next_on, next_off) for next_on in options(code_on, bit, on)
-                          for next_off in options(code_off, bit, off)}
+        for codes, _ in sorted(paths):
+            trial = tuple(code | bit for code in codes)
+            row = reading(trial)
+            first = tuple(row[name] for name in READINGS) if bit == 1 else None
+            choices = [options(code, bit, vote(row[name])) for code, name in zip(codes, READINGS)]
+            following |= {(tuple(each), first) for each in product(*choices)}
         paths = following
-    return {code for code, _ in paths}, {code for _, code in paths}
+
+    # Neighbour vote
+    ends = set()
+    for found, first in sorted(paths):
+        row = reading(tuple(neighbour(code) for code in found))
+        choices = [nearer(code, count, row[name], name.startswith("on"))
+                   for code, count, name in zip(found, first, READINGS)]
+        ends |= set(product(*choices))
+    return {name: {codes[index] for codes in ends} for index, name in enumerate(CODES)}
 
 
 def monotonic(counts):
@@ -204,12 +236,13 @@ def held(columns, vdd, start, stop, names):
     return all(len(set((columns[name][inside] > 0.5 * vdd).tolist())) == 1 for name in names)
 
 
-CODE_PINS = ["on0", "on1", "on2", "off0", "off1", "off2"]
+CODE_PINS = [pin for pins in PINS.values() for pin in pins]
 
 
-def search_checks(record, case, columns, vdd, release, bits, allowed):
+def search_checks(record, case, columns, vdd, release, steps, allowed):
     """A search that starts at the first gate edge after release ends after
-    the wait and the bits left, at codes that the reference allows."""
+    the wait and the steps left, each half at codes that the reference
+    allows."""
     start = first_edge_after(columns, vdd, release)
     falls = busy_falls(columns, vdd)
     falls = falls[falls > start]
@@ -217,14 +250,14 @@ def search_checks(record, case, columns, vdd, release, bits, allowed):
         return None
     end = falls[0]
     cycles = (end - start) * rectifier.FREQUENCY
-    target = WAIT_CYCLES + BIT_CYCLES * bits
+    target = WAIT_CYCLES + BIT_CYCLES * steps
     record.check(case, f"search ends {target} cycles after the first gate edge", abs(cycles - target) < 1,
                  f"{cycles:.2f} cycles")
-    code_on, code_off = codes_at(columns, vdd, end + 50e-9)
-    record.check(case, "turn-on code as the reference search allows", code_on in allowed[0],
-                 f"{code_on}, allowed {sorted(allowed[0])}")
-    record.check(case, "turn-off code as the reference search allows", code_off in allowed[1],
-                 f"{code_off}, allowed {sorted(allowed[1])}")
+    found = codes_at(columns, vdd, end + 50e-9)
+    for name in CODES:
+        half, edge = name[-1].upper(), name.split("_")[1]
+        record.check(case, f"half {half} turn-{edge} code as the reference search allows", found[name] in allowed[name],
+                     f"{found[name]}, allowed {sorted(allowed[name])}")
     record.check(case, "codes held after the search", held(columns, vdd, end + 50e-9, columns["time"][-1], CODE_PINS))
     return end
 
@@ -233,10 +266,11 @@ def search_checks(record, case, columns, vdd, release, bits, allowed):
 # Cases
 # ---------------------------------------------------------------------------
 
-def bit_window(bit_index):
-    """Cycles from the first gate edge to the middle of a bit's vote; bit
-    index 0 is the most significant, searched first."""
-    return WAIT_CYCLES + BIT_CYCLES * bit_index + BIT_CYCLES / 2
+def step_window(step):
+    """Cycles from the first gate edge to the middle of a step's vote; step
+    0 is the most significant bit, searched first, and step 3 the neighbour
+    vote."""
+    return WAIT_CYCLES + BIT_CYCLES * step + BIT_CYCLES / 2
 
 
 def gates_stopped(record, case, columns, vdd, start, stop):
@@ -253,26 +287,26 @@ def cases(record, corner, card, allowed):
 
     # Reset released with PD held low
     case = "reset_pd_low"
-    columns = run_case(corner, case, {"tstop": "5.2u"}, card)
+    columns = run_case(corner, case, {"tstop": "6u"}, card)
     first = first_edge_after(columns, vdd, 0)
     record.check(case, "CAL_BUSY high after reset", columns["cal_busy"][np.searchsorted(columns["time"], first)] > 0.5 * vdd)
-    record.check(case, "codes 4 and 4 through the wait", codes_at(columns, vdd, first + (WAIT_CYCLES - 1) * PERIOD) == (4, 4))
-    search_checks(record, case, columns, vdd, 0, 3, allowed)
+    record.check(case, "every code 4 through the wait", all_four(codes_at(columns, vdd, first + (WAIT_CYCLES - 1) * PERIOD)))
+    search_checks(record, case, columns, vdd, 0, STEPS, allowed)
 
     # Reset released in power-down, PD released at 1 us
     case = "reset_in_powerdown"
     release = 1e-6
-    columns = run_case(corner, case, {"pd_start": 1, "pd_release": release, "tstop": "6.2u",
+    columns = run_case(corner, case, {"pd_start": 1, "pd_release": release, "tstop": "7u",
                                       "lowpd": 1, "tpd": 0, "trelease": release}, card)
     gates_stopped(record, case, columns, vdd, -100e-9, release)
-    record.check(case, "codes 4 and 4 and CAL_BUSY high in power-down",
-                 held(columns, vdd, 50e-9, release, CODE_PINS + ["cal_busy"]) and codes_at(columns, vdd, release) == (4, 4))
-    search_checks(record, case, columns, vdd, release, 3, allowed)
+    record.check(case, "every code 4 and CAL_BUSY high in power-down",
+                 held(columns, vdd, 50e-9, release, CODE_PINS + ["cal_busy"]) and all_four(codes_at(columns, vdd, release)))
+    search_checks(record, case, columns, vdd, release, STEPS, allowed)
 
     # RECAL in power-down after a finished search (DR9)
     case = "recal_in_powerdown"
-    pd_on, recal, release = 4.8e-6, 5.1e-6, 5.5e-6
-    columns = run_case(corner, case, {"pd_on": pd_on, "recal_at": recal, "pd_off": release, "tstop": "10.4u",
+    pd_on, recal, release = 5.5e-6, 5.8e-6, 6.2e-6
+    columns = run_case(corner, case, {"pd_on": pd_on, "recal_at": recal, "pd_off": release, "tstop": "11.8u",
                                       "lowpd": 1, "tpd": pd_on, "trelease": release}, card)
     gates_stopped(record, case, columns, vdd, pd_on, release)
     before = codes_at(columns, vdd, pd_on)
@@ -281,46 +315,51 @@ def cases(record, corner, card, allowed):
     record.check(case, "codes held in power-down", held(columns, vdd, pd_on, release, CODE_PINS))
     record.check(case, "codes held through the wait after release",
                  codes_at(columns, vdd, first_edge_after(columns, vdd, release) + (WAIT_CYCLES - 1) * PERIOD) == before)
-    search_checks(record, case, columns, vdd, release, 3, allowed)
+    search_checks(record, case, columns, vdd, release, STEPS, allowed)
 
-    # Power-down during each bit (DR9)
-    for index in range(3):
-        case = f"powerdown_bit{2 - index}"
-        pd_on = first + bit_window(index) * PERIOD
+    # Power-down during each bit and the neighbour vote (DR9)
+    for index in range(STEPS):
+        case = f"powerdown_bit{2 - index}" if index < 3 else "powerdown_neighbour"
+        pd_on = first + step_window(index) * PERIOD
         release = pd_on + 0.3e-6
-        columns = run_case(corner, case, {"pd_on": pd_on, "pd_off": release, "tstop": "8u",
+        columns = run_case(corner, case, {"pd_on": pd_on, "pd_off": release, "tstop": "8.5u",
                                           "lowpd": 1, "tpd": pd_on, "trelease": release}, card)
         gates_stopped(record, case, columns, vdd, pd_on, release)
         before = codes_at(columns, vdd, pd_on)
         record.check(case, "codes and CAL_BUSY held in power-down",
                      held(columns, vdd, pd_on + 20e-9, release, CODE_PINS + ["cal_busy"])
                      and columns["cal_busy"][np.searchsorted(columns["time"], release)] > 0.5 * vdd)
-        end = search_checks(record, case, columns, vdd, release, 3 - index, allowed)
-        if end is not None and index:
+        end = search_checks(record, case, columns, vdd, release, STEPS - index, allowed)
+        if end is not None and 0 < index < 3:
             # bits decided before the power-down are kept
             mask = 0b111 & ~((1 << (3 - index)) - 1)
             after = codes_at(columns, vdd, end + 50e-9)
             record.check(case, "bits decided before power-down kept",
-                         (after[0] & mask, after[1] & mask) == (before[0] & mask, before[1] & mask),
+                         all(after[name] & mask == before[name] & mask for name in CODES),
                          f"{before} before, {after} after")
+
+
+def all_four(codes):
+    return all(code == 4 for code in codes.values())
 
 
 def unequal(record, corner, params, base_card, sign):
     """Unequal halves (DR8): half B's comparator offset by sign times two
-    off-ladder steps; neither half may conduct backwards at the end."""
+    off-ladder steps. Each half must end on its own reference codes, the
+    reference off codes of the halves must differ, and neither half may
+    conduct backwards at the end."""
     case = f"unequal_{'plus' if sign > 0 else 'minus'}"
     shift = sign * UNEQUAL_STEPS * params["off_seg1"]
     card = corner.folder / f"card_{case}.spice"
     card.write_text(base_card.read_text() + f"+ on_offset_b = {shift:.6e}\n+ off_offset_b = {-shift:.6e}\n")
     allowed = reference(corner, case, card)
+    record.check(case, "reference off codes of the halves apart", not allowed["code_off_a"] & allowed["code_off_b"],
+                 f"A {sorted(allowed['code_off_a'])}, B {sorted(allowed['code_off_b'])}")
     vdd = corner.params["vdd"]
-    columns = run_case(corner, case, {"tstop": "5.2u"}, card)
-    end = search_checks(record, case, columns, vdd, 0, 3, allowed)
+    columns = run_case(corner, case, {"tstop": "6u"}, card)
+    end = search_checks(record, case, columns, vdd, 0, STEPS, allowed)
     if end is None:
         return
-    # The search keeps a bit whose trial reads late, so the later half may
-    # still read late at its sampling instant by less than one step; what
-    # must not remain is conduction backwards through its switch.
     reverse = reverse_times(columns, params["vth_n"], end + 0.1e-6, columns["time"][-1])
     for half in ("a", "b"):
         role = "later" if half == ("b" if sign > 0 else "a") else "earlier"
@@ -344,7 +383,7 @@ def ladder_checks(record, params):
 def scan_checks(record, table):
     for edge in ("on", "off"):
         for half in ("a", "b"):
-            counts = [table[code][f"{edge}_{half}"] for code in CODES]
+            counts = [table[code][f"{edge}_{half}"] for code in range(8)]
             record.check("scan", f"turn-{edge} of half {half.upper()} never later at a higher code",
                          monotonic(counts), " ".join(map(str, counts)))
 
@@ -368,10 +407,7 @@ def bench(corner):
     return {
         "failures": len(record.misses),
         "checks": len(record.lines),
-        "allowed_on_min": min(allowed[0]),
-        "allowed_on_max": max(allowed[0]),
-        "allowed_off_min": min(allowed[1]),
-        "allowed_off_max": max(allowed[1]),
+        **{f"allowed_{name[5:]}": [min(allowed[name]), max(allowed[name])] for name in CODES},
         **printed(params, quality),
     }
 

@@ -27,12 +27,10 @@ def rect_run(corner, name, model, overrides):
     if model:
         extra = (f".include {MODEL_WRAPPER}", f".include {corner.folder / 'card.spice'}")
         dropped = ("pirogue_rect.spice",)
-    log, table = spice_run.run_deck(RECT_DECK, corner, name, overrides, "rect.txt", extra, dropped)
+    _, table = spice_run.run_deck(RECT_DECK, corner, name, overrides, "rect.txt", extra, dropped)
     cal = int(overrides.get("cal", 1))
-    found = rect.figures(waveform.read(table, rect.COLUMNS), corner.params["vpk"], 8,
-                         rect.read_thresholds(corner.folder / "thresholds.txt"), cal, logic_supply=not model)
-    codes = spice_run.figures(log, ["code_on", "code_off"])
-    return found, int(codes["code_on"]), int(codes["code_off"])
+    return rect.figures(waveform.read(table, rect.COLUMNS), corner.params["vpk"], 8,
+                        rect.read_thresholds(corner.folder / "thresholds.txt"), cal, logic_supply=not model)
 
 
 def fitted(corner):
@@ -46,12 +44,12 @@ def fitted(corner):
 def bench(corner):
     params, quality = fitted(corner)
 
-    # The model's own search sets the codes, then both run at those codes.
-    calibrated, code_on, code_off = rect_run(corner, "model_calibrated", True,
-                                             {"tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
-    fixed = {"cal": 0, "code_on": code_on, "code_off": code_off}
-    model, *_ = rect_run(corner, "model_fixed", True, {**fixed, "tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
-    transistors, *_ = rect_run(corner, "transistor_fixed", False, {**fixed, "tstop": TRANSISTOR_TSTOP,
+    # The model's own search sets each half's codes, then both run at those codes.
+    calibrated = rect_run(corner, "model_calibrated", True, {"tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
+    fixed = {"cal": 0, "code_on": calibrated["code_on_a"], "code_off": calibrated["code_off_a"],
+             "code_on_b": calibrated["code_on_b"], "code_off_b": calibrated["code_off_b"]}
+    model = rect_run(corner, "model_fixed", True, {**fixed, "tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
+    transistors = rect_run(corner, "transistor_fixed", False, {**fixed, "tstop": TRANSISTOR_TSTOP,
                                                                          "tfine": TRANSISTOR_TFINE})
 
     return {
@@ -63,8 +61,7 @@ def bench(corner):
         "vcr_transistor": transistors["vcr"],
         "control_power_model_mw": model["control_power_mw"],
         "control_power_transistor_mw": transistors["control_power_mw"],
-        "model_code_on": code_on,
-        "model_code_off": code_off,
+        **{f"model_{name}": calibrated[name] for name in rect.CODES},
         "model_cal_end_cycle": calibrated["cal_end_cycle"],
         **model_fit.printed(params, quality),
     }

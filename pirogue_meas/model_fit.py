@@ -168,7 +168,7 @@ def fit(corner):
          "vn_diode_1ma", "vn_diode_10ma", "vp_diode_1ma", "vp_diode_10ma"])
     control = spice_run.figures(
         spice_run.simulate(spice_run.compose(BENCHES / "control.sp", corner, "fit_control"), folder),
-        ["c_term_pf", "i_pd_na", "i_active_ua", "t_bias_ns"])
+        ["c_term_pf", "i_pd_na", "i_active_ua", "i_sense_ua", "t_bias_ns"])
     spice_run.simulate(spice_run.compose(BENCHES / "half_timing.sp", corner, "fit_half_timing"), folder)
 
     on, on_residual = ladder_segments([ladder[f"on_trip_mv_{code}"] * 1e-3 for code in range(8)])
@@ -195,6 +195,8 @@ def fit(corner):
         "c_term": control["c_term_pf"] * 1e-12,
         "i_active": control["i_active_ua"] * 1e-6,
         "i_pd": control["i_pd_na"] * 1e-9,
+        # A sign path that draws nothing of its own reads a few nA either way.
+        "i_sense": max(control["i_sense_ua"], 0.0) * 1e-6,
         "t_bias": control["t_bias_ns"] * 1e-9,
     }
     quality = {"on_fit_residual_mv": on_residual * 1e3, "off_fit_residual_mv": off_residual * 1e3}
@@ -218,6 +220,7 @@ PRINTED = {
     "t_drv_rise": ("fit_t_drv_rise_ns", 1e9), "t_drv_fall": ("fit_t_drv_fall_ns", 1e9),
     "r_nmos": ("fit_r_nmos_ohm", 1), "r_pmos": ("fit_r_pmos_ohm", 1),
     "c_drive": ("fit_c_drive_pf", 1e12), "i_active": ("fit_i_active_ua", 1e6),
+    "i_sense": ("fit_i_sense_ua", 1e6),
 }
 
 

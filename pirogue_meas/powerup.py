@@ -9,12 +9,20 @@ import numpy as np
 
 from . import MeasurementError, rectifier, report, waveform
 
-COLUMNS = ["time", "vin", "vout", "logic", "gate_a", "gate_b", "pd_h", "on0", "on1", "on2", "off0", "off1", "off2"]
+CODES = [f"{edge}_{half}" for half in ("a", "b") for edge in ("on", "off")]
+COLUMNS = ["time", "vin", "vout", "logic", "gate_a", "gate_b", "pd_h"] + [f"{code}{bit}" for code in CODES
+                                                                          for bit in range(3)]
 CYCLES = 8
 
 
-def code(columns, bits, index, vctl):
-    return sum(int(columns[bit][index] > vctl / 2) << weight for weight, bit in enumerate(bits))
+def code(columns, name, index, vctl):
+    return sum(int(columns[f"{name}{bit}"][index] > vctl / 2) << bit for bit in range(3))
+
+
+def both_halves(columns, edge, index, vctl):
+    """Lowest and highest of the two halves' codes of one edge."""
+    codes = [code(columns, f"{edge}_{half}", index, vctl) for half in ("a", "b")]
+    return [min(codes), max(codes)]
 
 
 def figures(columns, t_vdd):
@@ -37,10 +45,10 @@ def figures(columns, t_vdd):
         "pulses_before_vdd": [min(counts), max(counts)],
         "vrect_before_vdd": vout,
         "pd_absent": int(columns["pd_h"][absent] > vout / 2),
-        "code_on_absent": code(columns, ("on0", "on1", "on2"), absent, vout),
-        "code_off_absent": code(columns, ("off0", "off1", "off2"), absent, vout),
-        "code_on_final": code(columns, ("on0", "on1", "on2"), last, columns["vout"][last]),
-        "code_off_final": code(columns, ("off0", "off1", "off2"), last, columns["vout"][last]),
+        "code_on_absent": both_halves(columns, "on", absent, vout),
+        "code_off_absent": both_halves(columns, "off", absent, vout),
+        "code_on_final": both_halves(columns, "on", last, columns["vout"][last]),
+        "code_off_final": both_halves(columns, "off", last, columns["vout"][last]),
     }
 
 

@@ -9,8 +9,9 @@ import numpy as np
 
 from . import MeasurementError, calibration, rectifier, report, waveform
 
+CODES = ["code_on_a", "code_off_a", "code_on_b", "code_off_b"]
 COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "ac1", "ac2", "cal_busy",
-           "clock_a", "clock_b", "code_source", "iload", "vdd", "ivdd"]
+           "clock_a", "clock_b", "code_source", "iload", "vdd", "ivdd"] + CODES
 LEVEL_TOLERANCE = 0.01
 LOAD_TOLERANCE  = 0.01
 
@@ -73,6 +74,28 @@ def check_load(columns, load, start, stop):
         raise MeasurementError(f"the run's load is {found:.6g} Ohm, not the {load:g} Ohm given, so the run is rejected")
 
 
+def held_codes(columns, start, stop):
+    """Each half's codes, which must hold one value from start to stop.
+
+    The deck writes each code as the sum of its bits read at half the logic
+    supply, so a value that is not a whole code from 0 to 7 is no reading.
+    """
+    time = columns["time"]
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasurementError("no sample in the measurement window to read the codes from")
+    found = {}
+    for name in CODES:
+        values = np.unique(columns[name][inside])
+        if len(values) != 1:
+            raise MeasurementError(f"{name} changes in the measurement window: {', '.join(f'{v:g}' for v in values)}")
+        value = values[0]
+        if value != round(value) or not 0 <= value <= 7:
+            raise MeasurementError(f"{name} reads {value:g}, no code")
+        found[name] = int(round(value))
+    return found
+
+
 def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, logic_supply=True):
     """Figures of one run. The switch-delay model draws nothing from VDD,
     so a run on it is read with logic_supply False."""
@@ -128,6 +151,12 @@ def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, lo
     }
     if cal:
         found["cal_end_cycle"] = (search_end - first_edge) * rectifier.FREQUENCY
+
+    # Codes of each half
+    codes = held_codes(columns, start, stop)
+    found.update(codes)
+    found["codes_min"] = min(codes.values())
+    found["codes_max"] = max(codes.values())
 
     # Logic supply
     if logic_supply:

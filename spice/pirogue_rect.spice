@@ -17,29 +17,39 @@
 .include ../build/xschem/level_up_set.spice
 .include ../build/xschem/level_down.spice
 
-.subckt pirogue_rect AC1 AC2 VRECT VCTL VDD GND PGND_A PGND_B PD
-+ CODE_ON0 CODE_ON1 CODE_ON2 CODE_OFF0 CODE_OFF1 CODE_OFF2 GATE_A GATE_B SIGN_A SIGN_B
+.subckt pirogue_rect AC1 AC2 VRECT VCTL VDD GND PGND_A PGND_B PD CAL_BUSY
++ CODE_ON_A0 CODE_ON_A1 CODE_ON_A2 CODE_OFF_A0 CODE_OFF_A1 CODE_OFF_A2
++ CODE_ON_B0 CODE_ON_B1 CODE_ON_B2 CODE_OFF_B0 CODE_OFF_B1 CODE_OFF_B2 GATE_A GATE_B SIGN_A SIGN_B
 
 * passive path
-xpmos    AC1 AC2 VRECT power_pmos
+xpmos      AC1 AC2 VRECT power_pmos
 
 * shifters to the control supply
-* With VDD absent the latches read enabled and code 4.
-xup_pd   PD       pd_h     pd_hb     VDD VCTL GND level_up
-xup_on0  CODE_ON0 on0_h    on0_hb    VDD VCTL GND level_up
-xup_on1  CODE_ON1 on1_h    on1_hb    VDD VCTL GND level_up
-xup_on2  CODE_ON2 on2_h    on2_hb    VDD VCTL GND level_up_set
-xup_off0 CODE_OFF0 off0_h  off0_hb   VDD VCTL GND level_up
-xup_off1 CODE_OFF1 off1_h  off1_hb   VDD VCTL GND level_up
-xup_off2 CODE_OFF2 off2_h  off2_hb   VDD VCTL GND level_up_set
+* With VDD absent the latches read enabled, every code 4 and CAL_BUSY low.
+xup_pd     PD          pd_h      pd_hb      VDD VCTL GND level_up
+xup_busy   CAL_BUSY    busy_h    busy_hb    VDD VCTL GND level_up
+xup_on_a0  CODE_ON_A0  on_a0_h   on_a0_hb   VDD VCTL GND level_up
+xup_on_a1  CODE_ON_A1  on_a1_h   on_a1_hb   VDD VCTL GND level_up
+xup_on_a2  CODE_ON_A2  on_a2_h   on_a2_hb   VDD VCTL GND level_up_set
+xup_off_a0 CODE_OFF_A0 off_a0_h  off_a0_hb  VDD VCTL GND level_up
+xup_off_a1 CODE_OFF_A1 off_a1_h  off_a1_hb  VDD VCTL GND level_up
+xup_off_a2 CODE_OFF_A2 off_a2_h  off_a2_hb  VDD VCTL GND level_up_set
+xup_on_b0  CODE_ON_B0  on_b0_h   on_b0_hb   VDD VCTL GND level_up
+xup_on_b1  CODE_ON_B1  on_b1_h   on_b1_hb   VDD VCTL GND level_up
+xup_on_b2  CODE_ON_B2  on_b2_h   on_b2_hb   VDD VCTL GND level_up_set
+xup_off_b0 CODE_OFF_B0 off_b0_h  off_b0_hb  VDD VCTL GND level_up
+xup_off_b1 CODE_OFF_B1 off_b1_h  off_b1_hb  VDD VCTL GND level_up
+xup_off_b2 CODE_OFF_B2 off_b2_h  off_b2_hb  VDD VCTL GND level_up_set
 
 * bias
-xbias    pd_h vbp vbn bias_ok VCTL GND bias
+xbias      pd_h vbp vbn bias_ok VCTL GND bias
 
-* halves
+* halves, each on its own codes
 * A segment is bypassed while its code bit is low.
-xa AC1 PGND_A GATE_A SIGN_A on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok VCTL VDD GND rect_half
-xb AC2 PGND_B GATE_B SIGN_B on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok VCTL VDD GND rect_half
+xa AC1 PGND_A GATE_A SIGN_A on_a0_hb on_a1_hb on_a2_hb off_a0_hb off_a1_hb off_a2_hb
++  vbp pd_h bias_ok busy_h VCTL VDD GND rect_half
+xb AC2 PGND_B GATE_B SIGN_B on_b0_hb on_b1_hb on_b2_hb off_b0_hb off_b1_hb off_b2_hb
++  vbp pd_h bias_ok busy_h VCTL VDD GND rect_half
 
 * wire load estimates
 cw_vbp   vbp   GND 100f

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt rect_half AC PGND GATE_L SIGN_L ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2
-+ VBP PD EN VCTL VDD GND
++ VBP PD EN SENSE_EN VCTL VDD GND
 
 * comparator, offset ladders, driver and switch, drawn as one cell
 xcore    AC PGND gate ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2 short_on short_off

@@ -17,11 +17,11 @@ reverse_conduction,ss_hot vpk=3.0 sample 3,9.3,ns,schematic
 """
 
 CODES = """# calmodel code trajectory: cycles from the first gate edge, time, codes, CAL_BUSY
-cycle time_s code_on code_off cal_busy
--0.869 8.500000e-10 4 4 1
-41.012 3.089465e-06 2 2 1
-50.021 3.753825e-06 1 3 1
-59.026 4.417885e-06 1 2 0
+cycle time_s code_on_a code_off_a code_on_b code_off_b cal_busy
+-0.869 8.500000e-10 4 4 4 4 1
+41.012 3.089465e-06 2 2 2 6 1
+50.021 3.753825e-06 1 3 3 7 1
+68.026 5.016885e-06 1 2 3 6 0
 """
 
 PCE = {"tt": (83.0, 84.2, 82.5), "ss_cold": (84.0, 85.4, 84.1), "ss_hot": (82.0, 83.3, 82.2), "ff_hot": (80.0, 81.4, 81.0)}
@@ -71,16 +71,18 @@ def test_values_missing_fails(tmp_path):
 def test_codes_known_answer(tmp_path):
     (tmp_path / "calmodel_codes.txt").write_text(CODES)
     codes = datasheet.read_codes(tmp_path / "calmodel_codes.txt")
-    assert list(codes["cycle"]) == [-0.869, 41.012, 50.021, 59.026]
-    assert list(codes["code_on"]) == [4, 2, 1, 1]
-    assert list(codes["code_off"]) == [4, 2, 3, 2]
+    assert list(codes["cycle"]) == [-0.869, 41.012, 50.021, 68.026]
+    assert list(codes["code_on_a"]) == [4, 2, 1, 1]
+    assert list(codes["code_off_a"]) == [4, 2, 3, 2]
+    assert list(codes["code_on_b"]) == [4, 2, 3, 3]
+    assert list(codes["code_off_b"]) == [4, 6, 7, 6]
     assert list(codes["cal_busy"]) == [1, 1, 1, 0]
 
 
 def test_codes_missing_or_garbled_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such code trajectory"):
         datasheet.read_codes(tmp_path / "calmodel_codes.txt")
-    (tmp_path / "calmodel_codes.txt").write_text(CODES.replace("code_off ", ""))
+    (tmp_path / "calmodel_codes.txt").write_text(CODES.replace("code_off_b ", ""))
     with pytest.raises(MeasurementError, match="name the columns"):
         datasheet.read_codes(tmp_path / "calmodel_codes.txt")
     (tmp_path / "calmodel_codes.txt").write_text(CODES.replace("50.021", "fifty"))

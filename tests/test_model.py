@@ -75,27 +75,28 @@ def clock(time, first, duty=0.3):
     return VDD * ((phase >= 0) & (phase - np.floor(phase) < duty))
 
 
-def run_table(cycles=80, busy_cycles=59.3, first=0.4, codes=((0.0, 4, 4), (10.0, 2, 6), (50.0, 1, 3))):
+def run_table(cycles=80, busy_cycles=59.3, first=0.4,
+              codes=((0.0, 4, 4, 4, 4), (10.0, 2, 6, 3, 5), (50.0, 1, 3, 0, 7))):
     time = np.linspace(0, cycles * PERIOD, cycles * 400 + 1)
     columns = {name: np.zeros_like(time) for name in calmodel.COLUMNS}
     columns["time"] = time
     columns["clock_a"] = clock(time, first * PERIOD)
     columns["clock_b"] = clock(time, (first + 0.5) * PERIOD)
     columns["cal_busy"] = VDD * (time < (first + busy_cycles) * PERIOD)
-    for start, code_on, code_off in codes:
+    for start, *codes in codes:
         after = time >= start * PERIOD
-        for bit in range(3):
-            columns[f"on{bit}"][after] = VDD * ((code_on >> bit) & 1)
-            columns[f"off{bit}"][after] = VDD * ((code_off >> bit) & 1)
+        for name, code in zip(calmodel.CODES, codes):
+            for bit, pin in enumerate(calmodel.PINS[name]):
+                columns[pin][after] = VDD * ((code >> bit) & 1)
     return columns
 
 
 def test_code_words_weight_each_bit():
     columns = run_table()
-    code_on, code_off = calmodel.code_words(columns, VDD)
-    assert (code_on[0], code_off[0]) == (4, 4)
-    assert (code_on[-1], code_off[-1]) == (1, 3)
-    assert calmodel.codes_at(columns, VDD, 20 * PERIOD) == (2, 6)
+    words = calmodel.code_words(columns, VDD)
+    assert [int(words[name][0]) for name in calmodel.CODES] == [4, 4, 4, 4]
+    assert [int(words[name][-1]) for name in calmodel.CODES] == [1, 3, 0, 7]
+    assert calmodel.codes_at(columns, VDD, 20 * PERIOD) == dict(zip(calmodel.CODES, (2, 6, 3, 5)))
 
 
 def test_search_cycles_known_answer():
@@ -113,7 +114,7 @@ def test_search_cycles_need_an_end():
 def test_trajectory_rows_at_each_change():
     rows = calmodel.trajectory(run_table(), VDD, 0.4 * PERIOD)
     states = [tuple(int(value) for value in row[2:]) for row in rows]
-    assert states == [(4, 4, 1), (2, 6, 1), (1, 3, 1), (1, 3, 0)]
+    assert states == [(4, 4, 4, 4, 1), (2, 6, 3, 5, 1), (1, 3, 0, 7, 1), (1, 3, 0, 7, 0)]
 
 
 def test_run_table_needs_every_column(tmp_path):
@@ -161,15 +162,9 @@ def test_late_counts_need_enough_cycles():
         logic_bench.late_counts(columns, VDD, columns["time"][-1], 14)
 
 
-def test_votes_and_rules_in_both_orders():
+def test_votes_and_options():
     late, early, marginal = logic_bench.LATE, logic_bench.EARLY, logic_bench.MARGINAL
     assert [logic_bench.vote(count) for count in (14, 0, 1, 13)] == [late, early, marginal, marginal]
-    for first, second in ((late, early), (early, late)):
-        assert logic_bench.both(first, second) is early
-        assert logic_bench.either(first, second) is late
-    for first, second in ((late, marginal), (marginal, late)):
-        assert logic_bench.both(first, second) is marginal
-        assert logic_bench.either(first, second) is late
     assert logic_bench.options(2, 1, late) == {3}
     assert logic_bench.options(2, 1, early) == {2}
     assert logic_bench.options(2, 1, marginal) == {2, 3}
@@ -185,3 +180,65 @@ def test_held_sees_a_change():
     columns = run_table()
     assert logic_bench.held(columns, VDD, 60 * PERIOD, 70 * PERIOD, logic_bench.CODE_PINS)
     assert not logic_bench.held(columns, VDD, 5 * PERIOD, 15 * PERIOD, logic_bench.CODE_PINS)
+
+
+# ---------------------------------------------------------------------------
+# Reference search
+# ---------------------------------------------------------------------------
+
+def test_neighbour_of_each_found_code():
+    assert [logic_bench.neighbour(code) for code in range(8)] == [0, 2, 2, 4, 4, 6, 6, 7]
+
+
+@pytest.mark.parametrize("on", [True, False])
+def test_nearer_in_both_orders(on):
+    # 14 late at the lower code and 4 at the upper: the crossing lies above the midpoint
+    assert logic_bench.nearer(5, 14, 0, on) == ({5} if on else {6})
+    assert logic_bench.nearer(5, 0, 14, on) == ({5} if on else {6})
+    assert logic_bench.nearer(3, 14, 14, on) == {4}
+    assert logic_bench.nearer(3, 0, 0, on) == {3}
+    assert logic_bench.nearer(3, 14, 5, on) == {3, 4}
+    assert logic_bench.nearer(3, 5, 14, on) == {3, 4}
+    assert logic_bench.nearer(7, 14, 14, on) == {7}
+
+
+def stand_in(monkeypatch, edges):
+    """Runs of a stand-in macro: each code reads late on every cycle below
+    its own edge and on none above it."""
+    runs = []
+
+    def run_case(corner, name, overrides, card):
+        codes = (overrides["code_on"], overrides["code_off"], overrides["code_on_b"], overrides["code_off_b"])
+        runs.append(codes)
+        return codes
+
+    def late_counts(codes, vdd, stop):
+        return {name: 14 * (code < edge) for name, code, edge in zip(logic_bench.READINGS, codes, edges)}
+
+    monkeypatch.setattr(logic_bench, "run_case", run_case)
+    monkeypatch.setattr(logic_bench, "late_counts", late_counts)
+    return runs
+
+
+class StandInCorner:
+    params = {"vdd": VDD}
+
+
+@pytest.mark.parametrize("edges, expected", [
+    ((5.5, 2.5, 2.5, 6.5), (5, 3, 2, 7)),
+    ((2.5, 6.5, 5.5, 2.5), (2, 7, 5, 3)),
+    ((8.0, -1.0, -1.0, 8.0), (7, 0, 0, 7)),
+    ((0.5, 0.5, 3.5, 3.5), (0, 1, 3, 4)),
+])
+def test_reference_ends_each_half_on_its_own_code(monkeypatch, edges, expected):
+    runs = stand_in(monkeypatch, edges)
+    allowed = logic_bench.reference(StandInCorner(), "case", None)
+    assert [allowed[name] for name in calmodel.CODES] == [{code} for code in expected]
+    assert 0 < len(runs) <= 4
+
+
+def test_reference_uses_the_scan_for_equal_codes(monkeypatch):
+    runs = stand_in(monkeypatch, (4.5, 4.5, 4.5, 4.5))
+    scanned = {code: {name: 14 * (code < 4.5) for name in logic_bench.READINGS} for code in range(8)}
+    logic_bench.reference(StandInCorner(), "case", None, scanned)
+    assert runs == []

@@ -23,8 +23,12 @@ def table(**columns):
             "gate_a": np.zeros_like(time), "gate_b": np.zeros_like(time),
             "ac1": vin / 2, "ac2": -vin / 2,
             "cal_busy": 1.8 * (time < 2 * PERIOD), "clock_a": 1.8 * (time > 0.5 * PERIOD), "clock_b": np.zeros_like(time),
-            "code_source": np.ones_like(time), "iload": vout / 1000, **logic_supply(time)}
+            "code_source": np.ones_like(time), "iload": vout / 1000, **logic_supply(time),
+            **{name: np.full_like(time, value) for name, value in CODES.items()}}
     return base | columns
+
+
+CODES = {"code_on_a": 3, "code_off_a": 5, "code_on_b": 2, "code_off_b": 6}
 
 
 def logic_supply(time, mean=4e-6):
@@ -247,6 +251,33 @@ def test_rect_figures_from_a_file(tmp_path, capsys):
     assert float(printed["control_power_mw"]) == pytest.approx(2.55 * 0.2, rel=1e-6)
     assert float(printed["vdd_current_ua"]) == pytest.approx(4.0, rel=1e-4)
     assert float(printed["gate_pulses_per_cycle"]) == 1
+    assert {name: float(printed[name]) for name in CODES} == CODES
+    assert (float(printed["codes_min"]), float(printed["codes_max"])) == (2, 6)
+
+
+# ---------------------------------------------------------------------------
+# Codes of each half
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low", list(CODES))
+def test_lowest_and_highest_code_in_any_position(low):
+    columns = table(**{name: np.full_like(table()["time"], 0 if name == low else 7) for name in CODES})
+    found = rect.figures(columns, 3.0, 16, THRESHOLDS)
+    assert (found["codes_min"], found["codes_max"]) == (0, 7)
+    assert found[low] == 0
+
+
+def test_code_changing_in_the_window_is_rejected():
+    columns = table()
+    changed = np.where(columns["time"] > 15 * PERIOD, 4.0, 3.0)
+    with pytest.raises(MeasurementError, match="code_on_a changes"):
+        rect.figures(columns | {"code_on_a": changed}, 3.0, 16, THRESHOLDS)
+
+
+def test_code_that_is_no_whole_code_is_rejected():
+    columns = table()
+    with pytest.raises(MeasurementError, match="code_off_b reads 2.5"):
+        rect.figures(columns | {"code_off_b": np.full_like(columns["time"], 2.5)}, 3.0, 16, THRESHOLDS)
 
 
 # ---------------------------------------------------------------------------
@@ -316,7 +347,7 @@ def test_run_on_the_model_leaves_the_logic_supply_out():
     assert "vdd_current_ua" not in found and "vdd_power_uw" not in found
 
 
-@pytest.mark.parametrize("column", ["ivdd", "vdd", "iload"])
+@pytest.mark.parametrize("column", ["ivdd", "vdd", "iload", "code_on_b"])
 def test_missing_supply_or_load_column_fails(tmp_path, column):
     columns = table()
     del columns[column]

@@ -55,7 +55,7 @@ def test_wake_truncated_fails():
         wake.figures(columns, T_PD, T_RELEASE)
 
 
-def powerup_run(bits_high=("on2", "off2"), pulses=1):
+def powerup_run(bits_high=("on_a2", "off_a2", "on_b2", "off_b2"), pulses=1):
     stop, t_vdd = 5e-6, 3e-6
     time = np.linspace(0, stop, int(stop / PERIOD * 400))
     vout = np.full_like(time, 2.4)
@@ -68,7 +68,7 @@ def powerup_run(bits_high=("on2", "off2"), pulses=1):
                 begin = start + pulse * 15e-9
                 signal[(time > begin) & (time < begin + 8e-9)] = 2.4
         columns[gate] = signal
-    for bit in ("pd_h", "on0", "on1", "on2", "off0", "off1", "off2"):
+    for bit in ["pd_h"] + [f"{code}{bit}" for code in powerup.CODES for bit in range(3)]:
         columns[bit] = np.full_like(time, 2.4 if bit in bits_high else 0.0)
     return columns, t_vdd
 
@@ -76,13 +76,23 @@ def powerup_run(bits_high=("on2", "off2"), pulses=1):
 def test_powerup_known_answer():
     found = powerup.figures(*powerup_run())
     assert found["pulses_before_vdd"] == [1, 1]
-    assert (found["code_on_absent"], found["code_off_absent"], found["pd_absent"]) == (4, 4, 0)
+    assert (found["code_on_absent"], found["code_off_absent"], found["pd_absent"]) == ([4, 4], [4, 4], 0)
 
 
 def test_powerup_sees_other_codes_and_double_pulses():
-    found = powerup.figures(*powerup_run(bits_high=("on0", "off1", "pd_h"), pulses=2))
+    found = powerup.figures(*powerup_run(bits_high=("on_a0", "on_b0", "off_a1", "off_b1", "pd_h"), pulses=2))
     assert found["pulses_before_vdd"] == [2, 2]
-    assert (found["code_on_absent"], found["code_off_absent"], found["pd_absent"]) == (1, 2, 1)
+    assert (found["code_on_absent"], found["code_off_absent"], found["pd_absent"]) == ([1, 1], [2, 2], 1)
+
+
+@pytest.mark.parametrize("odd", ["on_a2", "on_b2", "off_a2", "off_b2"])
+def test_powerup_one_half_off_code_4_is_seen(odd):
+    bits = {"on_a2", "off_a2", "on_b2", "off_b2"} - {odd}
+    found = powerup.figures(*powerup_run(bits_high=tuple(bits)))
+    edge = odd.split("_")[0]
+    assert found[f"code_{edge}_absent"] == [0, 4]
+    other = "off" if edge == "on" else "on"
+    assert found[f"code_{other}_absent"] == [4, 4]
 
 
 def test_powerup_with_logic_supply_early_fails():

@@ -30,6 +30,9 @@ Cvbp vbp 0 100f
 Vby_low by_low 0 0
 Vby_high by_high 0 {vctl}
 
+* The sign path is timed, so it is enabled as during a search.
+Vsense sense_en 0 {vctl}
+
 * ---------------------------------------------------------------------------
 * Drain: falls through zero at the rect bench's slope (the input peak times
 * 2 pi 13.56 MHz). Through 10 Ohm the closed switch then holds it near a
@@ -46,7 +49,8 @@ Rdrain drain_source ac 10
 * ---------------------------------------------------------------------------
 * Device under test, one half with its own sequencer and shifters
 * ---------------------------------------------------------------------------
-Xhalf ac 0 gate_l sign_l by_high by_high by_low by_high by_high by_low vbp pd bias_ok vctl_cell vdd 0 rect_half
+Xhalf ac 0 gate_l sign_l by_high by_high by_low by_high by_high by_low vbp pd bias_ok sense_en vctl_cell vdd 0
++ rect_half
 Cgate_l gate_l 0 5f
 Csign_l sign_l 0 5f
 

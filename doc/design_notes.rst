@@ -1147,6 +1147,53 @@ are from schematic simulations of the block bench named, at tt unless stated.
    pins, and row dr3_sampling_instant judges the pins alone. It is open:
    no bench yet takes the routed block's sampling instant into the search.
 
+8.8 Search stopped on the last late code
+   The binary search keeps a bit whose trial reads late, so it ends on the
+   highest code that still reads late, and the crossing lies anywhere
+   between that code and the next one up. Every search was up to one step
+   late by construction. Each half now has its own on and off codes, and
+   after bit 0 every code takes one more step of 2 settle and 7 vote
+   cycles, the neighbour vote, at the other code of the pair {found,
+   found + 1}. Bit 0's trial has already voted at one of them: at found
+   when the bit was kept and at found + 1 when it was dropped. The
+   neighbour vote reads the other one, and at code 7 it reads 7 again so
+   that every search takes 68 cycles.
+
+   With n1 and n2 late samples out of 7 at the two codes, a straight line
+   through the two shares of late samples crosses an even split above the
+   midpoint of the pair exactly when n1 + n2 > 7, and the upper code is
+   then the nearer. The sum does not depend on which of the two codes was
+   voted first, so one adder and one compare serve every case. Without
+   noise the votes are 7 and 0 and the sum is a tie, since the crossing
+   can be anywhere between the codes. A tie keeps the code at which the
+   body diode, not the channel conducting backwards, carries the error:
+   the late turn-on (the lower on code) and the early turn-off (the upper
+   off code). The sign high at the falling edge still reads an early
+   turn-off, as the sample is taken where the channel closes.
+
+   The sequence bench gives the signs a seeded uniform dither of 0.7 codes,
+   so that the share of late samples falls through an even split at each
+   half's own edge, and with edges 0.2 and 0.3 of a code on either side of
+   a code every search ended on the code nearest its edge (tests/logic,
+   make logic-sim). Code 7 read late at both codes ends on 7, and code 0
+   read early at both ends on 0. The extra step holds 24 more registers
+   (each code's found value and its bit 0 votes) and moves the end of the
+   search from 59 to 68 gate cycles, against the specification's 100.
+
+8.9 Codes read in the same time step as CAL_BUSY
+   With the search split into one generate block a code, the sequence
+   bench first read every code one step early, for example on code 6
+   where the search had decided 5. The codes and CAL_BUSY change at the
+   same gate edge, and the bench's wait on CAL_BUSY woke before Icarus had
+   applied the codes' non-blocking updates. The bench now reads the codes
+   1 ns after CAL_BUSY falls.
+
+8.10 Variable selects of a packed array in Icarus
+   The first per-half version kept the four codes in one packed array and
+   indexed it with a loop variable inside always_comb. Icarus 13 refused
+   the selects as non-constant. Each code's search now sits in a generate
+   block of its own, whose index is a constant.
+
 9. Verilog-A model
 ==================
 

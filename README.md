@@ -1,6 +1,6 @@
 # pirogue-rect
 
-pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively powered neural implant. It is a 13.56 MHz full-wave active rectifier: a cross-coupled PMOS pair connects the higher coil terminal to VRECT, and each lower terminal is switched to ground by an NMOS whose gate is driven by a common-gate comparator. Each comparator carries two voltage-mode offsets, taken from res_high_po ladders whose taps are switched by NMOS. The turn-on offset closes the switch early by the comparator and driver delay, and the turn-off offset opens it before the current reverses. A sequencer removes the turn-on offset before it adds the turn-off offset, and holds the driver off after each pulse until the drain has risen again, so no comparator pulses twice in a cycle. A power-down pin leaves only the passive path conducting, and 3-bit codes trim both offsets.
+pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively powered neural implant. It is a 13.56 MHz full-wave active rectifier: a cross-coupled PMOS pair connects the higher coil terminal to VRECT, and each lower terminal is switched to ground by an NMOS whose gate is driven by a common-gate comparator. Each comparator carries two voltage-mode offsets, taken from res_high_po ladders whose taps are switched by NMOS. The turn-on offset closes the switch early by the comparator and driver delay, and the turn-off offset opens it before the current reverses. A sequencer removes the turn-on offset before it adds the turn-off offset, and holds the driver off after each pulse until the drain has risen again, so no comparator pulses twice in a cycle. A power-down pin leaves only the passive path conducting, and each half has its own 3-bit codes that trim both offsets.
 
 The pins, operating conditions, results of every row, typical curves, supply currents, layout and model are given in [pirogue-rect: datasheet](doc/datasheet.rst).
 
@@ -19,7 +19,7 @@ The pins, operating conditions, results of every row, typical curves, supply cur
    | sign_detector (AC1 against GND) - level_down -------- SIGN_A  |
    +--------------------------------------------------------------+
    bias (beta multiplier, start-up, BIAS_OK) -- both halves
-   level_up x6, level_up_set x1 (PD and the six code bits, VDD to VCTL)
+   level_up x10, level_up_set x4 (PD, CAL_BUSY and each half's six code bits, VDD to VCTL)
 ```
 
 ## Status
@@ -77,7 +77,11 @@ One calibrated rect run (6 us of transient, 400 ps largest step, the wait and se
 
 ## Calibration logic
 
-rect_cal (`rtl/rect_cal.sv`) searches the 3-bit turn-on and turn-off codes of both halves at once, MSB first. It is clocked by GATE_A and GATE_B and samples SIGN_A and SIGN_B at both edges of each half's own gate. For each bit it waits 2 cycles, then each half votes over 7 cycles: the off bit is kept if either half is late, the on bit only if both are. Each search starts 32 gate cycles after the first gate edge that follows the enable and ends within 59 cycles. A search runs after reset, even with PD held low from reset, and after a RECAL pulse; a RECAL pulse in power-down is kept until release. A power-down during a search repeats the bit in progress after a new wait. The codes reset to 4 and 4 and are held in power-down.
+rect_cal (`rtl/rect_cal.sv`) searches four 3-bit codes at once: the turn-on and turn-off codes of half A from SIGN_A and those of half B from SIGN_B, each sampled at both edges of its own half's gate. It is clocked by GATE_A, with GATE_B clocking half B's samples. Each code is searched MSB first. For each bit it waits 2 cycles, then votes over 7 cycles, and keeps the bit when at least 4 samples read late. A sign high at the rising edge is a late turn-on, and a sign low at the falling edge a late turn-off.
+
+The binary search ends on the highest code that still reads late, so one more step of 2 plus 7 cycles, the neighbour vote, follows bit 0. It votes at the other code of the pair around the crossing (found + 1 when bit 0 was kept, found when it was dropped, 7 again at 7). The upper code of the pair is kept when the two codes' votes hold more than 7 late samples of 14, where a straight line through them crosses an even split above the pair's midpoint. An exact tie keeps the late turn-on and the early turn-off, where the body diode carries the error rather than the channel conducting backwards (design notes, 8.8).
+
+Each search starts 32 gate cycles after the first gate edge that follows the enable and ends 68 cycles after it, against the specification's 100. A search runs after reset, even with PD held low from reset, and after a RECAL pulse, and a RECAL pulse in power-down is kept until release. A power-down during a search repeats the step in progress after a new wait. Every code resets to 4 and is held in power-down.
 
 The table below lists its ports.
 
@@ -88,10 +92,11 @@ The table below lists its ports.
 | RECAL | in | a pulse of 100 ns or more starts a new search |
 | GATE_A, GATE_B | in | down-shifted switch gates, the clocks |
 | SIGN_A, SIGN_B | in | drain below ground, down-shifted |
-| CODE_ON[2:0], CODE_OFF[2:0] | out | trim codes, to the macro's code inputs |
-| CAL_BUSY | out | high while a search runs |
+| CODE_ON_A[2:0], CODE_OFF_A[2:0] | out | half A's trim codes, to the macro's code inputs |
+| CODE_ON_B[2:0], CODE_OFF_B[2:0] | out | half B's trim codes |
+| CAL_BUSY | out | high while a search runs, to the macro's CAL_BUSY |
 
-The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes driving the macro through 2 kOhm with 1 ns edges, and print the codes found and the cycle at which the search ended. The bench parameter cal = 0 drives fixed codes instead, for the rows that force codes 0 and 7. `make logic-sim` runs the Icarus sequence bench (53 checks: plain search, unequal halves, reset with PD low, RECAL in power-down, power-down in the wait and in each bit) and `make logic-synth` checks that rect_cal synthesises with no latch.
+The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes and CAL_BUSY driving the macro through 2 kOhm with 1 ns edges, and the rect bench writes each half's codes into its table. The bench parameter cal = 0 drives fixed codes instead: code_on and code_off on half A, and code_on_b and code_off_b on half B, which take half A's codes unless set. rect_cal still runs beside fixed codes and drives CAL_BUSY. `make logic-sim` runs the Icarus sequence bench and `make logic-synth` checks that rect_cal synthesises with no latch. The sequence bench gives each half its own edges for the stand-in halves and checks every code of both halves against a reference search: plain search, halves needing different codes (and one code apart, and at opposite ends of the range), reset with PD low, RECAL in power-down, GATE_B leading, power-down in the wait, in each bit and in the neighbour vote, and dithered signs on either side of a code's midpoint, where each code must end on the one nearest its own edge. On this change it made 109 checks with no failure.
 
 ### Reset test
 
@@ -114,11 +119,11 @@ Inside the block the clock tree reaches the sampling registers later than the si
 
 ## Verilog-A model
 
-`model/pirogue_rect.va` (module pirogue_rect_va) is a model of the whole macro for OpenVAF, used where a run is too long for the transistors: the calibration's trajectory at every corner and the logic's self-checking bench. Each half is a comparator that compares AC with the on trip and then with the off trip below ground, a driver held low after each pulse until the offset mode clears, and a switch with its body diode. The comparator, driver, sign detector and sample delay are first-order lags, the trips are the ladders' fixed parts plus their segments chosen by the code bits, the PMOS pair and the power NMOS are on-resistances with body diodes, and the control current follows the bias, which starts with its own time constant after release. `make model` compiles it to `build/model/pirogue_rect.osdi`, and `spice/pirogue_rect_model.spice` puts it behind the macro's pins.
+`model/pirogue_rect.va` (module pirogue_rect_va) is a model of the whole macro for OpenVAF, used where a run is too long for the transistors: the calibration's trajectory at every corner and the logic's self-checking bench. Each half is a comparator that compares AC with the on trip and then with the off trip below ground, a driver held low after each pulse until the offset mode clears, and a switch with its body diode. The comparator, driver, sign detector and sample delay are first-order lags, each half's trips are the ladders' fixed parts plus their segments chosen by that half's own code bits, the PMOS pair and the power NMOS are on-resistances with body diodes, and the control current follows the bias, which starts with its own time constant after release, with the sign path's own current added while CAL_BUSY is high. `make model` compiles it to `build/model/pirogue_rect.osdi`, and `spice/pirogue_rect_model.spice` puts it behind the macro's pins.
 
-Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents and bias start. No parameter is typed in from an earlier run.
+Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents (power-down, enabled, and the step when CAL_BUSY rises) and bias start. No parameter is typed in from an earlier run.
 
-The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set the codes, then runs the rect bench at those codes on the model and on the transistors (extracted half). The table below gives its figures from the CI run of this change, where the PCE error was 0.17 points. The model's own calibrated run reached 84.41%.
+The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half). The table below gives its figures from the CI run of this change, where the PCE error was 0.17 points. The model's own calibrated run reached 84.41%.
 
 | figure at tt, 3.0 V peak | model | transistors |
 |---|---|---|
@@ -160,7 +165,9 @@ The macro's ports are listed in the table below. VCTL is brought out so that the
 | GND | supply | | ground and substrate |
 | PGND_A, PGND_B | supply | power | power switch sources, tied to GND outside |
 | PD | in | VDD | power-down, active high |
-| CODE_ON0..2, CODE_OFF0..2 | in | VDD | trim codes from rect_cal |
+| CAL_BUSY | in | VDD | search running, from rect_cal; enables each half's sign path (SENSE_EN) |
+| CODE_ON_A0..2, CODE_OFF_A0..2 | in | VDD | half A's trim codes from rect_cal |
+| CODE_ON_B0..2, CODE_OFF_B0..2 | in | VDD | half B's trim codes from rect_cal |
 | GATE_A, GATE_B | out | VDD | down-shifted switch gates, delayed to the sampling instant |
 | SIGN_A, SIGN_B | out | VDD | drain below ground, down-shifted |
 
@@ -176,7 +183,7 @@ The figures are taken under the conditions below, which are those of the specifi
 | corners | tt (27 C, 3.0 V peak), ss_cold (0 C, 2.8 V), ss_hot (85 C, 2.8 V), ff_hot (85 C, 3.6 V), passives moving with the transistors |
 | VDD | 1.62 to 1.98 V |
 
-VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about 1.9 V at 2.8 V peak, ss_cold), ripple included. With VDD lost the codes are lost and the shifters read enabled, so the rectifier would leave power-down by itself. A regulator that cannot hold VDD there needs a separate retained supply for VDD.
+VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about 1.9 V at 2.8 V peak, ss_cold), ripple included. With VDD lost the codes are lost and the shifters read enabled, every code 4 and CAL_BUSY low, so the rectifier would leave power-down by itself. A regulator that cannot hold VDD there needs a separate retained supply for VDD.
 
 ## Tools
 

@@ -13,14 +13,19 @@
 
 * With cal=0 the codes are fixed from 10 ns on, code_on and code_off on
 * half A, code_on_b and code_off_b on half B, and rect_cal still runs
-* beside them and drives CAL_BUSY. A negative code of half B takes half A's.
+* beside them. A negative code of half B takes half A's.
+* CAL_BUSY comes from rect_cal unless busy is 0 or 1, which holds it low or
+* high from 10 ns on, so that a fixed-code run can stand for the state
+* after a search whatever the length of the run.
 .subckt cal_logic PD RST_N RECAL GATE_A GATE_B SIGN_A SIGN_B
 + CODE_ON_A0 CODE_ON_A1 CODE_ON_A2 CODE_OFF_A0 CODE_OFF_A1 CODE_OFF_A2
 + CODE_ON_B0 CODE_ON_B1 CODE_ON_B2 CODE_OFF_B0 CODE_OFF_B1 CODE_OFF_B2 CAL_BUSY
-+ params: vdd=1.8 cal=1 code_on=4 code_off=4 code_on_b=-1 code_off_b=-1
++ params: vdd=1.8 cal=1 code_on=4 code_off=4 code_on_b=-1 code_off_b=-1 busy=-1
 
 .param on_b={code_on_b < 0 ? code_on : code_on_b}
 .param off_b={code_off_b < 0 ? code_off : code_off_b}
+.param busy_held={busy < 0 ? 0 : 1}
+.param busy_level={busy < 0 ? 0 : busy*vdd}
 
 * logic
 ain      [PD RST_N RECAL GATE_A GATE_B SIGN_A SIGN_B]
@@ -46,6 +51,7 @@ von_b2   on_b2_f  0 pwl(0 0 10n 0 11n {vdd*floor(on_b/4)})
 voff_b0  off_b0_f 0 pwl(0 0 10n 0 11n {vdd*(off_b-2*floor(off_b/2))})
 voff_b1  off_b1_f 0 pwl(0 0 10n 0 11n {vdd*(floor(off_b/2)-2*floor(off_b/4))})
 voff_b2  off_b2_f 0 pwl(0 0 10n 0 11n {vdd*floor(off_b/4)})
+vbusy    busy_f   0 pwl(0 0 10n 0 11n {busy_level})
 
 * choice of source, then 2 kOhm into the macro
 * The weights stay inside the quoted expression, because numparam pastes
@@ -74,5 +80,6 @@ ron_b2   on_b2_s  CODE_ON_B2  2k
 roff_b0  off_b0_s CODE_OFF_B0 2k
 roff_b1  off_b1_s CODE_OFF_B1 2k
 roff_b2  off_b2_s CODE_OFF_B2 2k
-rbusy    busy_l   CAL_BUSY    2k
+bbusy    busy_s   0 v='(1-busy_held)*v(busy_l)+busy_held*v(busy_f)'
+rbusy    busy_s   CAL_BUSY    2k
 .ends cal_logic

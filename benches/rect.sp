@@ -8,7 +8,7 @@
 .include coil_level.spice
 .include cal_logic.spice
 
-.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 code_on_b=-1 code_off_b=-1 rload=1k
+.param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 code_on_b=-1 code_off_b=-1 busy=-1 rload=1k
 
 * start point at the load
 * Fitted to this bench at tt and 3.0 V peak from 500 Ohm to 5 kOhm. The
@@ -64,7 +64,7 @@ xcal     pd_s rst_s recal_s gate_a gate_b sign_a sign_b
 +        con_a0 con_a1 con_a2 coff_a0 coff_a1 coff_a2
 +        con_b0 con_b1 con_b2 coff_b0 coff_b1 coff_b2 cal_busy
 +        cal_logic vdd={vdd} cal={cal} code_on={code_on} code_off={code_off}
-+        code_on_b={code_on_b} code_off_b={code_off_b}
++        code_on_b={code_on_b} code_off_b={code_off_b} busy={busy}
 cgate_a  gate_a 0 5f
 cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f

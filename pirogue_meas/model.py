@@ -44,10 +44,12 @@ def fitted(corner):
 def bench(corner):
     params, quality = fitted(corner)
 
-    # The model's own search sets each half's codes, then both run at those codes.
+    # The model's own search sets each half's codes, then both run at those
+    # codes with CAL_BUSY low, as after a search, though the transistors'
+    # run ends before a search beside it would.
     calibrated = rect_run(corner, "model_calibrated", True, {"tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
     fixed = {"cal": 0, "code_on": calibrated["code_on_a"], "code_off": calibrated["code_off_a"],
-             "code_on_b": calibrated["code_on_b"], "code_off_b": calibrated["code_off_b"]}
+             "code_on_b": calibrated["code_on_b"], "code_off_b": calibrated["code_off_b"], "busy": 0}
     model = rect_run(corner, "model_fixed", True, {**fixed, "tstop": MODEL_TSTOP, "tmax": MODEL_TMAX})
     transistors = rect_run(corner, "transistor_fixed", False, {**fixed, "tstop": TRANSISTOR_TSTOP,
                                                                          "tfine": TRANSISTOR_TFINE})

@@ -331,12 +331,18 @@ def cases(record, corner, card, allowed):
                      and columns["cal_busy"][np.searchsorted(columns["time"], release)] > 0.5 * vdd)
         end = search_checks(record, case, columns, vdd, release, STEPS - index, allowed)
         if end is not None and 0 < index < 3:
-            # bits decided before the power-down are kept
+            # Bits decided before the power-down are kept in the code that
+            # bit 0 leaves, which the neighbour vote may raise by one.
             mask = 0b111 & ~((1 << (3 - index)) - 1)
             after = codes_at(columns, vdd, end + 50e-9)
             record.check(case, "bits decided before power-down kept",
-                         all(after[name] & mask == before[name] & mask for name in CODES),
+                         all(kept(before[name], after[name], mask) for name in CODES),
                          f"{before} before, {after} after")
+
+
+def kept(before, after, mask):
+    """Whether the search's end, or the code one below it, holds the masked bits of before."""
+    return any(code & mask == before & mask for code in (after, after - 1) if code >= 0)
 
 
 def all_four(codes):

@@ -195,7 +195,8 @@ def fit(corner):
         "c_term": control["c_term_pf"] * 1e-12,
         "i_active": control["i_active_ua"] * 1e-6,
         "i_pd": control["i_pd_na"] * 1e-9,
-        # A sign path that draws nothing of its own reads a few nA either way.
+        # A sign path that draws nothing of its own reads a fraction of a uA
+        # either way (-0.20 uA at tt with SENSE_EN unused).
         "i_sense": max(control["i_sense_ua"], 0.0) * 1e-6,
         "t_bias": control["t_bias_ns"] * 1e-9,
     }

@@ -242,3 +242,12 @@ def test_reference_uses_the_scan_for_equal_codes(monkeypatch):
     scanned = {code: {name: 14 * (code < 4.5) for name in logic_bench.READINGS} for code in range(8)}
     logic_bench.reference(StandInCorner(), "case", None, scanned)
     assert runs == []
+
+
+def test_kept_bits_allow_the_neighbour_step():
+    # bit 2 decided 0 before the power-down; bit 0 leaves 3, the neighbour vote 4
+    assert logic_bench.kept(2, 4, 0b100)
+    assert logic_bench.kept(2, 3, 0b100)
+    assert not logic_bench.kept(2, 5, 0b100)
+    assert logic_bench.kept(6, 7, 0b110)
+    assert not logic_bench.kept(6, 0, 0b110)

@@ -112,11 +112,21 @@ switch's current.
      - VDD
      - 0 V to VDD
      - power-down, active high
-   * - CODE_ON0..2, CODE_OFF0..2
+   * - CAL_BUSY
      - in
      - VDD
      - 0 V to VDD
-     - trim codes from rect_cal
+     - search running, from rect_cal; enables the sign paths
+   * - CODE_ON_A0..2, CODE_OFF_A0..2
+     - in
+     - VDD
+     - 0 V to VDD
+     - half A's trim codes from rect_cal
+   * - CODE_ON_B0..2, CODE_OFF_B0..2
+     - in
+     - VDD
+     - 0 V to VDD
+     - half B's trim codes from rect_cal
    * - GATE_A, GATE_B
      - out
      - VDD
@@ -352,16 +362,19 @@ specification's load is 1 kOhm.
 6. Calibration
 ==============
 
-rect_cal searches the 3-bit turn-on and turn-off codes of both halves at
-once, MSB first. It is clocked by GATE_A and GATE_B and samples SIGN_A and
-SIGN_B at both edges of each half's own gate. For each bit it waits 2
-cycles, then each half votes over 7 cycles. The off bit is kept if either
-half is late, and the on bit only if both are. Each search starts 32 gate
-cycles after the first gate edge that follows the enable and ends within
-59 cycles of it. A search runs after reset, even with PD held low from
+rect_cal searches four 3-bit codes at once, the turn-on and turn-off
+codes of each half, each from its own half's sign sampled at both edges of
+that half's gate. Each code is searched MSB first. For each bit it waits 2
+cycles, then votes over 7 cycles, and keeps the bit when at least 4
+samples read late. A neighbour vote of the same length follows bit 0 at
+the other code of the pair around the crossing, and the upper code of the
+pair is kept when the two votes hold more than 7 late samples of 14. A
+tie keeps the late turn-on and the early turn-off. Each search starts 32
+gate cycles after the first gate edge that follows the enable and ends 68
+cycles after it. A search runs after reset, even with PD held low from
 reset, and after a RECAL pulse, and a RECAL pulse in power-down is kept
-until release. A power-down during a search repeats the bit in progress
-after a new wait. The codes reset to 4 and 4 and are held in power-down.
+until release. A power-down during a search repeats the step in progress
+after a new wait. Every code resets to 4 and is held in power-down.
 
 The ports of rect_cal are listed in table 8.
 
@@ -387,12 +400,15 @@ The ports of rect_cal are listed in table 8.
    * - SIGN_A, SIGN_B
      - in
      - drain below ground, down-shifted
-   * - CODE_ON[2:0], CODE_OFF[2:0]
+   * - CODE_ON_A[2:0], CODE_OFF_A[2:0]
      - out
-     - trim codes, to the macro's code inputs
+     - half A's trim codes, to the macro's code inputs
+   * - CODE_ON_B[2:0], CODE_OFF_B[2:0]
+     - out
+     - half B's trim codes
    * - CAL_BUSY
      - out
-     - high while a search runs
+     - high while a search runs, to the macro's CAL_BUSY
 
 Table 9 gives the codes found at each corner at 3.0 V peak. The transistor
 codes come from the rect bench (extracted half, no mismatch) and the model

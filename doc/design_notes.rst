@@ -1194,6 +1194,15 @@ are from schematic simulations of the block bench named, at tt unless stated.
    the selects as non-constant. Each code's search now sits in a generate
    block of its own, whose index is a constant.
 
+8.11 Decided bits changed by the neighbour vote
+   The logic bench's first run on per-half codes (signoff sim, logic
+   bench, model at tt) failed its check that bits decided before a
+   power-down are kept, in the power-downs during bit 1 and bit 0. Bit 0
+   left off code 3 on both halves, and the neighbour vote raised it to 4,
+   which carries into bit 2. The search was right, and the reference
+   allowed 4. The check now holds the decided bits in the code that bit 0
+   leaves, which is the end or one below it.
+
 9. Verilog-A model
 ==================
 

@@ -100,7 +100,7 @@ The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/c
 
 ### Reset test
 
-`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 5439, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code register, and on a patched copy the same bench finds 4662 of 5439, every code bit at every sample.
+`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. The outputs are each half's twelve code bits and CAL_BUSY. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 10101, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code registers of both halves, and on a patched copy of this change the same bench (`make logic-reset`) finds 9324 of 10101, every code bit at every sample.
 
 ### Flow
 
@@ -123,24 +123,19 @@ Inside the block the clock tree reaches the sampling registers later than the si
 
 Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents (power-down, enabled, and the step when CAL_BUSY rises) and bias start. No parameter is typed in from an earlier run.
 
-The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half). The table below gives its figures from the CI run of this change, where the PCE error was 0.17 points. The model's own calibrated run reached 84.41%.
+The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half), both with CAL_BUSY held low as after a search (bench parameter busy = 0). The table below gives its figures from `signoff sim signoff/pirogue_rect.toml model logic calmodel --corner tt` on this change, where the PCE error was 0.06 points. The model's own search ended 68.01 cycles after the first gate edge on codes 1 and 4 for both halves, and its calibrated run reached 84.33%. The fit's sign-path current read -0.20 uA with SENSE_EN still unused inside the halves and is taken as 0.
 
 | figure at tt, 3.0 V peak | model | transistors |
 |---|---|---|
-| PCE at codes 1 and 3, % | 84.39 | 84.23 |
+| PCE at on code 1 and off code 4 on both halves, % | 84.29 | 84.23 |
 | VCR | 0.937 | 0.945 |
-| control power, mW | 0.965 | 1.046 |
+| control power, mW | 0.964 | 1.042 |
 
 ## Logic benches on the model
 
-The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with codes 4 and 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and the codes found. It writes each corner's code trajectory for the datasheet. The table below gives its figures from the CI run of this change.
+The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with every code at 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and each half's codes. It writes each corner's code trajectory for the datasheet. The search takes the same 68 cycles at every corner, since the wait and the four steps are counted in gate cycles. At tt on this change (the run above) it counted 68 cycles (5.02 us) and ended on on code 1 and off code 4 on both halves. The other corners were not run on this change.
 
-| figure (calmodel, model) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| cycles from the first gate edge to the search's end | 59 | 59 | 59 | 59 |
-| codes found, on and off | 1, 3 | 2, 7 | 2, 6 | 1, 2 |
-
-The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python runs the model at the trial codes of each bit and reads each half's sign at every gate edge over 14 cycles. A bit whose readings are not all alike is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a bit left after the first gate edge after release, that the codes are those the reference allows and stay put, that bits decided before a power-down are kept, and in the unequal cases that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In the CI run of this change it made 71 checks at tt, with no failure. Every check and its result is written to `logic_checks.txt` in the run's folder.
+The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python does the same search for all four codes side by side, each trial a run of the model at fixed codes (each half's own) that reads each half's sign at every gate edge over 14 cycles, and ends with the neighbour vote and its rule. A reading that is not alike in all 14 cycles is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits and in the neighbour vote, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a step left after the first gate edge after release, that each half's codes are those the reference allows for that half and stay put, that bits decided before a power-down are kept (in the code that bit 0 leaves, which the neighbour vote may raise by one), and in the unequal cases that the halves' reference off codes differ and that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In `signoff sim signoff/pirogue_rect.toml logic --corner tt` on this change it made 99 checks, with no failure. In the unequal cases the reference and the search ended half B on off code 6 and 2 where half A ended on 4. Every check and its result is written to `logic_checks.txt` in the run's folder.
 
 The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires the turn-off ladder's one-unit and four-unit segments to each other's code bits, in the schematic and in the drawn half alike. On the patched copy the fitted off step moves from 6.93 mV to 27.7 mV and the logic bench fails 4 of its checks (the ladder's steps, the turn-off readings of both halves, and 2.58 ns of reverse conduction in one unequal case).
 

@@ -110,12 +110,12 @@ The table below gives the figures printed by `signoff sim signoff/pirogue_rect.t
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack, ns (row setup_slack, at least 0) | 0.777 | 0.810 |
-| worst hold slack, ns (row hold_slack, at least 0) | 0.450 | 0.269 |
+| worst setup slack, ns (row setup_slack, at least 0) | 0.782 | 0.812 |
+| worst hold slack, ns (row hold_slack, at least 0) | 0.405 | 0.273 |
 
-The detailed router left 0 violations (row route_violations). The block has 184 cells, fillers, well taps and antenna diodes aside, 38 of them registers. Its power is 53.5 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The run took 216 CPU seconds (205 s user and 11 s system, `/usr/bin/time -v` over the signoff command) in 3.65 minutes, the flow using one thread since nproc gives 1 under signoff.
+The detailed router left 0 violations (row route_violations). The block has 469 cells by the report's count, fillers, well taps and antenna diodes aside, 68 of them registers (each code's three bits, its votes, and the found code and bit 0 votes that the neighbour vote needs). Its power is 92.2 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The flow uses one thread, since nproc gives 1 under signoff.
 
-Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
+Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database of the block before the per-half codes (not measured again on this change), at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
 
 ## Verilog-A model
 

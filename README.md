@@ -98,6 +98,8 @@ The table below lists its ports.
 
 The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes and CAL_BUSY driving the macro through 2 kOhm with 1 ns edges, and the rect bench writes each half's codes into its table. The bench parameter cal = 0 drives fixed codes instead: code_on and code_off on half A, and code_on_b and code_off_b on half B, which take half A's codes unless set. rect_cal still runs beside fixed codes and drives CAL_BUSY. `make logic-sim` runs the Icarus sequence bench and `make logic-synth` checks that rect_cal synthesises with no latch. The sequence bench gives each half its own edges for the stand-in halves and checks every code of both halves against a reference search: plain search, halves needing different codes (and one code apart, and at opposite ends of the range), reset with PD low, RECAL in power-down, GATE_B leading, power-down in the wait, in each bit and in the neighbour vote, and dithered signs on either side of a code's midpoint, where each code must end on the one nearest its own edge. On this change it made 109 checks with no failure.
 
+In `signoff sim signoff/pirogue_rect.toml rect --corner tt --samples 0 --at vpk=3.0` on this change (extracted half, no mismatch), the calibrated run ended its search 68.01 cycles after the first gate edge on on code 1 and off code 5 on both halves, with a PCE of 84.16%, both NMOS switches at 0 ns of reverse conduction and one gate pulse a cycle. The last CI run before the per-half codes ended on codes 1 and 4 with 84.2%: the off code is one higher because a tie of the neighbour vote keeps the early turn-off. In the same run's pce_load cases the searches ended on on code 7 and off code 4 on both halves at 500 Ohm (87.43%), and at the ends of the range, on code 0 and off code 7, at 2 kOhm (76.94%) and 5 kOhm (59.64%), as before the per-half codes (design review, E1). The wake bench at tt (`signoff sim signoff/pirogue_rect.toml wake --corner tt`), with power-down now at 5.8 us after the longer search, woke in 0.54 us, and 1.86 us from the low passive level.
+
 ### Reset test
 
 `make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. The outputs are each half's twelve code bits and CAL_BUSY. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 10101, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code registers of both halves, and on a patched copy of this change the same bench (`make logic-reset`) finds 9324 of 10101, every code bit at every sample.

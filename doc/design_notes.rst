@@ -1203,6 +1203,27 @@ are from schematic simulations of the block bench named, at tt unless stated.
    allowed 4. The check now holds the decided bits in the code that bit 0
    leaves, which is the end or one below it.
 
+8.12 Longer search and a slower rect run
+   The neighbour vote moves the end of the search from 59 to 68 gate
+   cycles (5.08 us in the rect bench). The rect bench now stops at 6.7 us,
+   which keeps the microsecond of settling and the eight-cycle window
+   after the search, and its tight-tolerance stage still starts after the
+   search's end. The wake bench's power-down moves from 5.15 to 5.8 us and
+   its release from 6.65 to 7.3 us, so that eight settled cycles still
+   follow the search; at tt it woke in 0.54 us (wake bench, tt, extracted
+   half). The logic bench's runs grow by the same 0.7 us.
+
+   The calibrated rect deck of this change at tt took 193 CPU seconds
+   (user time, /usr/bin/time over ngspice on the deck that signoff
+   composed, extracted half), where the deck before the per-half codes
+   took 138 s run side by side with it on the same loaded machine. The
+   same deck stopped at 6.0 us also took 193 s, so the 40% comes from the
+   circuit rather than the longer run: the seven added shifters (13 or 14
+   devices each) and the six added code bridges and resistors. Scaled to
+   the quiet machine on which the earlier deck took 105.7 s, the run would
+   take about 148 s, beyond the 2 CPU minutes that the design review asks
+   of one calibrated rect run at tt. It is open.
+
 9. Verilog-A model
 ==================
 

@@ -1216,13 +1216,14 @@ are from schematic simulations of the block bench named, at tt unless stated.
    The calibrated rect deck of this change at tt took 193 CPU seconds
    (user time, /usr/bin/time over ngspice on the deck that signoff
    composed, extracted half), where the deck before the per-half codes
-   took 138 s run side by side with it on the same loaded machine. The
-   same deck stopped at 6.0 us also took 193 s, so the 40% comes from the
-   circuit rather than the longer run: the seven added shifters (13 or 14
-   devices each) and the six added code bridges and resistors. Scaled to
-   the quiet machine on which the earlier deck took 105.7 s, the run would
-   take about 148 s, beyond the 2 CPU minutes that the design review asks
-   of one calibrated rect run at tt. It is open.
+   took 150 s, run side by side with it on the same loaded machine. The
+   same deck stopped at 6.0 us took 193 s where the earlier deck took
+   138 s beside it, so the 30 to 40% comes from the circuit rather than
+   the longer run: the seven added shifters (13 or 14 devices each) and
+   the seven added bridge outputs and resistors. Scaled to the quiet
+   machine on which the earlier deck took 105.7 s, the run would take 137
+   to 148 s, beyond the 2 CPU minutes that the design review asks of one
+   calibrated rect run at tt. It is open.
 
 9. Verilog-A model
 ==================

@@ -73,7 +73,7 @@ The whole of `.ci/run` took 119.9 CPU minutes (7079 s user and 115 s system, mea
 | pdown | 2 | 1.0 |
 | sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 1.9 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from an earlier CI run of this change, whose figures were the same, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run above, beside seven other runs, its folder's file times span 120 s. The earlier attempts to shorten it are in the design notes (6.18). With each half's own codes the run holds seven more shifters and takes about 40% more CPU time, which puts it near 148 s on that machine (design notes, 8.12).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from an earlier CI run of this change, whose figures were the same, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run above, beside seven other runs, its folder's file times span 120 s. The earlier attempts to shorten it are in the design notes (6.18). With each half's own codes the run holds seven more shifters and takes 30 to 40% more CPU time, which puts it near 137 to 148 s on that machine (design notes, 8.12).
 
 ## Calibration logic
 

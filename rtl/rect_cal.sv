@@ -195,6 +195,7 @@ module rect_cal #(
     always_comb begin
       decided = code;
       if (decide) begin
+        // Turn-on codes sit at the even positions.
         if (index == NEIGHBOUR)
           decided = upper_nearer(first_votes, total, half_code % 2 == 0) ? above(found) : found;
         else

@@ -1,6 +1,6 @@
 # pirogue-rect
 
-pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively powered neural implant. It is a 13.56 MHz full-wave active rectifier: a cross-coupled PMOS pair connects the higher coil terminal to VRECT, and each lower terminal is switched to ground by an NMOS whose gate is driven by a common-gate comparator. Each comparator carries two voltage-mode offsets, taken from res_high_po ladders whose taps are switched by NMOS. The turn-on offset closes the switch early by the comparator and driver delay, and the turn-off offset opens it before the current reverses. A sequencer removes the turn-on offset before it adds the turn-off offset, and holds the driver off after each pulse until the drain has risen again, so no comparator pulses twice in a cycle. A power-down pin leaves only the passive path conducting, and 3-bit codes trim both offsets.
+pirogue-rect is a hard macro on SKY130 for the power receiver of an inductively powered neural implant. It is a 13.56 MHz full-wave active rectifier: a cross-coupled PMOS pair connects the higher coil terminal to VRECT, and each lower terminal is switched to ground by an NMOS whose gate is driven by a common-gate comparator. Each comparator carries two voltage-mode offsets, taken from res_high_po ladders whose taps are switched by NMOS. The turn-on offset closes the switch early by the comparator and driver delay, and the turn-off offset opens it before the current reverses. A sequencer removes the turn-on offset before it adds the turn-off offset, and holds the driver off after each pulse until the drain has risen again, so no comparator pulses twice in a cycle. A power-down pin leaves only the passive path conducting, and each half has its own 3-bit codes that trim both offsets.
 
 The pins, operating conditions, results of every row, typical curves, supply currents, layout and model are given in [pirogue-rect: datasheet](doc/datasheet.rst).
 
@@ -19,14 +19,14 @@ The pins, operating conditions, results of every row, typical curves, supply cur
    | sign_detector (AC1 against GND) - level_down -------- SIGN_A  |
    +--------------------------------------------------------------+
    bias (beta multiplier, start-up, BIAS_OK) -- both halves
-   level_up x6, level_up_set x1 (PD and the six code bits, VDD to VCTL)
+   level_up x10, level_up_set x4 (PD, CAL_BUSY and each half's six code bits, VDD to VCTL)
 ```
 
 ## Status
 
 The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The logic has its reset test, its run through the stock OpenROAD flow and a self-checking bench around a Verilog-A model of the macro, which is fitted at each corner from block benches and compared with the transistors. Rows not met are listed in `signoff/pending`, which CI prints.
 
-The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
+The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners. The table was made before each half had its own codes and the search its neighbour vote, which ends it at 68 cycles; the typical runs of that change are given under Calibration logic, and the other corners have not been run since.
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -73,11 +73,15 @@ The whole of `.ci/run` took 119.9 CPU minutes (7079 s user and 115 s system, mea
 | pdown | 2 | 1.0 |
 | sequencer, bias, level_up, sampling, gate_driver, comparator, power_stage, reset | 25 | 1.9 |
 
-One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from an earlier CI run of this change, whose figures were the same, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run above, beside seven other runs, its folder's file times span 120 s. The earlier attempts to shorten it are in the design notes (6.18).
+One calibrated rect run (6 us of transient, 400 ps largest step, the wait and search at ten times the default charge tolerance, extracted half) must take at most 2 CPU minutes at tt. Its deck from an earlier CI run of this change, whose figures were the same, run again alone with `/usr/bin/time`, took 105.7 CPU seconds (104.9 s user and 0.8 s system), and 109.4 and 109.7 s with two copies side by side, as on a 2-core machine. With eight copies side by side on the 8 cores it took 114.1 to 121.4 s, and in the CI run above, beside seven other runs, its folder's file times span 120 s. The earlier attempts to shorten it are in the design notes (6.18). With each half's own codes the run holds seven more shifters and takes 30 to 40% more CPU time, which puts it near 137 to 148 s on that machine (design notes, 8.12).
 
 ## Calibration logic
 
-rect_cal (`rtl/rect_cal.sv`) searches the 3-bit turn-on and turn-off codes of both halves at once, MSB first. It is clocked by GATE_A and GATE_B and samples SIGN_A and SIGN_B at both edges of each half's own gate. For each bit it waits 2 cycles, then each half votes over 7 cycles: the off bit is kept if either half is late, the on bit only if both are. Each search starts 32 gate cycles after the first gate edge that follows the enable and ends within 59 cycles. A search runs after reset, even with PD held low from reset, and after a RECAL pulse; a RECAL pulse in power-down is kept until release. A power-down during a search repeats the bit in progress after a new wait. The codes reset to 4 and 4 and are held in power-down.
+rect_cal (`rtl/rect_cal.sv`) searches four 3-bit codes at once: the turn-on and turn-off codes of half A from SIGN_A and those of half B from SIGN_B, each sampled at both edges of its own half's gate. It is clocked by GATE_A, with GATE_B clocking half B's samples. Each code is searched MSB first. For each bit it waits 2 cycles, then votes over 7 cycles, and keeps the bit when at least 4 samples read late. A sign high at the rising edge is a late turn-on, and a sign low at the falling edge a late turn-off.
+
+The binary search ends on the highest code that still reads late, so one more step of 2 plus 7 cycles, the neighbour vote, follows bit 0. It votes at the other code of the pair around the crossing (found + 1 when bit 0 was kept, found when it was dropped, 7 again at 7). The upper code of the pair is kept when the two codes' votes hold more than 7 late samples of 14, where a straight line through them crosses an even split above the pair's midpoint. An exact tie keeps the late turn-on and the early turn-off, where the body diode carries the error rather than the channel conducting backwards (design notes, 8.8).
+
+Each search starts 32 gate cycles after the first gate edge that follows the enable and ends 68 cycles after it, against the specification's 100. A search runs after reset, even with PD held low from reset, and after a RECAL pulse, and a RECAL pulse in power-down is kept until release. A power-down during a search repeats the step in progress after a new wait. Every code resets to 4 and is held in power-down.
 
 The table below lists its ports.
 
@@ -88,14 +92,17 @@ The table below lists its ports.
 | RECAL | in | a pulse of 100 ns or more starts a new search |
 | GATE_A, GATE_B | in | down-shifted switch gates, the clocks |
 | SIGN_A, SIGN_B | in | drain below ground, down-shifted |
-| CODE_ON[2:0], CODE_OFF[2:0] | out | trim codes, to the macro's code inputs |
-| CAL_BUSY | out | high while a search runs |
+| CODE_ON_A[2:0], CODE_OFF_A[2:0] | out | half A's trim codes, to the macro's code inputs |
+| CODE_ON_B[2:0], CODE_OFF_B[2:0] | out | half B's trim codes |
+| CAL_BUSY | out | high while a search runs, to the macro's CAL_BUSY |
 
-The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes driving the macro through 2 kOhm with 1 ns edges, and print the codes found and the cycle at which the search ended. The bench parameter cal = 0 drives fixed codes instead, for the rows that force codes 0 and 7. `make logic-sim` runs the Icarus sequence bench (53 checks: plain search, unequal halves, reset with PD low, RECAL in power-down, power-down in the wait and in each bit) and `make logic-synth` checks that rect_cal synthesises with no latch.
+The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes and CAL_BUSY driving the macro through 2 kOhm with 1 ns edges, and the rect bench writes each half's codes into its table. The bench parameter cal = 0 drives fixed codes instead: code_on and code_off on half A, and code_on_b and code_off_b on half B, which take half A's codes unless set. rect_cal still runs beside fixed codes and drives CAL_BUSY. `make logic-sim` runs the Icarus sequence bench and `make logic-synth` checks that rect_cal synthesises with no latch. The sequence bench gives each half its own edges for the stand-in halves and checks every code of both halves against a reference search: plain search, halves needing different codes (and one code apart, and at opposite ends of the range), reset with PD low, RECAL in power-down, GATE_B leading, power-down in the wait, in each bit and in the neighbour vote, and dithered signs on either side of a code's midpoint, where each code must end on the one nearest its own edge. On this change it made 109 checks with no failure.
+
+In `signoff sim signoff/pirogue_rect.toml rect --corner tt --samples 0 --at vpk=3.0` on this change (extracted half, no mismatch), the calibrated run ended its search 68.01 cycles after the first gate edge on on code 1 and off code 5 on both halves, with a PCE of 84.16%, both NMOS switches at 0 ns of reverse conduction and one gate pulse a cycle. The last CI run before the per-half codes ended on codes 1 and 4 with 84.2%: the off code is one higher because a tie of the neighbour vote keeps the early turn-off. In the same run's pce_load cases the searches ended on on code 7 and off code 4 on both halves at 500 Ohm (87.43%), and at the ends of the range, on code 0 and off code 7, at 2 kOhm (76.94%) and 5 kOhm (59.64%), as before the per-half codes (design review, E1). The wake bench at tt (`signoff sim signoff/pirogue_rect.toml wake --corner tt`), with power-down now at 5.8 us after the longer search, woke in 0.54 us, and 1.86 us from the low passive level.
 
 ### Reset test
 
-`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 5439, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code register, and on a patched copy the same bench finds 4662 of 5439, every code bit at every sample.
+`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. The outputs are each half's twelve code bits and CAL_BUSY. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 10101, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code registers of both halves, and on a patched copy of this change the same bench (`make logic-reset`) finds 9324 of 10101, every code bit at every sample.
 
 ### Flow
 
@@ -105,37 +112,32 @@ The table below gives the figures printed by `signoff sim signoff/pirogue_rect.t
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack, ns (row setup_slack, at least 0) | 0.777 | 0.810 |
-| worst hold slack, ns (row hold_slack, at least 0) | 0.450 | 0.269 |
+| worst setup slack, ns (row setup_slack, at least 0) | 0.782 | 0.812 |
+| worst hold slack, ns (row hold_slack, at least 0) | 0.405 | 0.273 |
 
-The detailed router left 0 violations (row route_violations). The block has 184 cells, fillers, well taps and antenna diodes aside, 38 of them registers. Its power is 53.5 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The run took 216 CPU seconds (205 s user and 11 s system, `/usr/bin/time -v` over the signoff command) in 3.65 minutes, the flow using one thread since nproc gives 1 under signoff.
+The detailed router left 0 violations (row route_violations). The block has 469 cells by the report's count, fillers, well taps and antenna diodes aside, 68 of them registers (each code's three bits, its votes, and the found code and bit 0 votes that the neighbour vote needs). Its power is 92.2 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The flow uses one thread, since nproc gives 1 under signoff.
 
-Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
+Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database of the block before the per-half codes (not measured again on this change), at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
 
 ## Verilog-A model
 
-`model/pirogue_rect.va` (module pirogue_rect_va) is a model of the whole macro for OpenVAF, used where a run is too long for the transistors: the calibration's trajectory at every corner and the logic's self-checking bench. Each half is a comparator that compares AC with the on trip and then with the off trip below ground, a driver held low after each pulse until the offset mode clears, and a switch with its body diode. The comparator, driver, sign detector and sample delay are first-order lags, the trips are the ladders' fixed parts plus their segments chosen by the code bits, the PMOS pair and the power NMOS are on-resistances with body diodes, and the control current follows the bias, which starts with its own time constant after release. `make model` compiles it to `build/model/pirogue_rect.osdi`, and `spice/pirogue_rect_model.spice` puts it behind the macro's pins.
+`model/pirogue_rect.va` (module pirogue_rect_va) is a model of the whole macro for OpenVAF, used where a run is too long for the transistors: the calibration's trajectory at every corner and the logic's self-checking bench. Each half is a comparator that compares AC with the on trip and then with the off trip below ground, a driver held low after each pulse until the offset mode clears, and a switch with its body diode. The comparator, driver, sign detector and sample delay are first-order lags, each half's trips are the ladders' fixed parts plus their segments chosen by that half's own code bits, the PMOS pair and the power NMOS are on-resistances with body diodes, and the control current follows the bias, which starts with its own time constant after release, with the sign path's own current added while CAL_BUSY is high. `make model` compiles it to `build/model/pirogue_rect.osdi`, and `spice/pirogue_rect_model.spice` puts it behind the macro's pins.
 
-Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents and bias start. No parameter is typed in from an earlier run.
+Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents (power-down, enabled, and the step when CAL_BUSY rises) and bias start. No parameter is typed in from an earlier run.
 
-The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set the codes, then runs the rect bench at those codes on the model and on the transistors (extracted half). The table below gives its figures from the CI run of this change, where the PCE error was 0.17 points. The model's own calibrated run reached 84.41%.
+The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half), both with CAL_BUSY held low as after a search (bench parameter busy = 0). The table below gives its figures from `signoff sim signoff/pirogue_rect.toml model logic calmodel --corner tt` on this change, where the PCE error was 0.06 points. The model's own search ended 68.01 cycles after the first gate edge on codes 1 and 4 for both halves, and its calibrated run reached 84.33%. The fit's sign-path current read -0.20 uA with SENSE_EN still unused inside the halves and is taken as 0.
 
 | figure at tt, 3.0 V peak | model | transistors |
 |---|---|---|
-| PCE at codes 1 and 3, % | 84.39 | 84.23 |
+| PCE at on code 1 and off code 4 on both halves, % | 84.29 | 84.23 |
 | VCR | 0.937 | 0.945 |
-| control power, mW | 0.965 | 1.046 |
+| control power, mW | 0.964 | 1.042 |
 
 ## Logic benches on the model
 
-The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with codes 4 and 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and the codes found. It writes each corner's code trajectory for the datasheet. The table below gives its figures from the CI run of this change.
+The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with every code at 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and each half's codes. It writes each corner's code trajectory for the datasheet. The search takes the same 68 cycles at every corner, since the wait and the four steps are counted in gate cycles. At tt on this change (the run above) it counted 68 cycles (5.02 us) and ended on on code 1 and off code 4 on both halves. The other corners were not run on this change.
 
-| figure (calmodel, model) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| cycles from the first gate edge to the search's end | 59 | 59 | 59 | 59 |
-| codes found, on and off | 1, 3 | 2, 7 | 2, 6 | 1, 2 |
-
-The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python runs the model at the trial codes of each bit and reads each half's sign at every gate edge over 14 cycles. A bit whose readings are not all alike is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a bit left after the first gate edge after release, that the codes are those the reference allows and stay put, that bits decided before a power-down are kept, and in the unequal cases that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In the CI run of this change it made 71 checks at tt, with no failure. Every check and its result is written to `logic_checks.txt` in the run's folder.
+The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python does the same search for all four codes side by side, each trial a run of the model at fixed codes (each half's own) that reads each half's sign at every gate edge over 14 cycles, and ends with the neighbour vote and its rule. A reading that is not alike in all 14 cycles is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits and in the neighbour vote, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a step left after the first gate edge after release, that each half's codes are those the reference allows for that half and stay put, that bits decided before a power-down are kept (in the code that bit 0 leaves, which the neighbour vote may raise by one), and in the unequal cases that the halves' reference off codes differ and that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In `signoff sim signoff/pirogue_rect.toml logic --corner tt` on this change it made 99 checks, with no failure. In the unequal cases the reference and the search ended half B on off code 6 and 2 where half A ended on 4. Every check and its result is written to `logic_checks.txt` in the run's folder.
 
 The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires the turn-off ladder's one-unit and four-unit segments to each other's code bits, in the schematic and in the drawn half alike. On the patched copy the fitted off step moves from 6.93 mV to 27.7 mV and the logic bench fails 4 of its checks (the ladder's steps, the turn-off readings of both halves, and 2.58 ns of reverse conduction in one unequal case).
 
@@ -160,7 +162,9 @@ The macro's ports are listed in the table below. VCTL is brought out so that the
 | GND | supply | | ground and substrate |
 | PGND_A, PGND_B | supply | power | power switch sources, tied to GND outside |
 | PD | in | VDD | power-down, active high |
-| CODE_ON0..2, CODE_OFF0..2 | in | VDD | trim codes from rect_cal |
+| CAL_BUSY | in | VDD | search running, from rect_cal; enables each half's sign path (SENSE_EN) |
+| CODE_ON_A0..2, CODE_OFF_A0..2 | in | VDD | half A's trim codes from rect_cal |
+| CODE_ON_B0..2, CODE_OFF_B0..2 | in | VDD | half B's trim codes from rect_cal |
 | GATE_A, GATE_B | out | VDD | down-shifted switch gates, delayed to the sampling instant |
 | SIGN_A, SIGN_B | out | VDD | drain below ground, down-shifted |
 
@@ -176,7 +180,7 @@ The figures are taken under the conditions below, which are those of the specifi
 | corners | tt (27 C, 3.0 V peak), ss_cold (0 C, 2.8 V), ss_hot (85 C, 2.8 V), ff_hot (85 C, 3.6 V), passives moving with the transistors |
 | VDD | 1.62 to 1.98 V |
 
-VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about 1.9 V at 2.8 V peak, ss_cold), ripple included. With VDD lost the codes are lost and the shifters read enabled, so the rectifier would leave power-down by itself. A regulator that cannot hold VDD there needs a separate retained supply for VDD.
+VDD must stay above 1.62 V through power-down at the lowest passive VRECT (about 1.9 V at 2.8 V peak, ss_cold), ripple included. With VDD lost the codes are lost and the shifters read enabled, every code 4 and CAL_BUSY low, so the rectifier would leave power-down by itself. A regulator that cannot hold VDD there needs a separate retained supply for VDD.
 
 ## Tools
 

@@ -41,10 +41,14 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V,
+* the tank at rest and the logic in reset, so the start is the same at
+* every corner and seed.
 .ic v(xsource.amp)={emf0} v(xsource.hold)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
 +     v(xdut.on0_h) v(xdut.on1_h) v(xdut.on2_h) v(xdut.off0_h) v(xdut.off1_h) v(xdut.off2_h)
-.tran 50p {tstop} {tsave} 400p
+.tran 50p {tstop} {tsave} 400p uic
 
 .control
 set num_threads=1

@@ -73,6 +73,11 @@ vprobe_dp probe_dp 0 2.95
 xvth_n   probe_dn probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V,
+* the tank at rest and the logic in reset, so the start is the same at
+* every corner and seed. Searched operating points failed gmin and source
+* stepping at some crossings and started the transient with VRECT at 15 V.
 .ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
@@ -90,7 +95,7 @@ vfine    fine 0 {tfine}
 +     v(xdut.xa.gate) v(xdut.xb.gate) v(xsource.amp) v(cal_busy) v(gate_a) v(gate_b)
 +     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2) v(vdd) v(code_source) i(vvdd) @rload[i]
 +     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
-.tran 50p {tstop} 0 {tmax}
+.tran 50p {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1

@@ -55,6 +55,10 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V,
+* the tank at rest and the logic in reset, so the start is the same at
+* every corner and seed.
 .ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
@@ -64,7 +68,7 @@ csign_b  sign_b 0 5f
 
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias) v(cal_busy) v(vdd)
 +     v(con0) v(con1) v(con2) v(coff0) v(coff1) v(coff2)
-.tran 50p {tstop} 0 {tmax}
+.tran 50p {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1

@@ -142,7 +142,7 @@ def main(argv=None):
     parser.add_argument("--vpk", type=float, required=True, help="input peak the level loop holds, V")
     parser.add_argument("--thresholds", required=True, help="file giving vth_n and vth_p of the switch devices")
     parser.add_argument("--cycles", type=int, default=8, help="whole cycles measured at the end of the run, after the search")
-    parser.add_argument("--cal", type=int, choices=(0, 1), default=1,
+    parser.add_argument("--cal", type=lambda text: int(float(text)), choices=(0, 1), default=1,
                         help="1: codes from rect_cal, window after the search; 0: fixed codes")
     parser.add_argument("--load", type=float, default=rectifier.LOAD_OHM, help="load resistance of the run, Ohm")
     args = parser.parse_args(argv)

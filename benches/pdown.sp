@@ -8,7 +8,10 @@
 .include coil_source.spice
 
 .param vdd=1.8 vrect_held=3.4 drive=0 vpk_drive=3.0
-.param tstop={2u + drive*1u} tmax={5n - drive*4.8n} tavg={tstop - 1u}
+* From the zero start the idle terminals charge through leakage alone and
+* take several microseconds to reach their level, so the idle case runs
+* 10 us. Its 1 ns steps keep the run short.
+.param tstop={10u - drive*7u} tmax={5n - drive*4.8n} tavg={tstop - 1u}
 
 * Coil idle with VRECT held (drive=0), or driven at vpk_drive with VRECT
 * left to the passive path (drive=1). The driven case starts near its

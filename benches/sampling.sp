@@ -35,12 +35,13 @@ Ibias  vbp 0 10u
 Xbias  vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 Cvbp   vbp 0 20f
 
-* power-down and driver enables through 2 kOhm
+* power-down, driver and sign path enables through 2 kOhm
 Vpd    pd_src 0 0
 Rpd    pd_src pd 2k
 Ven    en_src 0 {vctl}
 Ren    en_src en 2k
 Rlock  en_src lockb 2k
+Rsense en_src sense_en 2k
 
 * switch drain: AC falls through zero at t_on, rises through zero at t_off
 Vac    ac_src 0 pwl(0 {ac_high}
@@ -66,13 +67,13 @@ Vprobe_g probe_g 0 {vctl}
 Xprobe  probe_d probe_g 0 power_nmos
 
 * sign path
-Xdetector ac sign_hv vbp pd vctl 0 sign_detector
+Xdetector ac sign_hv vbp pd sense_en vctl 0 sign_detector
 Csign_hv  sign_hv 0 5f
 Xshift_sign sign_hv sign vdd 0 level_down
 Csign     sign 0 5f
 
 * sampling clock path
-Xdelay    gate clock_hv vbp pd vctl 0 sample_delay
+Xdelay    gate clock_hv vbp pd sense_en vctl 0 sample_delay
 Cclock_hv clock_hv 0 5f
 Xshift_clock clock_hv clock vdd 0 level_down
 Cclock    clock 0 5f

@@ -38,8 +38,10 @@ xbias    pd_h vbp vbn bias_ok VCTL GND bias
 
 * halves
 * A segment is bypassed while its code bit is low.
-xa AC1 PGND_A GATE_A SIGN_A on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok VCTL VDD GND rect_half
-xb AC2 PGND_B GATE_B SIGN_B on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok VCTL VDD GND rect_half
+* The sign path is enabled whenever the macro is, until its own enable
+* pin is added.
+xa AC1 PGND_A GATE_A SIGN_A on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok pd_hb VCTL VDD GND rect_half
+xb AC2 PGND_B GATE_B SIGN_B on0_hb on1_hb on2_hb off0_hb off1_hb off2_hb vbp pd_h bias_ok pd_hb VCTL VDD GND rect_half
 
 * wire load estimates
 cw_vbp   vbp   GND 100f

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt rect_half AC PGND GATE_L SIGN_L ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2
-+ VBP PD EN VCTL VDD GND
++ VBP PD EN SENSE_EN VCTL VDD GND
 
 * comparator, offset ladders, driver and switch, drawn as one cell
 xcore    AC PGND gate ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2 short_on short_off
@@ -13,8 +13,10 @@ xcore    AC PGND gate ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2 short_on shor
 xseq     gate AC short_on short_off lockb VCTL GND offset_sequencer
 
 * sign path to the calibration logic
-xsign    AC sign VBP PD VCTL GND sign_detector
-xdelay   gate gate_delayed VBP PD VCTL GND sample_delay
+* SENSE_EN low turns the detector and the sample delay off and holds
+* GATE_L and SIGN_L low.
+xsign    AC sign VBP PD SENSE_EN VCTL GND sign_detector
+xdelay   gate gate_delayed VBP PD SENSE_EN VCTL GND sample_delay
 xgate_l  gate_delayed GATE_L VDD GND level_down
 xsign_l  sign SIGN_L VDD GND level_down
 

@@ -11,6 +11,7 @@ C {ipin.sym} 20 -330 0 0 {name=p1 lab=IN}
 C {opin.sym} 160 -330 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 300 -330 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 440 -330 0 0 {name=p4 lab=PD}
+C {ipin.sym} 860 -330 0 0 {name=p9 lab=EN}
 C {iopin.sym} 580 -330 0 0 {name=p5 lab=VCTL}
 C {iopin.sym} 720 -330 0 0 {name=p6 lab=GND}
 T {The ramp current is steered, never switched off, so RAMP starts without a step. MNK returns the charge that MNRST and MPRST put on RAMP when the gate rises.} 0 -280 0 0 0.25 0.25 {}
@@ -20,7 +21,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 -70 2 0 {name=l1 lab=STEER}
-C {lab_pin.sym} 120 -130 2 0 {name=l2 lab=VCTL}
+C {lab_pin.sym} 120 -130 2 0 {name=l2 lab=VS}
 C {lab_pin.sym} 120 -100 2 0 {name=l3 lab=VCTL}
 C {lab_pin.sym} 80 -100 0 0 {name=l4 lab=VBP}
 T {W 4 u L 2 u: unit source, 10 uA, about 0.3 V/ns on RAMP} 170 -110 0 0 0.2 0.2 {}
@@ -76,7 +77,7 @@ C {lab_pin.sym} 820 170 2 0 {name=l25 lab=BIASD}
 C {lab_pin.sym} 820 230 2 0 {name=l26 lab=GND}
 C {lab_pin.sym} 820 200 2 0 {name=l27 lab=GND}
 C {lab_pin.sym} 780 200 0 0 {name=l28 lab=BIASD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 350 0 0 {name=MNRST W=1 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 350 0 0 {name=MNRST W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -84,8 +85,8 @@ C {lab_pin.sym} 820 320 2 0 {name=l29 lab=RAMP}
 C {lab_pin.sym} 820 380 2 0 {name=l30 lab=BIASD}
 C {lab_pin.sym} 820 350 2 0 {name=l31 lab=GND}
 C {lab_pin.sym} 780 350 0 0 {name=l32 lab=RESET}
-T {W 1 u: holds RAMP at BIASD, no DC current} 870 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 500 0 0 {name=MPRST W=2 L=0.5 nf=1 mult=1
+T {W 4 u: holds RAMP at BIASD, no DC current; wide for a fast reset at the falling edge} 870 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 500 0 0 {name=MPRST W=6 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -93,13 +94,13 @@ C {lab_pin.sym} 820 470 2 0 {name=l33 lab=RAMP}
 C {lab_pin.sym} 820 530 2 0 {name=l34 lab=BIASD}
 C {lab_pin.sym} 820 500 2 0 {name=l35 lab=VCTL}
 C {lab_pin.sym} 780 500 0 0 {name=l36 lab=IN}
-T {W 2 u: pulls RAMP down as the gate falls, off at BIASD} 870 490 0 0 0.2 0.2 {}
+T {W 6 u: pulls RAMP down as the gate falls, off at BIASD} 870 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 650 0 0 {name=RHOLD L=97 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 620 2 0 {name=l37 lab=RAMP}
 C {lab_pin.sym} 800 680 2 0 {name=l38 lab=BIASD}
 C {lab_pin.sym} 780 650 0 0 {name=l39 lab=GND}
 T {100 k: ends the reset where neither switch conducts (VCTL 1.9 V at ss), under 1 uA at the trip} 870 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=MNK W=1.5 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 800 0 0 {name=MNK W=5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -107,7 +108,7 @@ C {lab_pin.sym} 820 770 2 0 {name=l40 lab=RAMP}
 C {lab_pin.sym} 820 830 2 0 {name=l41 lab=RAMP}
 C {lab_pin.sym} 820 800 2 0 {name=l42 lab=GND}
 C {lab_pin.sym} 780 800 0 0 {name=l43 lab=IN}
-T {W 1.5 u: dummy, centres the skew over corners} 870 790 0 0 0.2 0.2 {}
+T {W 5 u: dummy, returns the reset switches' charge and centres the rising skew} 870 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 950 0 0 {name=MNPD W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -118,7 +119,7 @@ C {lab_pin.sym} 820 950 2 0 {name=l46 lab=GND}
 C {lab_pin.sym} 780 950 0 0 {name=l47 lab=PD}
 T {W 1 u: clamps BIASD, and RAMP through MNRST, in power-down} 870 940 0 0 0.2 0.2 {}
 T {reset inverter} 0 500 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 600 0 0 {name=MPI W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 600 0 0 {name=MPI W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -126,8 +127,8 @@ C {lab_pin.sym} 120 570 2 0 {name=l48 lab=VCTL}
 C {lab_pin.sym} 120 630 2 0 {name=l49 lab=RESET}
 C {lab_pin.sym} 120 600 2 0 {name=l50 lab=VCTL}
 C {lab_pin.sym} 80 600 0 0 {name=l51 lab=IN}
-T {W 2 u: RESET rises with the falling gate} 170 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 800 0 0 {name=MNI W=2 L=0.5 nf=1 mult=1
+T {W 4 u: RESET rises with the falling gate} 170 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 800 0 0 {name=MNI W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -135,7 +136,7 @@ C {lab_pin.sym} 120 770 2 0 {name=l52 lab=RESET}
 C {lab_pin.sym} 120 830 2 0 {name=l53 lab=GND}
 C {lab_pin.sym} 120 800 2 0 {name=l54 lab=GND}
 C {lab_pin.sym} 80 800 0 0 {name=l55 lab=IN}
-T {W 2 u: releases RAMP 0.15 ns after the gate threshold} 170 790 0 0 0.2 0.2 {}
+T {W 4 u: releases RAMP soon after the gate threshold} 170 790 0 0 0.2 0.2 {}
 T {replica input stage, as in the sign detector} 1500 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -100 0 0 {name=MNR W=8 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,7 +151,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 100 0 0 {name=MPL W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 70 2 0 {name=l60 lab=VCTL}
+C {lab_pin.sym} 1620 70 2 0 {name=l60 lab=VS}
 C {lab_pin.sym} 1620 130 2 0 {name=l61 lab=SENSE}
 C {lab_pin.sym} 1620 100 2 0 {name=l62 lab=VCTL}
 C {lab_pin.sym} 1580 100 0 0 {name=l63 lab=VBP}
@@ -192,3 +193,68 @@ C {lab_pin.sym} 2420 530 2 0 {name=l77 lab=GND}
 C {lab_pin.sym} 2420 500 2 0 {name=l78 lab=GND}
 C {lab_pin.sym} 2380 500 0 0 {name=l79 lab=PD}
 T {W 0.5 u} 2470 490 0 0 0.2 0.2 {}
+T {enable, EN high; disabled, the unit sources are off and OUT is held low} 3100 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -100 0 0 {name=MPE W=4 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 -130 2 0 {name=l201 lab=VCTL}
+C {lab_pin.sym} 3220 -70 2 0 {name=l202 lab=VS}
+C {lab_pin.sym} 3220 -100 2 0 {name=l203 lab=VCTL}
+C {lab_pin.sym} 3180 -100 0 0 {name=l204 lab=ENB}
+T {W 4 u: supply switch of the unit sources, as in the detector} 3270 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 100 0 0 {name=MNE W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 70 2 0 {name=l205 lab=BIASD}
+C {lab_pin.sym} 3220 130 2 0 {name=l206 lab=GND}
+C {lab_pin.sym} 3220 100 2 0 {name=l207 lab=GND}
+C {lab_pin.sym} 3180 100 0 0 {name=l208 lab=ENB}
+T {W 1 u: clamps BIASD, and RAMP through MNRST} 3270 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 300 0 0 {name=MPEU W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 270 2 0 {name=l209 lab=VCTL}
+C {lab_pin.sym} 3220 330 2 0 {name=l210 lab=SENSE}
+C {lab_pin.sym} 3220 300 2 0 {name=l211 lab=VCTL}
+C {lab_pin.sym} 3180 300 0 0 {name=l212 lab=EN}
+T {W 1 u: holds SENSE high, so OUT low} 3270 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 500 0 0 {name=MPEI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 470 2 0 {name=l213 lab=VCTL}
+C {lab_pin.sym} 3220 530 2 0 {name=l214 lab=ENB}
+C {lab_pin.sym} 3220 500 2 0 {name=l215 lab=VCTL}
+C {lab_pin.sym} 3180 500 0 0 {name=l216 lab=EN}
+T {W 1 u: enable inverter} 3270 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 700 0 0 {name=MNEI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 670 2 0 {name=l217 lab=ENB}
+C {lab_pin.sym} 3220 730 2 0 {name=l218 lab=GND}
+C {lab_pin.sym} 3220 700 2 0 {name=l219 lab=GND}
+C {lab_pin.sym} 3180 700 0 0 {name=l220 lab=EN}
+T {W 1 u} 3270 690 0 0 0.2 0.2 {}
+T {falling edge} 3100 900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1000 0 0 {name=MPX W=2.1 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 970 2 0 {name=l221 lab=VS}
+C {lab_pin.sym} 3220 1030 2 0 {name=l222 lab=XS}
+C {lab_pin.sym} 3220 1000 2 0 {name=l223 lab=VCTL}
+C {lab_pin.sym} 3180 1000 0 0 {name=l224 lab=VBP}
+T {W 2.1 u L 2 u: about half a unit; offsets the idle current of MNR and sets the falling sample at the channel's closing} 3270 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1200 0 0 {name=MPXS W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1170 2 0 {name=l225 lab=XS}
+C {lab_pin.sym} 3220 1230 2 0 {name=l226 lab=SENSE}
+C {lab_pin.sym} 3220 1200 2 0 {name=l227 lab=VCTL}
+C {lab_pin.sym} 3180 1200 0 0 {name=l228 lab=IN}
+T {W 2 u: adds it to SENSE while the gate is low} 3270 1190 0 0 0.2 0.2 {}

@@ -11,6 +11,7 @@ C {ipin.sym} 20 -330 0 0 {name=p1 lab=AC}
 C {opin.sym} 160 -330 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 300 -330 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 440 -330 0 0 {name=p4 lab=PD}
+C {ipin.sym} 860 -330 0 0 {name=p9 lab=EN}
 C {iopin.sym} 580 -330 0 0 {name=p5 lab=VCTL}
 C {iopin.sym} 720 -330 0 0 {name=p6 lab=GND}
 T {unit sources, 10 uA each} 0 -230 0 0 0.25 0.25 {}
@@ -19,7 +20,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 120 -70 2 0 {name=l1 lab=BIAS}
-C {lab_pin.sym} 120 -130 2 0 {name=l2 lab=VCTL}
+C {lab_pin.sym} 120 -130 2 0 {name=l2 lab=VS}
 C {lab_pin.sym} 120 -100 2 0 {name=l3 lab=VCTL}
 C {lab_pin.sym} 80 -100 0 0 {name=l4 lab=VBP}
 T {W 4 u L 2 u: unit source} 170 -110 0 0 0.2 0.2 {}
@@ -28,7 +29,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 520 -70 2 0 {name=l5 lab=SENSE}
-C {lab_pin.sym} 520 -130 2 0 {name=l6 lab=VCTL}
+C {lab_pin.sym} 520 -130 2 0 {name=l6 lab=VS}
 C {lab_pin.sym} 520 -100 2 0 {name=l7 lab=VCTL}
 C {lab_pin.sym} 480 -100 0 0 {name=l8 lab=VBP}
 T {W 4 u L 2 u: unit source} 570 -110 0 0 0.2 0.2 {}
@@ -61,7 +62,7 @@ C {lab_pin.sym} 120 450 2 0 {name=l19 lab=GND}
 C {lab_pin.sym} 80 450 0 0 {name=l20 lab=PD}
 T {W 1 u: clamps the pair off in power-down} 170 440 0 0 0.2 0.2 {}
 T {Body of MN2 stays at GND. It matches MN1 at the trip point, and AC below GND only forward-biases a junction that the switch drain already has.} 0 560 0 0 0.25 0.25 {}
-T {output NOR, low in power-down} 1000 -230 0 0 0.25 0.25 {}
+T {output NOR, low in power-down and while disabled} 1000 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=MPO1 W=8 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -98,3 +99,49 @@ C {lab_pin.sym} 1120 530 2 0 {name=l34 lab=GND}
 C {lab_pin.sym} 1120 500 2 0 {name=l35 lab=GND}
 C {lab_pin.sym} 1080 500 0 0 {name=l36 lab=PD}
 T {W 0.5 u: holds OUT low in power-down} 1170 490 0 0 0.2 0.2 {}
+T {enable, EN high; disabled, both unit sources are off and OUT is held low} 1600 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -100 0 0 {name=MPE W=4 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 -130 2 0 {name=l201 lab=VCTL}
+C {lab_pin.sym} 1720 -70 2 0 {name=l202 lab=VS}
+C {lab_pin.sym} 1720 -100 2 0 {name=l203 lab=VCTL}
+C {lab_pin.sym} 1680 -100 0 0 {name=l204 lab=ENB}
+T {W 4 u: supply switch of both unit sources} 1770 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 100 0 0 {name=MNE W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 70 2 0 {name=l205 lab=BIAS}
+C {lab_pin.sym} 1720 130 2 0 {name=l206 lab=GND}
+C {lab_pin.sym} 1720 100 2 0 {name=l207 lab=GND}
+C {lab_pin.sym} 1680 100 0 0 {name=l208 lab=ENB}
+T {W 1 u: clamps the pair off} 1770 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 300 0 0 {name=MPEU W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 270 2 0 {name=l209 lab=VCTL}
+C {lab_pin.sym} 1720 330 2 0 {name=l210 lab=SENSE}
+C {lab_pin.sym} 1720 300 2 0 {name=l211 lab=VCTL}
+C {lab_pin.sym} 1680 300 0 0 {name=l212 lab=EN}
+T {W 1 u: holds SENSE high, so OUT low} 1770 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 500 0 0 {name=MPEI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 470 2 0 {name=l213 lab=VCTL}
+C {lab_pin.sym} 1720 530 2 0 {name=l214 lab=ENB}
+C {lab_pin.sym} 1720 500 2 0 {name=l215 lab=VCTL}
+C {lab_pin.sym} 1680 500 0 0 {name=l216 lab=EN}
+T {W 1 u: enable inverter} 1770 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 700 0 0 {name=MNEI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 670 2 0 {name=l217 lab=ENB}
+C {lab_pin.sym} 1720 730 2 0 {name=l218 lab=GND}
+C {lab_pin.sym} 1720 700 2 0 {name=l219 lab=GND}
+C {lab_pin.sym} 1680 700 0 0 {name=l220 lab=EN}
+T {W 1 u} 1770 690 0 0 0.2 0.2 {}

@@ -16,7 +16,7 @@ LOGIC_TB := build/logic/rect_cal_tb.vvp
 RESET_TB := build/logic/rect_cal_reset_tb.vvp
 
 .PHONY: all netlists model layout extracted picture sim test logic-sim logic-reset logic-synth logic-flow \
-        plots crossings clean
+        plots crossings rect-crossings rect-seeds clean
 
 all: netlists layout extracted
 
@@ -61,12 +61,18 @@ build/layout/half_core.gds: layout/half_core.tcl
 	@test -s $@
 
 # Magic's extraction with each device's fingers merged into one device
-extracted: build/extracted/half_core_merged.spice
+extracted: build/extracted/half_core_merged.spice build/probes/rect_supply.spice
 
 build/extracted/half_core_merged.spice: build/layout/half_core.gds layout/merge_fingers.py $(NETLISTS)
 	signoff extract signoff/half_core.toml half_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/half_core.spice $@ \
 	  $(addprefix build/xschem/,$(addsuffix .spice,comparator offset_ladder_on offset_ladder_off gate_driver power_nmos))
+
+# Device currents of the control supply that the rect bench saves
+build/probes/rect_supply.spice: build/extracted/half_core_merged.spice spice/pirogue_rect.spice spice/rect_half.spice \
+                                pirogue_meas/supply.py $(NETLISTS)
+	$(PYTHON) -m pirogue_meas.supply spice/pirogue_rect.spice spice/rect_half.spice \
+	  $(filter-out build/xschem/half_core.spice,$(NETLISTS)) $< --out $@
 
 # Datasheet picture, committed with this rule
 picture: doc/half_core_layout.png
@@ -138,6 +144,41 @@ crossings: netlists
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0 || echo "signoff sim exited $$?"; \
 	  done; \
 	done 2>&1 | tee build/crossings/crossings.log
+
+# ---------------------------------------------------------------------------
+# Calibrated rect runs outside CI, failures kept in the log and the table
+# ---------------------------------------------------------------------------
+
+# Every parameter that a row of the rect bench sets is fixed here, so each
+# corner or sample gives exactly one calibrated run at its own input peak.
+RECT_CALIBRATED       := --at cal=1 --at code_on=4 --at code_off=3 --at tstop=6u --at rload=1000
+RECT_CROSSING_CORNERS := $(CROSSING_CORNERS) ss_hot_passive_low_3v6
+RECT_SEED_CORNERS     := ss_hot ss_cold ff_hot
+RECT_SEED_SAMPLES     := 10
+RECT_SEED             := 2
+
+rect-crossings: netlists layout extracted
+	@mkdir -p build/rect_crossings
+	@for corner in $(RECT_CROSSING_CORNERS); do \
+	  vpk=$$(echo $$corner | sed 's/.*_\([0-9]\)v\([0-9]\)$$/\1.\2/'); \
+	  echo "== rect $$corner $$vpk V"; \
+	  signoff sim $(CROSSINGS) rect --corner $$corner --samples 0 --at vpk=$$vpk $(RECT_CALIBRATED) \
+	    --out build/rect_crossings/$$corner -j 1 || echo "signoff sim exited $$?"; \
+	done 2>&1 | tee build/rect_crossings/rect_crossings.log
+	$(PYTHON) -m pirogue_meas.sweep_table $(addprefix build/rect_crossings/,$(RECT_CROSSING_CORNERS)) \
+	  --out doc/rect_crossings.rst --command "make rect-crossings" \
+	  --title "Calibrated rect runs at the crossings of the ranges"
+
+rect-seeds: netlists layout extracted
+	@mkdir -p build/rect_seeds
+	@for corner in $(RECT_SEED_CORNERS); do \
+	  echo "== rect $$corner, $(RECT_SEED_SAMPLES) samples, seed $(RECT_SEED)"; \
+	  signoff sim $(CONFIG) rect --corner $$corner --samples $(RECT_SEED_SAMPLES) --seed $(RECT_SEED) \
+	    --at vpk=3.0 $(RECT_CALIBRATED) --out build/rect_seeds/$$corner -j 2 || echo "signoff sim exited $$?"; \
+	done 2>&1 | tee build/rect_seeds/rect_seeds.log
+	$(PYTHON) -m pirogue_meas.sweep_table $(addprefix build/rect_seeds/,$(RECT_SEED_CORNERS)) \
+	  --out doc/rect_seeds.rst --command "make rect-seeds" \
+	  --title "Calibrated rect runs over further mismatch seeds"
 
 # ---------------------------------------------------------------------------
 # Datasheet plots and results, from the tables of the last signoff run

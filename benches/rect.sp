@@ -7,6 +7,7 @@
 .include ../spice/pirogue_rect.spice
 .include coil_level.spice
 .include cal_logic.spice
+.include ../build/probes/rect_supply.spice
 
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 rload=1k
 
@@ -140,5 +141,8 @@ let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
 let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
 echo "vth_n = $&vth_n" > thresholds.txt
 echo "vth_p = $&vth_p" >> thresholds.txt
+
+* every saved vector, with the block currents, for the power table
+write rect_supply.raw
 .endc
 .end

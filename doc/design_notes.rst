@@ -305,6 +305,49 @@ are from schematic simulations of the block bench named, at tt unless stated.
    18.5 uA at ff_hot), measured in the sampling bench's deck, not in a rect
    run. In power-down at ff_hot it leaks 1.4 nA.
 
+3.3 Falling sample after the channel closed
+   Both gate edges pass the sample delay, but only the rising edge was a
+   replica of the detector. After the gate fell, RAMP decayed from about
+   1.7 V through the 1 um reset switch and MNR stayed on for about 0.8 ns,
+   and once it reached the diodes' level MNR still drew its quarter-unit
+   idle current, so SENSE rose at 7.5 uA where the detector's rises at
+   10 uA. The falling sample came 1.91 ns (tt) to 2.59 ns (ss_cold) after
+   the channel closed (sampling bench, schematic). The reset switches and
+   the reset inverter are now wider (MNRST 4 um, MPRST 6 um, MPI and MNI
+   4 um), the dummy MNK grows to 5 um to return their charge at the rising
+   edge, and a PMOS of 2.1 um by 2 um on VBP adds about half a unit to
+   SENSE while the gate is low, which offsets MNR's idle current and places
+   the falling sample at the channel's closing.
+
+   The table below gives the skew of the sampling bench (rise_skew_ns and
+   fall_skew_ns, schematic, with the enable of 3.4 in place) at each corner.
+
+   ==========================  ========  ========  ========  ========
+   circuit                     tt        ss_cold   ss_hot    ff_hot
+   ==========================  ========  ========  ========  ========
+   before, rising (ns)         +0.08     +0.06     +0.10     +0.02
+   before, falling (ns)        +1.91     +2.59     +2.41     +1.78
+   now, rising (ns)            +0.04     +0.11     +0.19     -0.13
+   now, falling (ns)           +0.01     +0.28     +0.29     -0.19
+   ==========================  ========  ========  ========  ========
+
+   The slow corners keep less than 0.02 ns of margin on the falling side.
+   With the wider reset alone the falling skew spread over 0.25 ns across
+   the corners and stayed 1.4 to 1.7 ns late, and a full unit of added
+   current overshot to -0.6 ns at ff_hot, so the added current was sized
+   between them.
+
+3.4 Sign path running outside the search
+   The detectors and sample delays ran whenever the macro was enabled,
+   though only the search reads them. Each now has an enable input (EN,
+   from the half's SENSE_EN). With EN low a PMOS switch cuts the supply of
+   its unit sources, an NMOS clamps the input pair's gate (BIASD in the
+   sample delay), and a PMOS holds SENSE at VCTL, so the output NOR holds
+   OUT low and GATE_L and SIGN_L read low. The enable is static and waits
+   for no gate edge. BIAS and BIASD charge from the unit current within a
+   few tens of nanoseconds once EN rises, well inside the search's wait of
+   32 gate cycles.
+
 4. Bias and shifters
 ====================
 
@@ -779,6 +822,29 @@ are from schematic simulations of the block bench named, at tt unless stated.
    load by a fit over 500 Ohm to 5 kOhm that gives 560 Ohm and 0.94 at
    1 kOhm, so the runs at 1 kOhm are unchanged; the overshoot at 5 kOhm
    is 0.4% and the 500 Ohm run settles by 1.2 us.
+
+6.20 Operating point of the macro decks not found
+   Every calibrated rect run solved its operating point only by source
+   stepping after gmin stepping failed. At ss with low resistors and
+   capacitors, 85 C and 3.6 V peak source stepping failed too, the
+   transient started from an operating point with VRECT at 15 V and the
+   terminals at 22 V peak, the search never ended and the measurement
+   rejected the run. The rect, wake, pdown, powerup and codescan decks now
+   skip the operating point (uic). VRECT starts at its estimate, the
+   source's loop at its start amplitude with the tank at rest, the logic
+   in reset and every other node at 0 V. At tt the calibrated run gave
+   PCE 84.20% and 59.9 cycles to the end of the search against 84.19% and
+   59.0 cycles before (rect, extracted half, sign path and sample delay as
+   before). At the crossing above the run now calibrates to codes 1 and 2
+   with PCE 82.29% and 0.012% of drift (rect, crossing corner
+   ss_hot_passive_low_3v6, extracted half).
+
+6.21 Power-down current read before the terminals settled
+   From the zero start the idle terminals of the pdown bench charge
+   through leakage alone, and after 2 us the control current read
+   0.0040 uA at ff_hot against 0.0150 uA from the operating point. The
+   idle case now runs 10 us and reads 0.0148 uA (pdown, ff_hot,
+   extracted half).
 
 7. Drawn half core
 ==================

@@ -26,7 +26,7 @@ def rect_run(corner, name, model, overrides):
     extra, dropped = (), ()
     if model:
         extra = (f".include {MODEL_WRAPPER}", f".include {corner.folder / 'card.spice'}")
-        dropped = ("pirogue_rect.spice",)
+        dropped = ("pirogue_rect.spice", "rect_supply.spice")
     log, table = spice_run.run_deck(RECT_DECK, corner, name, overrides, "rect.txt", extra, dropped)
     cal = int(overrides.get("cal", 1))
     found = rect.figures(waveform.read(table, rect.COLUMNS), corner.params["vpk"], 8,

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from . import MeasurementError, calibration, rectifier, report, waveform
+from . import MeasurementError, calibration, rectifier, report, supply, waveform
 
 COLUMNS = ["time", "vin", "iin", "vout", "vctl", "ictl", "gate_a", "gate_b", "ac1", "ac2", "cal_busy",
            "clock_a", "clock_b", "code_source", "iload", "vdd", "ivdd"]
@@ -73,9 +73,11 @@ def check_load(columns, load, start, stop):
         raise MeasurementError(f"the run's load is {found:.6g} Ohm, not the {load:g} Ohm given, so the run is rejected")
 
 
-def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, logic_supply=True):
+def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, logic_supply=True, devices=None):
     """Figures of one run. The switch-delay model draws nothing from VDD,
-    so a run on it is read with logic_supply False."""
+    so a run on it is read with logic_supply False. devices, the vectors of
+    the run's raw file and the pairs of supply.read_pairs, adds the control
+    power of each block."""
     time = columns["time"]
     check_code_source(columns, cal)
     edges = rectifier.cycle_edges(time, columns["vin"], cycles)
@@ -129,6 +131,13 @@ def figures(columns, vpk, cycles, thresholds, cal=1, load=rectifier.LOAD_OHM, lo
     if cal:
         found["cal_end_cycle"] = (search_end - first_edge) * rectifier.FREQUENCY
 
+    # Control power by block
+    if devices is not None:
+        vectors, pairs = devices
+        if "time" not in vectors or "v(vctl)" not in vectors:
+            raise MeasurementError("the supply currents' file holds no time or v(vctl)")
+        found.update(supply.block_power(vectors["time"], vectors["v(vctl)"], vectors, pairs, start, stop))
+
     # Logic supply
     if logic_supply:
         found["vdd_current_ua"] = rectifier.supply_current(time, columns["ivdd"], start, stop) * 1e6
@@ -145,9 +154,15 @@ def main(argv=None):
     parser.add_argument("--cal", type=lambda text: int(float(text)), choices=(0, 1), default=1,
                         help="1: codes from rect_cal, window after the search; 0: fixed codes")
     parser.add_argument("--load", type=float, default=rectifier.LOAD_OHM, help="load resistance of the run, Ohm")
+    parser.add_argument("--supply", nargs=2, metavar=("RAW", "SAVES"),
+                        help="raw file of the run and the .save lines of the control supply's devices")
     args = parser.parse_args(argv)
+
+    def devices():
+        return (supply.read_raw(args.supply[0]), supply.read_pairs(args.supply[1])) if args.supply else None
+
     return report.run(lambda: figures(waveform.read(args.table, COLUMNS), args.vpk, args.cycles,
-                                      read_thresholds(args.thresholds), args.cal, args.load))
+                                      read_thresholds(args.thresholds), args.cal, args.load, devices=devices()))
 
 
 if __name__ == "__main__":

@@ -156,6 +156,7 @@ RECT_CROSSING_CORNERS := $(CROSSING_CORNERS) ss_hot_passive_low_3v6
 RECT_SEED_CORNERS     := ss_hot ss_cold ff_hot
 RECT_SEED_SAMPLES     := 10
 RECT_SEED             := 2
+RECT_JOBS             := 2
 
 rect-crossings: netlists layout extracted
 	@mkdir -p build/rect_crossings
@@ -174,7 +175,7 @@ rect-seeds: netlists layout extracted
 	@for corner in $(RECT_SEED_CORNERS); do \
 	  echo "== rect $$corner, $(RECT_SEED_SAMPLES) samples, seed $(RECT_SEED)"; \
 	  signoff sim $(CONFIG) rect --corner $$corner --samples $(RECT_SEED_SAMPLES) --seed $(RECT_SEED) \
-	    --at vpk=3.0 $(RECT_CALIBRATED) --out build/rect_seeds/$$corner -j 2 || echo "signoff sim exited $$?"; \
+	    --at vpk=3.0 $(RECT_CALIBRATED) --out build/rect_seeds/$$corner -j $(RECT_JOBS) || echo "signoff sim exited $$?"; \
 	done 2>&1 | tee build/rect_seeds/rect_seeds.log
 	$(PYTHON) -m pirogue_meas.sweep_table $(addprefix build/rect_seeds/,$(RECT_SEED_CORNERS)) \
 	  --out doc/rect_seeds.rst --command "make rect-seeds" \

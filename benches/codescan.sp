@@ -59,9 +59,8 @@ csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
 * start from initial conditions
-* No operating point is solved. Every node not named here starts at 0 V,
-* the tank at rest and the logic in reset, so the start is the same at
-* every corner and seed.
+* No operating point is solved. Every node not named here starts at 0 V
+* and the tank at rest, so the start is the same at every corner and seed.
 .ic v(vrect)={vrect0}
 .save v(ac1) v(ac2) i(vsw_a) i(vsw_b) v(xdut.xa.gate) v(xdut.xb.gate)
 .tran 50p {tstop} {tsave} 200p uic

@@ -49,9 +49,8 @@ csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
 * start from initial conditions
-* No operating point is solved. Every node not named here starts at 0 V,
-* the tank at rest and the logic in reset, so the start is the same at
-* every corner and seed.
+* No operating point is solved. Every node not named here starts at 0 V
+* and the tank at rest, so the start is the same at every corner and seed.
 .ic v(vrect)={vrect_held - drive*(vrect_held - 0.8*vpk_drive)} v(xsource.amp)={drive*0.45*vpk_drive}
 .save v(vctl) i(vctlp) v(ac1) v(ac2)
 .tran 1n {tstop} 0 {tmax} uic

@@ -42,9 +42,8 @@ csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
 * start from initial conditions
-* No operating point is solved. Every node not named here starts at 0 V,
-* the tank at rest and the logic in reset, so the start is the same at
-* every corner and seed.
+* No operating point is solved. Every node not named here starts at 0 V
+* and the tank at rest, so the start is the same at every corner and seed.
 .ic v(xsource.amp)={emf0} v(xsource.hold)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
 +     v(xdut.on0_h) v(xdut.on1_h) v(xdut.on2_h) v(xdut.off0_h) v(xdut.off1_h) v(xdut.off2_h)

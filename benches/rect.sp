@@ -77,8 +77,7 @@ xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.
 * start from initial conditions
 * No operating point is solved. Every node not named here starts at 0 V,
 * the tank at rest and the logic in reset, so the start is the same at
-* every corner and seed. Searched operating points failed gmin and source
-* stepping at some crossings and started the transient with VRECT at 15 V.
+* every corner and seed.
 .ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which

@@ -589,6 +589,46 @@ more than that to VCTL on the high half-cycles, so the net current is
 negative (pirogue-rect: design notes, section 5.5). In that run the
 terminals reach 3.11 V peak and VRECT settles at 2.20 V.
 
+Table 13 divides the active control power by block. Each figure is the
+mean over the measured cycles of VCTL times the channel currents that leave
+VCTL through the block's devices, which the rect bench saves, so the
+netlist carries no ammeter. The blocks add up to the bench's
+control_power_mw within 0.01%.
+
+.. list-table:: Table 13. Control power by block, tt, 3.0 V peak, after calibration
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Block
+     - Power
+     - Figure
+   * - comparators, offset ladders and drivers (two half_core cells)
+     - 0.666 mW
+     - control_power_half_core_mw
+   * - offset sequencers (two)
+     - 0.119 mW
+     - control_power_sequencer_mw
+   * - bias
+     - 0.094 mW
+     - control_power_bias_mw
+   * - sample delays (two)
+     - 0.084 mW
+     - control_power_sample_delay_mw
+   * - sign detectors (two)
+     - 0.072 mW
+     - control_power_detector_mw
+   * - up-shifters (seven)
+     - 0.000 mW
+     - control_power_shifters_mw
+   * - total
+     - 1.035 mW
+     - control_power_mw
+
+The figures come from one rect bench run at tt with the extracted half
+(signoff sim outside CI), in which the sign detectors and sample delays
+stay enabled throughout. Once SENSE_EN follows the search, the two sign
+path rows fall to their leakage after the search ends.
+
 The logic's figure is OpenROAD's report_power on the routed block with its
 extracted parasitics, with each sign moving twice a gate cycle and PD,
 RST_N and RECAL static. The shifters' figure is the mean current drawn
@@ -656,11 +696,11 @@ drives the drain of one half with ramps at code 4 and gives the lags of
 the comparator, driver, sequence, sign detector and sample delay, with
 the gate's edge times and the driver's charge. The control bench gives
 the terminal capacitance, the control current enabled and in power-down
-and the bias start time. Table 13 gives the main parameters at each
+and the bias start time. Table 14 gives the main parameters at each
 corner, from the fits of the calmodel bench in the sign-off run of this
 release. The fit at tt is the same in the model bench.
 
-.. list-table:: Table 13. Model parameters fitted at each corner
+.. list-table:: Table 14. Model parameters fitted at each corner
    :header-rows: 1
    :widths: 34 16 12 12 12 12
 
@@ -788,11 +828,11 @@ ladder fit leaves a largest residual of 7.6 mV on the on ladder and
 
 The model bench compares the model with the transistors at tt and 3.0 V
 peak. The model's own search sets the codes, and then the model and the
-transistors (extracted half) run the rect bench at those codes. Table 14
+transistors (extracted half) run the rect bench at those codes. Table 15
 gives the result from the model bench in the sign-off run of this
 release. The row model_agreement holds the PCE error to 3 points.
 
-.. list-table:: Table 14. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
+.. list-table:: Table 15. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
    :header-rows: 1
 
    * - Figure
@@ -820,10 +860,10 @@ gate cycles after the first gate edge, as on the transistors.
 
 The sign-off run of this release ended SIGNOFF OPEN: every row is met but
 two rows of the specification, which stand in the project's list of open
-items, and the three planted faults are each caught. Table 15 lists the
+items, and the three planted faults are each caught. Table 16 lists the
 open items in plain words with their figures.
 
-.. list-table:: Table 15. Open items
+.. list-table:: Table 16. Open items
    :header-rows: 1
    :widths: 20 45 35
 

@@ -337,6 +337,14 @@ are from schematic simulations of the block bench named, at tt unless stated.
    current overshot to -0.6 ns at ff_hot, so the added current was sized
    between them.
 
+   In the calibrated rect run at tt (extracted half) the search then ended
+   on codes 1 and 1, and the NMOS switches conducted backwards for 1.00 and
+   1.03 ns a cycle, where they read 0 ns before. The search keeps the last
+   off code whose sample still reads late, and with the sample at the
+   channel's closing that code opens the switch just after the current's
+   zero crossing. PCE moved from 84.20% to 84.21%. The stopping rule that
+   ends on the code nearest the crossing belongs to the logic.
+
 3.4 Sign path running outside the search
    The detectors and sample delays ran whenever the macro was enabled,
    though only the search reads them. Each now has an enable input (EN,
@@ -845,6 +853,20 @@ are from schematic simulations of the block bench named, at tt unless stated.
    0.0040 uA at ff_hot against 0.0150 uA from the operating point. The
    idle case now runs 10 us and reads 0.0148 uA (pdown, ff_hot,
    extracted half).
+
+6.22 Block power read from current magnitudes
+   The control power of each block is read from the channel currents of
+   the devices with one channel end on VCTL, which the rect bench saves
+   (the product netlist is unchanged). The first reading summed to
+   1.105 mW against 1.024 mW from the VCTL source, because ngspice gives a
+   BSIM4 device's [id] as the current from its higher channel end to its
+   lower one, whatever the terminals' names, so a current returned into
+   VCTL counted as drawn. The shifters read 27.6 uW where they return as
+   much as they draw. Each current now takes its sign from the voltage of
+   the channel's other end, which is saved beside it. On a copy of the
+   deck with a 0 V source in each block's VCTL feed (tt, codes 0 and 1,
+   3 us, extracted half), every block agreed with its source within
+   0.3 uW, and the blocks summed to 1.0243 mW against 1.0244 mW.
 
 7. Drawn half core
 ==================

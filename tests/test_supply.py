@@ -78,6 +78,14 @@ def test_resistor_on_the_supply_fails(tmp_path):
         supply.supply_devices(supply.read_subcircuits([netlist]))
 
 
+def test_supply_joined_to_a_pin_fails(tmp_path):
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text((CASES / "supply_macro.spice").read_text().replace(
+        "xa      AC1 vb VCTL GND half", "xa      AC1 vb VCTL GND half\nXMPIN AC2 vb VCTL VCTL " + PFET + " w=1 l=0.5"))
+    with pytest.raises(MeasurementError, match="pin AC2"):
+        supply.supply_devices(supply.read_subcircuits([netlist]))
+
+
 def test_missing_subcircuit_fails():
     cells = supply.read_subcircuits([CASES / "supply_macro.spice"])
     del cells["leaf_swapped"]

@@ -41,7 +41,8 @@ Rpd    pd_src pd 2k
 Ven    en_src 0 {vctl}
 Ren    en_src en 2k
 Rlock  en_src lockb 2k
-Rsense en_src sense_en 2k
+Vsense sense_src 0 {vctl}
+Rsense sense_src sense_en 2k
 
 * switch drain: AC falls through zero at t_on, rises through zero at t_off
 Vac    ac_src 0 pwl(0 {ac_high}
@@ -66,14 +67,15 @@ Vprobe_d probe_d 0 0.05
 Vprobe_g probe_g 0 {vctl}
 Xprobe  probe_d probe_g 0 power_nmos
 
-* sign path
-Xdetector ac sign_hv vbp pd sense_en vctl 0 sign_detector
+* sign path, fed through its own ammeter
+Vsupply   vctl sense_vctl 0
+Xdetector ac sign_hv vbp pd sense_en sense_vctl 0 sign_detector
 Csign_hv  sign_hv 0 5f
 Xshift_sign sign_hv sign vdd 0 level_down
 Csign     sign 0 5f
 
 * sampling clock path
-Xdelay    gate clock_hv vbp pd sense_en vctl 0 sample_delay
+Xdelay    gate clock_hv vbp pd sense_en sense_vctl 0 sample_delay
 Cclock_hv clock_hv 0 5f
 Xshift_clock clock_hv clock vdd 0 level_down
 Cclock    clock 0 5f
@@ -87,7 +89,7 @@ op
 let vth = @m.xprobe.xmn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 echo "gate_threshold_v = $&vth"
 set threshold = $&vth
-save v(ac) v(gate) v(sign_hv) v(clock_hv) v(sign) v(clock)
+save v(ac) v(gate) v(sign_hv) v(clock_hv) v(sign) v(clock) i(vsupply)
 tran 5p 60n
 
 let half_ctl = vctl / 2
@@ -126,5 +128,23 @@ echo "sample_delay_ns = $&sample_delay"
 echo "sample_delay_fall_ns = $&sample_delay_fall"
 echo "gate_on_offset_ns = $&gate_on_offset"
 echo "gate_off_offset_ns = $&gate_off_offset"
+
+* sign path current over the same gate pulse, enabled, then disabled
+meas tran sense_on avg i(vsupply) from=0 to=60n
+let sense_on_current_ua = sense_on * 1e6
+echo "sense_on_current_ua = $&sense_on_current_ua"
+alter vsense dc=0
+op
+tran 5p 60n
+meas tran sense_off avg i(vsupply) from=0 to=60n
+meas tran sign_off_max max v(sign_hv) from=0 to=60n
+meas tran clock_off_max max v(clock_hv) from=0 to=60n
+let sense_off_current_ua = sense_off * 1e6
+let sense_off_out_max_v = sign_off_max
+if clock_off_max > sign_off_max
+  let sense_off_out_max_v = clock_off_max
+end
+echo "sense_off_current_ua = $&sense_off_current_ua"
+echo "sense_off_out_max_v = $&sense_off_out_max_v"
 .endc
 .end

@@ -116,8 +116,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 820 920 2 0 {name=l44 lab=BIASD}
 C {lab_pin.sym} 820 980 2 0 {name=l45 lab=GND}
 C {lab_pin.sym} 820 950 2 0 {name=l46 lab=GND}
-C {lab_pin.sym} 780 950 0 0 {name=l47 lab=PD}
-T {W 1 u: clamps BIASD, and RAMP through MNRST, in power-down} 870 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 780 950 0 0 {name=l47 lab=OFF}
+T {W 1 u: clamps BIASD, and RAMP through MNRST, in power-down and while disabled} 870 940 0 0 0.2 0.2 {}
 T {reset inverter} 0 500 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 600 0 0 {name=MPI W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1620 130 2 0 {name=l61 lab=SENSE}
 C {lab_pin.sym} 1620 100 2 0 {name=l62 lab=VCTL}
 C {lab_pin.sym} 1580 100 0 0 {name=l63 lab=VBP}
 T {W 4 u L 2 u: unit load, as in the detector} 1670 90 0 0 0.2 0.2 {}
-T {output NOR, low in power-down, sized as in the detector} 2300 -230 0 0 0.25 0.25 {}
+T {output NOR, low in power-down and while disabled, sized as in the detector} 2300 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -100 0 0 {name=MPO1 W=8 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 2420 -70 2 0 {name=l64 lab=NORMID}
 C {lab_pin.sym} 2420 -130 2 0 {name=l65 lab=VCTL}
 C {lab_pin.sym} 2420 -100 2 0 {name=l66 lab=VCTL}
-C {lab_pin.sym} 2380 -100 0 0 {name=l67 lab=PD}
+C {lab_pin.sym} 2380 -100 0 0 {name=l67 lab=OFF}
 T {W 8 u} 2470 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 100 0 0 {name=MPO2 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,70 +191,106 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 2420 470 2 0 {name=l76 lab=OUT}
 C {lab_pin.sym} 2420 530 2 0 {name=l77 lab=GND}
 C {lab_pin.sym} 2420 500 2 0 {name=l78 lab=GND}
-C {lab_pin.sym} 2380 500 0 0 {name=l79 lab=PD}
+C {lab_pin.sym} 2380 500 0 0 {name=l79 lab=OFF}
 T {W 0.5 u} 2470 490 0 0 0.2 0.2 {}
-T {enable, EN high; disabled, the unit sources are off and OUT is held low} 3100 -230 0 0 0.25 0.25 {}
+T {enable, EN high; with EN low or PD high the unit sources lose their supply and OUT is held low} 3100 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 -100 0 0 {name=MPE W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 -130 2 0 {name=l201 lab=VCTL}
-C {lab_pin.sym} 3220 -70 2 0 {name=l202 lab=VS}
-C {lab_pin.sym} 3220 -100 2 0 {name=l203 lab=VCTL}
-C {lab_pin.sym} 3180 -100 0 0 {name=l204 lab=ENB}
+C {lab_pin.sym} 3220 -130 2 0 {name=l237 lab=VCTL}
+C {lab_pin.sym} 3220 -70 2 0 {name=l238 lab=VS}
+C {lab_pin.sym} 3220 -100 2 0 {name=l239 lab=VCTL}
+C {lab_pin.sym} 3180 -100 0 0 {name=l240 lab=OFF}
 T {W 4 u: supply switch of the unit sources, as in the detector} 3270 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 100 0 0 {name=MNE W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 70 2 0 {name=l205 lab=BIASD}
-C {lab_pin.sym} 3220 130 2 0 {name=l206 lab=GND}
-C {lab_pin.sym} 3220 100 2 0 {name=l207 lab=GND}
-C {lab_pin.sym} 3180 100 0 0 {name=l208 lab=ENB}
-T {W 1 u: clamps BIASD, and RAMP through MNRST} 3270 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 300 0 0 {name=MPEU W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 270 2 0 {name=l209 lab=VCTL}
-C {lab_pin.sym} 3220 330 2 0 {name=l210 lab=SENSE}
-C {lab_pin.sym} 3220 300 2 0 {name=l211 lab=VCTL}
-C {lab_pin.sym} 3180 300 0 0 {name=l212 lab=EN}
-T {W 1 u: holds SENSE high, so OUT low} 3270 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 500 0 0 {name=MPEI W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 470 2 0 {name=l213 lab=VCTL}
-C {lab_pin.sym} 3220 530 2 0 {name=l214 lab=ENB}
-C {lab_pin.sym} 3220 500 2 0 {name=l215 lab=VCTL}
-C {lab_pin.sym} 3180 500 0 0 {name=l216 lab=EN}
+C {lab_pin.sym} 3220 470 2 0 {name=l241 lab=VCTL}
+C {lab_pin.sym} 3220 530 2 0 {name=l242 lab=ENB}
+C {lab_pin.sym} 3220 500 2 0 {name=l243 lab=VCTL}
+C {lab_pin.sym} 3180 500 0 0 {name=l244 lab=EN}
 T {W 1 u: enable inverter} 3270 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 700 0 0 {name=MNEI W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 670 2 0 {name=l217 lab=ENB}
-C {lab_pin.sym} 3220 730 2 0 {name=l218 lab=GND}
-C {lab_pin.sym} 3220 700 2 0 {name=l219 lab=GND}
-C {lab_pin.sym} 3180 700 0 0 {name=l220 lab=EN}
+C {lab_pin.sym} 3220 670 2 0 {name=l245 lab=ENB}
+C {lab_pin.sym} 3220 730 2 0 {name=l246 lab=GND}
+C {lab_pin.sym} 3220 700 2 0 {name=l247 lab=GND}
+C {lab_pin.sym} 3180 700 0 0 {name=l248 lab=EN}
 T {W 1 u} 3270 690 0 0 0.2 0.2 {}
-T {falling edge} 3100 900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1000 0 0 {name=MPX W=2.1 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 900 0 0 {name=MPOA W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 970 2 0 {name=l221 lab=VS}
-C {lab_pin.sym} 3220 1030 2 0 {name=l222 lab=XS}
-C {lab_pin.sym} 3220 1000 2 0 {name=l223 lab=VCTL}
-C {lab_pin.sym} 3180 1000 0 0 {name=l224 lab=VBP}
-T {W 2.1 u L 2 u: about half a unit; offsets the idle current of MNR and sets the falling sample at the channel's closing} 3270 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1200 0 0 {name=MPXS W=2 L=0.5 nf=1 mult=1
+C {lab_pin.sym} 3220 870 2 0 {name=l249 lab=VCTL}
+C {lab_pin.sym} 3220 930 2 0 {name=l250 lab=OFFMID}
+C {lab_pin.sym} 3220 900 2 0 {name=l251 lab=VCTL}
+C {lab_pin.sym} 3180 900 0 0 {name=l252 lab=PD}
+T {W 2 u: NOR of PD and ENB} 3270 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1100 0 0 {name=MPOB W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 3220 1170 2 0 {name=l225 lab=XS}
-C {lab_pin.sym} 3220 1230 2 0 {name=l226 lab=SENSE}
-C {lab_pin.sym} 3220 1200 2 0 {name=l227 lab=VCTL}
-C {lab_pin.sym} 3180 1200 0 0 {name=l228 lab=IN}
-T {W 2 u: adds it to SENSE while the gate is low} 3270 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 1070 2 0 {name=l253 lab=OFFMID}
+C {lab_pin.sym} 3220 1130 2 0 {name=l254 lab=OFFB}
+C {lab_pin.sym} 3220 1100 2 0 {name=l255 lab=VCTL}
+C {lab_pin.sym} 3180 1100 0 0 {name=l256 lab=ENB}
+T {W 2 u} 3270 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1300 0 0 {name=MNOA W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1270 2 0 {name=l257 lab=OFFB}
+C {lab_pin.sym} 3220 1330 2 0 {name=l258 lab=GND}
+C {lab_pin.sym} 3220 1300 2 0 {name=l259 lab=GND}
+C {lab_pin.sym} 3180 1300 0 0 {name=l260 lab=PD}
+T {W 1 u} 3270 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1500 0 0 {name=MNOB W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1470 2 0 {name=l261 lab=OFFB}
+C {lab_pin.sym} 3220 1530 2 0 {name=l262 lab=GND}
+C {lab_pin.sym} 3220 1500 2 0 {name=l263 lab=GND}
+C {lab_pin.sym} 3180 1500 0 0 {name=l264 lab=ENB}
+T {W 1 u} 3270 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3200 1700 0 0 {name=MPOI W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1670 2 0 {name=l265 lab=VCTL}
+C {lab_pin.sym} 3220 1730 2 0 {name=l266 lab=OFF}
+C {lab_pin.sym} 3220 1700 2 0 {name=l267 lab=VCTL}
+C {lab_pin.sym} 3180 1700 0 0 {name=l268 lab=OFFB}
+T {W 2 u: OFF, high in power-down or while disabled} 3270 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1900 0 0 {name=MNOI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1870 2 0 {name=l269 lab=OFF}
+C {lab_pin.sym} 3220 1930 2 0 {name=l270 lab=GND}
+C {lab_pin.sym} 3220 1900 2 0 {name=l271 lab=GND}
+C {lab_pin.sym} 3180 1900 0 0 {name=l272 lab=OFFB}
+T {W 1 u} 3270 1890 0 0 0.2 0.2 {}
+T {falling edge} 3600 -230 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -100 0 0 {name=MPX W=2.2 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3720 -130 2 0 {name=l273 lab=VS}
+C {lab_pin.sym} 3720 -70 2 0 {name=l274 lab=XS}
+C {lab_pin.sym} 3720 -100 2 0 {name=l275 lab=VCTL}
+C {lab_pin.sym} 3680 -100 0 0 {name=l276 lab=VBP}
+T {W 2.2 u L 2 u: about half a unit; offsets the idle current of MNR and sets the falling sample at the channel closing} 3770 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 100 0 0 {name=MPXS W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3720 70 2 0 {name=l277 lab=XS}
+C {lab_pin.sym} 3720 130 2 0 {name=l278 lab=SENSE}
+C {lab_pin.sym} 3720 100 2 0 {name=l279 lab=VCTL}
+C {lab_pin.sym} 3680 100 0 0 {name=l280 lab=IN}
+T {W 2 u: adds it to SENSE while the gate is low} 3770 90 0 0 0.2 0.2 {}

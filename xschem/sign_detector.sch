@@ -59,8 +59,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 120 420 2 0 {name=l17 lab=BIAS}
 C {lab_pin.sym} 120 480 2 0 {name=l18 lab=GND}
 C {lab_pin.sym} 120 450 2 0 {name=l19 lab=GND}
-C {lab_pin.sym} 80 450 0 0 {name=l20 lab=PD}
-T {W 1 u: clamps the pair off in power-down} 170 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 450 0 0 {name=l20 lab=OFF}
+T {W 1 u: clamps the pair off in power-down and while disabled} 170 440 0 0 0.2 0.2 {}
 T {Body of MN2 stays at GND. It matches MN1 at the trip point, and AC below GND only forward-biases a junction that the switch drain already has.} 0 560 0 0 0.25 0.25 {}
 T {output NOR, low in power-down and while disabled} 1000 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -100 0 0 {name=MPO1 W=8 L=0.5 nf=1 mult=1
@@ -70,7 +70,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 1120 -70 2 0 {name=l21 lab=NORMID}
 C {lab_pin.sym} 1120 -130 2 0 {name=l22 lab=VCTL}
 C {lab_pin.sym} 1120 -100 2 0 {name=l23 lab=VCTL}
-C {lab_pin.sym} 1080 -100 0 0 {name=l24 lab=PD}
+C {lab_pin.sym} 1080 -100 0 0 {name=l24 lab=OFF}
 T {W 8 u: wide, keeps the series pair fast} 1170 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 100 0 0 {name=MPO2 W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,9 +97,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 1120 470 2 0 {name=l33 lab=OUT}
 C {lab_pin.sym} 1120 530 2 0 {name=l34 lab=GND}
 C {lab_pin.sym} 1120 500 2 0 {name=l35 lab=GND}
-C {lab_pin.sym} 1080 500 0 0 {name=l36 lab=PD}
-T {W 0.5 u: holds OUT low in power-down} 1170 490 0 0 0.2 0.2 {}
-T {enable, EN high; disabled, both unit sources are off and OUT is held low} 1600 -230 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1080 500 0 0 {name=l36 lab=OFF}
+T {W 0.5 u: holds OUT low in power-down and while disabled} 1170 490 0 0 0.2 0.2 {}
+T {enable, EN high; with EN low or PD high both unit sources lose their supply and OUT is held low} 1600 -230 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -100 0 0 {name=MPE W=4 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,41 +107,77 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefi
 C {lab_pin.sym} 1720 -130 2 0 {name=l201 lab=VCTL}
 C {lab_pin.sym} 1720 -70 2 0 {name=l202 lab=VS}
 C {lab_pin.sym} 1720 -100 2 0 {name=l203 lab=VCTL}
-C {lab_pin.sym} 1680 -100 0 0 {name=l204 lab=ENB}
+C {lab_pin.sym} 1680 -100 0 0 {name=l204 lab=OFF}
 T {W 4 u: supply switch of both unit sources} 1770 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 100 0 0 {name=MNE W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1720 70 2 0 {name=l205 lab=BIAS}
-C {lab_pin.sym} 1720 130 2 0 {name=l206 lab=GND}
-C {lab_pin.sym} 1720 100 2 0 {name=l207 lab=GND}
-C {lab_pin.sym} 1680 100 0 0 {name=l208 lab=ENB}
-T {W 1 u: clamps the pair off} 1770 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 300 0 0 {name=MPEU W=1 L=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1720 270 2 0 {name=l209 lab=VCTL}
-C {lab_pin.sym} 1720 330 2 0 {name=l210 lab=SENSE}
-C {lab_pin.sym} 1720 300 2 0 {name=l211 lab=VCTL}
-C {lab_pin.sym} 1680 300 0 0 {name=l212 lab=EN}
-T {W 1 u: holds SENSE high, so OUT low} 1770 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 500 0 0 {name=MPEI W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1720 470 2 0 {name=l213 lab=VCTL}
-C {lab_pin.sym} 1720 530 2 0 {name=l214 lab=ENB}
-C {lab_pin.sym} 1720 500 2 0 {name=l215 lab=VCTL}
-C {lab_pin.sym} 1680 500 0 0 {name=l216 lab=EN}
+C {lab_pin.sym} 1720 470 2 0 {name=l205 lab=VCTL}
+C {lab_pin.sym} 1720 530 2 0 {name=l206 lab=ENB}
+C {lab_pin.sym} 1720 500 2 0 {name=l207 lab=VCTL}
+C {lab_pin.sym} 1680 500 0 0 {name=l208 lab=EN}
 T {W 1 u: enable inverter} 1770 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 700 0 0 {name=MNEI W=1 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1720 670 2 0 {name=l217 lab=ENB}
-C {lab_pin.sym} 1720 730 2 0 {name=l218 lab=GND}
-C {lab_pin.sym} 1720 700 2 0 {name=l219 lab=GND}
-C {lab_pin.sym} 1680 700 0 0 {name=l220 lab=EN}
+C {lab_pin.sym} 1720 670 2 0 {name=l209 lab=ENB}
+C {lab_pin.sym} 1720 730 2 0 {name=l210 lab=GND}
+C {lab_pin.sym} 1720 700 2 0 {name=l211 lab=GND}
+C {lab_pin.sym} 1680 700 0 0 {name=l212 lab=EN}
 T {W 1 u} 1770 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 900 0 0 {name=MPOA W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 870 2 0 {name=l213 lab=VCTL}
+C {lab_pin.sym} 1720 930 2 0 {name=l214 lab=OFFMID}
+C {lab_pin.sym} 1720 900 2 0 {name=l215 lab=VCTL}
+C {lab_pin.sym} 1680 900 0 0 {name=l216 lab=PD}
+T {W 2 u: NOR of PD and ENB} 1770 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 1100 0 0 {name=MPOB W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1070 2 0 {name=l217 lab=OFFMID}
+C {lab_pin.sym} 1720 1130 2 0 {name=l218 lab=OFFB}
+C {lab_pin.sym} 1720 1100 2 0 {name=l219 lab=VCTL}
+C {lab_pin.sym} 1680 1100 0 0 {name=l220 lab=ENB}
+T {W 2 u} 1770 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1300 0 0 {name=MNOA W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1270 2 0 {name=l221 lab=OFFB}
+C {lab_pin.sym} 1720 1330 2 0 {name=l222 lab=GND}
+C {lab_pin.sym} 1720 1300 2 0 {name=l223 lab=GND}
+C {lab_pin.sym} 1680 1300 0 0 {name=l224 lab=PD}
+T {W 1 u} 1770 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1500 0 0 {name=MNOB W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1470 2 0 {name=l225 lab=OFFB}
+C {lab_pin.sym} 1720 1530 2 0 {name=l226 lab=GND}
+C {lab_pin.sym} 1720 1500 2 0 {name=l227 lab=GND}
+C {lab_pin.sym} 1680 1500 0 0 {name=l228 lab=ENB}
+T {W 1 u} 1770 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 1700 0 0 {name=MPOI W=2 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1670 2 0 {name=l229 lab=VCTL}
+C {lab_pin.sym} 1720 1730 2 0 {name=l230 lab=OFF}
+C {lab_pin.sym} 1720 1700 2 0 {name=l231 lab=VCTL}
+C {lab_pin.sym} 1680 1700 0 0 {name=l232 lab=OFFB}
+T {W 2 u: OFF, high in power-down or while disabled} 1770 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1900 0 0 {name=MNOI W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 1870 2 0 {name=l233 lab=OFF}
+C {lab_pin.sym} 1720 1930 2 0 {name=l234 lab=GND}
+C {lab_pin.sym} 1720 1900 2 0 {name=l235 lab=GND}
+C {lab_pin.sym} 1680 1900 0 0 {name=l236 lab=OFFB}
+T {W 1 u} 1770 1890 0 0 0.2 0.2 {}

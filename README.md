@@ -189,7 +189,7 @@ make sim     # netlists the schematics and runs the typical rect bench, printing
 make test    # netlists, layout, logic checks, measurement tests, then signoff run on both configurations
 ```
 
-`make crossings` runs the block benches at the crossings of the ranges, outside CI.
+`make crossings` runs the block benches at the crossings of the ranges, outside CI. `make rect-crossings` runs the calibrated rect bench at those crossings and at ss with low passives, 85 C and 3.6 V peak, and `make rect-seeds` runs it at ss_hot, ss_cold and ff_hot over ten further mismatch samples (seed 2) beside each corner's nominal run. Both go on past a failed run, keep the log in `build/`, and write their table to `doc/rect_crossings.rst` and `doc/rect_seeds.rst`.
 
 `.ci/run` installs the packages and runs `make test`, then prints `signoff/pending`.
 

@@ -593,7 +593,7 @@ Table 13 divides the active control power by block. Each figure is the
 mean over the measured cycles of VCTL times the channel currents that leave
 VCTL through the block's devices, which the rect bench saves, so the
 netlist carries no ammeter. The blocks add up to the bench's
-control_power_mw within 0.01%.
+control_power_mw within 0.1%.
 
 .. list-table:: Table 13. Control power by block, tt, 3.0 V peak, after calibration
    :header-rows: 1
@@ -603,7 +603,7 @@ control_power_mw within 0.01%.
      - Power
      - Figure
    * - comparators, offset ladders and drivers (two half_core cells)
-     - 0.666 mW
+     - 0.663 mW
      - control_power_half_core_mw
    * - offset sequencers (two)
      - 0.119 mW
@@ -621,7 +621,7 @@ control_power_mw within 0.01%.
      - 0.000 mW
      - control_power_shifters_mw
    * - total
-     - 1.035 mW
+     - 1.030 mW
      - control_power_mw
 
 The figures come from one rect bench run at tt with the extracted half

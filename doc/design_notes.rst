@@ -315,7 +315,7 @@ are from schematic simulations of the block bench named, at tt unless stated.
    the channel closed (sampling bench, schematic). The reset switches and
    the reset inverter are now wider (MNRST 4 um, MPRST 6 um, MPI and MNI
    4 um), the dummy MNK grows to 5 um to return their charge at the rising
-   edge, and a PMOS of 2.1 um by 2 um on VBP adds about half a unit to
+   edge, and a PMOS of 2.2 um by 2 um on VBP adds about half a unit to
    SENSE while the gate is low, which offsets MNR's idle current and places
    the falling sample at the channel's closing.
 
@@ -327,34 +327,42 @@ are from schematic simulations of the block bench named, at tt unless stated.
    ==========================  ========  ========  ========  ========
    before, rising (ns)         +0.08     +0.06     +0.10     +0.02
    before, falling (ns)        +1.91     +2.59     +2.41     +1.78
-   now, rising (ns)            +0.04     +0.11     +0.19     -0.13
-   now, falling (ns)           +0.01     +0.28     +0.29     -0.19
+   now, rising (ns)            +0.04     +0.10     +0.19     -0.13
+   now, falling (ns)           -0.02     +0.26     +0.26     -0.22
    ==========================  ========  ========  ========  ========
 
-   The slow corners keep less than 0.02 ns of margin on the falling side.
-   With the wider reset alone the falling skew spread over 0.25 ns across
-   the corners and stayed 1.4 to 1.7 ns late, and a full unit of added
-   current overshot to -0.6 ns at ff_hot, so the added current was sized
-   between them.
+   With the wider reset alone the falling skew stayed 1.4 to 1.7 ns late,
+   and a full unit of added current overshot to -0.6 ns at ff_hot, so the
+   added current was sized between them. The slow corners keep 0.04 ns of
+   margin on the falling side.
 
    In the calibrated rect run at tt (extracted half) the search then ended
-   on codes 1 and 1, and the NMOS switches conducted backwards for 1.00 and
-   1.03 ns a cycle, where they read 0 ns before. The search keeps the last
+   on codes 1 and 1, and the NMOS switches conducted backwards for 0.84 and
+   1.01 ns a cycle, where they read 0 ns before. The search keeps the last
    off code whose sample still reads late, and with the sample at the
    channel's closing that code opens the switch just after the current's
-   zero crossing. PCE moved from 84.20% to 84.21%. The stopping rule that
+   zero crossing. PCE moved from 84.20% to 84.26%. The stopping rule that
    ends on the code nearest the crossing belongs to the logic.
 
 3.4 Sign path running outside the search
    The detectors and sample delays ran whenever the macro was enabled,
    though only the search reads them. Each now has an enable input (EN,
-   from the half's SENSE_EN). With EN low a PMOS switch cuts the supply of
-   its unit sources, an NMOS clamps the input pair's gate (BIASD in the
-   sample delay), and a PMOS holds SENSE at VCTL, so the output NOR holds
-   OUT low and GATE_L and SIGN_L read low. The enable is static and waits
-   for no gate edge. BIAS and BIASD charge from the unit current within a
-   few tens of nanoseconds once EN rises, well inside the search's wait of
-   32 gate cycles.
+   from the half's SENSE_EN). An internal OFF, high with PD high or EN low,
+   takes the place of PD: a PMOS switch cuts the supply of the unit
+   sources, an NMOS clamps the input pair's gate (BIASD in the sample
+   delay), and the output NOR holds OUT low, so GATE_L and SIGN_L read low.
+   The enable is static and waits for no gate edge. BIAS and BIASD charge
+   from the unit current within a few tens of nanoseconds once EN rises,
+   well inside the search's wait of 32 gate cycles.
+
+   The first circuit held SENSE at VCTL through a PMOS while disabled.
+   The unit load then conducted backwards from SENSE into the switched
+   supply node and on through the other unit source into the clamped
+   gate, and the two cells drew 8.4 uA from VCTL while disabled. In the
+   sampling bench, over its 60 ns with one gate pulse, the two cells now
+   draw 0.64 uA disabled against 26.0 uA enabled at tt (0.55 to 1.01 uA
+   disabled over the four corners), the rest being the gate's charge into
+   the reset inverter, and OUT stays below 4 mV.
 
 4. Bias and shifters
 ====================

@@ -54,6 +54,8 @@ def read_subcircuits(paths):
             elif current is not None and key.startswith("x"):
                 plain = [word for word in words[1:] if "=" not in word]
                 current[1].append((words[0], plain[:-1], plain[-1]))
+            elif current is not None and key[0] in "rmd":
+                current[1].append((words[0], words[1:3], None))
     return cells
 
 
@@ -61,8 +63,9 @@ def supply_devices(cells, top="pirogue_rect", supply="VCTL", ground="GND"):
     """(path, cell, other end) of each transistor whose drain or source, not
     both, is on supply; the other end is None at ground.
 
-    Any other kit device on the supply (a resistor) would carry current that
-    no saved vector holds, so it is an error rather than a silent omission.
+    Any other device on the supply (a resistor or diode) would carry current
+    that no saved vector holds, so it is an error rather than a silent
+    omission.
     """
     if top not in cells:
         raise MeasurementError(f"no subcircuit {top} in the netlists")
@@ -72,7 +75,10 @@ def supply_devices(cells, top="pirogue_rect", supply="VCTL", ground="GND"):
         ports, instances = cells[cell]
         for instance, nodes, child in instances:
             bound = [nets.get(node, f"{prefix}{node}") for node in nodes]
-            if child in MOSFETS:
+            if child is None:
+                if supply in bound:
+                    raise MeasurementError(f"{prefix}{instance} sits on {supply}, and its current is not saved")
+            elif child in MOSFETS:
                 drain, _, source, _ = bound
                 if (drain == supply) != (source == supply):
                     other = source if drain == supply else drain

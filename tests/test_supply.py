@@ -78,6 +78,14 @@ def test_resistor_on_the_supply_fails(tmp_path):
         supply.supply_devices(supply.read_subcircuits([netlist]))
 
 
+def test_plain_resistor_on_the_supply_fails(tmp_path):
+    netlist = tmp_path / "macro.spice"
+    netlist.write_text((CASES / "supply_macro.spice").read_text().replace(
+        ".ends leaf_source", "R1 OUT VCTL 10k\n.ends leaf_source"))
+    with pytest.raises(MeasurementError, match="R1 sits on VCTL"):
+        supply.supply_devices(supply.read_subcircuits([netlist]))
+
+
 def test_supply_joined_to_a_pin_fails(tmp_path):
     netlist = tmp_path / "macro.spice"
     netlist.write_text((CASES / "supply_macro.spice").read_text().replace(

@@ -11,7 +11,7 @@ C {ipin.sym} 20 -330 0 0 {name=p1 lab=IN}
 C {opin.sym} 160 -330 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 300 -330 0 0 {name=p3 lab=VBP}
 C {ipin.sym} 440 -330 0 0 {name=p4 lab=PD}
-C {ipin.sym} 860 -330 0 0 {name=p9 lab=EN}
+C {ipin.sym} 860 -330 0 0 {name=p7 lab=EN}
 C {iopin.sym} 580 -330 0 0 {name=p5 lab=VCTL}
 C {iopin.sym} 720 -330 0 0 {name=p6 lab=GND}
 T {The ramp current is steered, never switched off, so RAMP starts without a step. MNK returns the charge that MNRST and MPRST put on RAMP when the gate rises.} 0 -280 0 0 0.25 0.25 {}

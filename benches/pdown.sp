@@ -8,7 +8,10 @@
 .include coil_source.spice
 
 .param vdd=1.8 vrect_held=3.4 drive=0 vpk_drive=3.0
-.param tstop={2u + drive*1u} tmax={5n - drive*4.8n} tavg={tstop - 1u}
+* From the zero start the idle terminals charge through leakage alone and
+* take several microseconds to reach their level, so the idle case runs
+* 10 us. Its 1 ns steps keep the run short.
+.param tstop={10u - drive*7u} tmax={5n - drive*4.8n} tavg={tstop - 1u}
 
 * Coil idle with VRECT held (drive=0), or driven at vpk_drive with VRECT
 * left to the passive path (drive=1). The driven case starts near its
@@ -55,9 +58,12 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V
+* and the tank at rest, so the start is the same at every corner and seed.
 .ic v(vrect)={vrect_held - drive*(vrect_held - 0.8*vpk_drive)} v(xsource.amp)={drive*0.45*vpk_drive}
 .save v(vctl) i(vctlp) v(ac1) v(ac2)
-.tran 1n {tstop} 0 {tmax}
+.tran 1n {tstop} 0 {tmax} uic
 .csparam drive={drive} tavg={tavg} tstop={tstop}
 
 .control

@@ -50,11 +50,14 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V
+* and the tank at rest, so the start is the same at every corner and seed.
 .ic v(xsource.amp)={emf0} v(xsource.hold)={emf0}
 .save v(ac1) v(ac2) v(vrect) v(vdd) v(xdut.xa.gate) v(xdut.xb.gate) v(xdut.pd_h)
 +     v(xdut.on_a0_h) v(xdut.on_a1_h) v(xdut.on_a2_h) v(xdut.off_a0_h) v(xdut.off_a1_h) v(xdut.off_a2_h)
 +     v(xdut.on_b0_h) v(xdut.on_b1_h) v(xdut.on_b2_h) v(xdut.off_b0_h) v(xdut.off_b1_h) v(xdut.off_b2_h)
-.tran 50p {tstop} {tsave} 400p
+.tran 50p {tstop} {tsave} 400p uic
 
 .control
 set num_threads=1

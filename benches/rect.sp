@@ -7,6 +7,7 @@
 .include ../spice/pirogue_rect.spice
 .include coil_level.spice
 .include cal_logic.spice
+.include ../build/probes/rect_supply.spice
 
 .param vdd=1.8 vpk=3.0 cal=1 code_on=4 code_off=3 code_on_b=-1 code_off_b=-1 busy=-1 rload=1k
 
@@ -78,6 +79,10 @@ vprobe_dp probe_dp 0 2.95
 xvth_n   probe_dn probe_g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvth_p   probe_dp probe_g probe_s probe_s sky130_fd_pr__pfet_g5v0d10v5 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V,
+* the tank at rest and the logic in reset, so the start is the same at
+* every corner and seed.
 .ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
@@ -96,7 +101,7 @@ vfine    fine 0 {tfine}
 +     v(con_a0) v(con_a1) v(con_a2) v(coff_a0) v(coff_a1) v(coff_a2)
 +     v(con_b0) v(con_b1) v(con_b2) v(coff_b0) v(coff_b1) v(coff_b2) v(vdd) v(code_source) i(vvdd) @rload[i]
 +     @m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth] @m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth]
-.tran 50p {tstop} 0 {tmax}
+.tran 50p {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1
@@ -141,5 +146,8 @@ let vth_n = mean(@m.xvth_n.msky130_fd_pr__nfet_g5v0d10v5[vth])
 let vth_p = mean(@m.xvth_p.msky130_fd_pr__pfet_g5v0d10v5[vth])
 echo "vth_n = $&vth_n" > thresholds.txt
 echo "vth_p = $&vth_p" >> thresholds.txt
+
+* every saved vector, with the block currents, for the power table
+write rect_supply.raw
 .endc
 .end

@@ -59,6 +59,10 @@ cgate_b  gate_b 0 5f
 csign_a  sign_a 0 5f
 csign_b  sign_b 0 5f
 
+* start from initial conditions
+* No operating point is solved. Every node not named here starts at 0 V,
+* the tank at rest and the logic in reset, so the start is the same at
+* every corner and seed.
 .ic v(vrect)={vrect0}
 
 * ngspice cuts trtol from 7 to 1 once an XSPICE device is present, which
@@ -69,7 +73,7 @@ csign_b  sign_b 0 5f
 .save v(ac1) v(ac2) v(vrect) v(vctl) i(viin) i(vibias) v(cal_busy) v(vdd)
 +     v(con_a0) v(con_a1) v(con_a2) v(coff_a0) v(coff_a1) v(coff_a2)
 +     v(con_b0) v(con_b1) v(con_b2) v(coff_b0) v(coff_b1) v(coff_b2)
-.tran 50p {tstop} 0 {tmax}
+.tran 50p {tstop} 0 {tmax} uic
 
 .control
 set num_threads=1

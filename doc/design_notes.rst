@@ -1180,6 +1180,17 @@ are from schematic simulations of the block bench named, at tt unless stated.
    (each code's found value and its bit 0 votes) and moves the end of the
    search from 59 to 68 gate cycles, against the specification's 100.
 
+   On the transistors at tt (rect bench, extracted half) every half's
+   search ended on on code 1 and off code 5, where the code scan centres
+   the on code at 2.81 and the off code at 3.17 (codescan bench, tt,
+   extracted half, both runs of this change). Without noise at the
+   crossing the votes tie, and the tie took off code 5 where the last
+   late code was 4. The falling sample is still taken after the channel
+   closes, so the turn-off reads late at codes that the scan finds early
+   already, and the rule cannot land nearer than that reading allows
+   until the sample moves to the instant the channel closes. The review's
+   run of PCE against code around the found codes was not made here.
+
 8.9 Codes read in the same time step as CAL_BUSY
    With the search split into one generate block a code, the sequence
    bench first read every code one step early, for example on code 6

@@ -16,7 +16,7 @@ LOGIC_TB := build/logic/rect_cal_tb.vvp
 RESET_TB := build/logic/rect_cal_reset_tb.vvp
 
 .PHONY: all netlists model layout extracted picture sim test logic-sim logic-reset logic-synth logic-flow \
-        plots crossings rect-crossings rect-seeds clean
+        plots crossings rect-crossings rect-seeds pce-codes clean
 
 all: netlists layout extracted
 
@@ -156,7 +156,7 @@ crossings: netlists
 
 # Every parameter that a row of the rect bench sets is fixed here, so each
 # corner or sample gives exactly one calibrated run at its own input peak.
-RECT_CALIBRATED       := --at cal=1 --at code_on=4 --at code_off=3 --at tstop=6u --at rload=1000
+RECT_CALIBRATED       := --at cal=1 --at code_on=4 --at code_off=3 --at code_on_b=-1 --at code_off_b=-1 --at busy=-1 --at tstop=6.7u --at rload=1000
 RECT_CROSSING_CORNERS := $(CROSSING_CORNERS) ss_hot_passive_low_3v6
 RECT_SEED_CORNERS     := ss_hot ss_cold ff_hot
 RECT_SEED_SAMPLES     := 10
@@ -185,6 +185,12 @@ rect-seeds: netlists layout extracted
 	$(PYTHON) -m pirogue_meas.sweep_table $(addprefix build/rect_seeds/,$(RECT_SEED_CORNERS)) \
 	  --out doc/rect_seeds.rst --command "make rect-seeds" \
 	  --title "Calibrated rect runs over further mismatch seeds"
+
+# PCE against each half's codes around the searched codes at tt, ss_hot and
+# ff_hot, one calibrated run and sixteen fixed-code runs a corner
+pce-codes: netlists layout extracted
+	@mkdir -p build/pce_codes
+	$(PYTHON) -m pirogue_meas.code_pce --out doc/pce_codes.rst 2>&1 | tee build/pce_codes/pce_codes.log
 
 # ---------------------------------------------------------------------------
 # Datasheet plots and results, from the tables of the last signoff run

@@ -10,8 +10,10 @@ from pathlib import Path
 from . import MeasurementError
 
 COLUMNS = [
-    ("code_on", "on code", "{:.0f}"),
-    ("code_off", "off code", "{:.0f}"),
+    ("code_on_a", "on A", "{:.0f}"),
+    ("code_off_a", "off A", "{:.0f}"),
+    ("code_on_b", "on B", "{:.0f}"),
+    ("code_off_b", "off B", "{:.0f}"),
     ("cal_end_cycle", "search end (cycles)", "{:.1f}"),
     ("pce_pct", "PCE (%)", "{:.2f}"),
     ("vcr", "VCR", "{:.3f}"),
@@ -23,7 +25,7 @@ COLUMNS = [
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # Parameters that every run of the tables holds fixed, left out of its name
-FIXED = re.compile(r"_(cal|code_on|code_off|rload|tstop)_[0-9.]+u?(?=_|$)")
+FIXED = re.compile(r"_(cal|code_on|code_off|code_on_b|code_off_b|busy|rload|tstop)_[0-9.-]+u?(?=_|$)")
 
 
 def read_figures(path):
@@ -54,8 +56,6 @@ def run_result(folder):
     figures = read_figures(post)
     if "pce_pct" not in figures:
         return {}, "no figures in the measurement log"
-    figures.update({name: value for name, value in read_figures(folder / "run.log").items()
-                    if name in ("code_on", "code_off")})
     return figures, None
 
 

@@ -852,8 +852,9 @@ are from schematic simulations of the block bench named, at tt unless stated.
    PCE 84.20% and 59.9 cycles to the end of the search against 84.19% and
    59.0 cycles before (rect, extracted half, sign path and sample delay as
    before). At the crossing above the run now calibrates to codes 1 and 2
-   with PCE 82.29% and 0.012% of drift (rect, crossing corner
-   ss_hot_passive_low_3v6, extracted half).
+   with PCE 82.29% and 0.012% of drift, and to codes 1 and 0 with PCE
+   82.41% once the sample delay of 3.3 is in (rect, crossing corner
+   ss_hot_passive_low_3v6, extracted half, signoff sim outside CI).
 
 6.21 Power-down current read before the terminals settled
    From the zero start the idle terminals of the pdown bench charge

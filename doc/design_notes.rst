@@ -861,7 +861,8 @@ are from schematic simulations of the block bench named, at tt unless stated.
    through leakage alone, and after 2 us the control current read
    0.0040 uA at ff_hot against 0.0150 uA from the operating point. The
    idle case now runs 10 us and reads 0.0148 uA (pdown, ff_hot,
-   extracted half).
+   extracted half), and 0.0171 uA with the sign path enable of 3.4 in
+   place.
 
 6.22 Block power read from current magnitudes
    The control power of each block is read from the channel currents of

@@ -112,6 +112,13 @@ set power_w       460
 set power_l       0.5
 set power_fingers 46
 
+# Drain and source buses on metal3 and straps on metal2, sized for about
+# 8 mA rms (60 mA peak) per switch at 1.5 mA/um on metal3 and 0.65 mA/um on
+# metal2, the estimated limits for the kit's aluminium layers. Each of the 23
+# drain and 24 source straps carries under 0.35 mA rms.
+set bus_w      6.0
+set strap_half 0.3
+
 # ---------------------------------------------------------------------------
 # Drawing helpers (um)
 # ---------------------------------------------------------------------------
@@ -741,7 +748,7 @@ set ring_x2 [expr {$px + $rx2}]
 set ring_y1 [expr {$ry1}]
 set ring_y2 [expr {$ry2}]
 set bus_gap 1.0
-set yoff [expr {$row_top - ($ring_y2 + $nw_in + $nw_width + $pr_gap + 0.17 + $bus_gap + 3.0)}]
+set yoff [expr {$row_top - ($ring_y2 + $nw_in + $nw_width + $pr_gap + 0.17 + $bus_gap + $bus_w)}]
 
 # isolated substrate of the switch body
 rect isosub [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.0}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
@@ -784,18 +791,18 @@ rect m1 [expr {$strip_x - 0.2}] $gt [expr {$strip_x + 0.2}] [expr {$gt + 0.6}]
 # drains up to the AC bus, sources down to the PGND bus, on metal2 straps
 set col_y [expr {$pw / 2.0 - 0.1}]
 set ac_y1 [expr {$o2y + $bus_gap}]
-set ac_y2 [expr {$ac_y1 + 3.0}]
+set ac_y2 [expr {$ac_y1 + $bus_w}]
 set pg_y2 [expr {$o1y - $bus_gap}]
-set pg_y1 [expr {$pg_y2 - 3.0}]
+set pg_y1 [expr {$pg_y2 - $bus_w}]
 for {set i 0} {$i <= $power_fingers} {incr i} {
     set cx [expr {$px + ($i - $power_fingers / 2.0) * $dx}]
     rect m1 [expr {$cx - 0.16}] [expr {-$col_y}] [expr {$cx + 0.16}] $col_y
     rect via1 [expr {$cx - 0.13}] [expr {-$col_y + 0.03}] [expr {$cx + 0.13}] [expr {$col_y - 0.03}]
     if {$i % 2} {
-        rect m2 [expr {$cx - 0.2}] [expr {-$col_y}] [expr {$cx + 0.2}] $ac_y2
+        rect m2 [expr {$cx - $strap_half}] [expr {-$col_y}] [expr {$cx + $strap_half}] $ac_y2
         rect via2 [expr {$cx - 0.14}] [expr {$ac_y1 + 0.2}] [expr {$cx + 0.14}] [expr {$ac_y2 - 0.2}]
     } else {
-        rect m2 [expr {$cx - 0.2}] $pg_y1 [expr {$cx + 0.2}] $col_y
+        rect m2 [expr {$cx - $strap_half}] $pg_y1 [expr {$cx + $strap_half}] $col_y
         rect via2 [expr {$cx - 0.14}] [expr {$pg_y1 + 0.2}] [expr {$cx + 0.14}] [expr {$pg_y2 - 0.2}]
         # body ring to the source strap where they cross
         rect via1 [expr {$cx - 0.13}] [expr {$ring_y1 - 0.13}] [expr {$cx + 0.13}] [expr {$ring_y1 + 0.13}]
@@ -807,6 +814,8 @@ set bus_x2 [expr {$px + $power_fingers / 2.0 * $dx + 0.4}]
 rect m3 $bus_x1 $ac_y1 $bus_x2 $ac_y2
 rect m3 $bus_x1 $pg_y1 $bus_x2 $pg_y2
 pin AC [expr {$bus_x1 + 0.3}] [expr {$ac_y2 - 0.3}] m3
+set ac_bus [list $bus_x1 $ac_y1 $bus_x2 $ac_y2]
+set pg_bus [list $bus_x1 $pg_y1 $bus_x2 $pg_y2]
 set cell_x2 [expr {$o2x + 1.0}]
 
 load half_core
@@ -1014,11 +1023,13 @@ set ports {AC PGND GATE ON_BY0 ON_BY1 ON_BY2 OFF_BY0 OFF_BY1 OFF_BY2 SHORT_ON
            SHORT_OFF LOCKB EN VBP PD VCTL GND}
 set index 1
 foreach net $ports {
-    if {$net eq "PGND"} {
-        set y1 [expr {$pg_y1 + $power_yoff}]
-        set y2 [expr {$pg_y2 + $power_yoff}]
-        rect m3 $bus_x1 $y1 [expr {$bus_x1 + 1.0}] $y2
-        box values [q $bus_x1]um [q $y1]um [q [expr {$bus_x1 + 1.0}]]um [q $y2]um
+    if {$net in {AC PGND}} {
+        # the switch's current leaves on its own bus, not on a channel track
+        lassign [expr {$net eq "AC" ? $ac_bus : $pg_bus}] x1 y1 x2 y2
+        set y1 [expr {$y1 + $power_yoff}]
+        set y2 [expr {$y2 + $power_yoff}]
+        rect m3 $x1 $y1 $x2 $y2
+        box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     } else {
         lassign [dict get $span $net] a b
         set ty [expr {$channel_y + [dict get $track $net] * $pitch}]

@@ -1078,6 +1078,42 @@ are from schematic simulations of the block bench named, at tt unless stated.
    the sampling instant at the on edge, and no row judges the agreement;
    the model bench, which fits the delays per corner, is the place for it.
 
+7.16 Switch current through a channel track
+   The half core's AC port label sat at the far end of a 0.34 um metal3
+   channel track, which joined the switch's 3 um drain bus through one
+   via2 and a 0.14 um metal2 stub. Wired at the label, the switch's
+   current would have passed that stub and about 40 Ohm of track, which a
+   capacitance-only extraction cannot show. Both AC and PGND are now
+   labelled on the switch's own buses. The buses are 6 um of metal3 and
+   the 23 drain and 24 source straps 0.6 um of metal2, sized for about
+   8 mA rms per switch (17 mA peak and 4.5 mA rms at tt, 3.0 V peak, from
+   the input current of the typical rect run) at 1.5 mA/um on metal3 and
+   0.65 mA/um on metal2. The kit states no electromigration limit, so
+   these are estimates for its aluminium layers.
+
+   The series resistance of each path, from Magic's sheet and contact
+   values, is about 0.5 Ohm through the 23 drain columns in parallel
+   (per column 7.4 Ohm of diffusion contacts, 1.3 Ohm of metal1 column,
+   2.6 Ohm of metal2 strap and 0.3 Ohm of via2) and 0.1 Ohm along the bus,
+   so about 0.6 Ohm for AC and the same for PGND against the switch's
+   7 Ohm. Part of the contact resistance is already in the device model
+   through its source and drain squares. The extraction carries no
+   resistance, so none of this is in the rect runs.
+
+7.17 Input pair in one dimension
+   The input pair was drawn INN, INP, INN in three isolated p-wells, so
+   MN1 stood at the well edges and MN2 inside, and the wells loaded the
+   deep n-well unequally (30 and 18 fF). The pair is now a cross-quad of
+   four equal wells in one deep n-well, MN1 upper left and lower right and
+   MN2 upper right and lower left, each well holding half a device between
+   two dummies with its body at its own source. The lower row's stubs rise
+   through the upper row, so the upper row sits a quarter of a finger pitch
+   (0.57 um at L 2 um) to the right of the lower one. The first try shifted
+   the lower row instead, which put the lower well's body stub on the upper
+   well's first source column and shorted INN to INP (LVS found one p-well
+   net for the four wells). A rail under the upper row would cross the
+   lower row's stubs, so the upper row's sources rise one by one.
+
 8. Calibration logic
 ====================
 

@@ -1114,6 +1114,73 @@ are from schematic simulations of the block bench named, at tt unless stated.
    net for the four wells). A rail under the upper row would cross the
    lower row's stubs, so the upper row's sources rise one by one.
 
+7.18 Off ladder's junctions beside the comparator's bias
+   The off ladder stood at the left end of the row, next to the
+   comparator's static bias, inside its own n-well ring 2 um wide (7.11).
+   MB0 and MSHORT have drains and sources on AC, and every other switch
+   junction of that ladder sits within tens of millivolts of AC, so all of
+   them inject electrons into the substrate when AC falls a diode drop
+   below ground in the passive start or in power-down with the coil
+   driving. A ring that narrow next to the bias collects only part of them.
+
+   The off ladder now stands between the driver and the switch, drawn from
+   its top end, so that MSHORT and the fixed part's INP unit face the
+   comparator and MB0 faces the switch. The switch's n-well ring at VCTL and
+   its outer p+ ring at GND were widened into one pair of rings round the
+   ladder and the switch together, with the ladder's bodies on GND outside
+   the switch's isolated PGND region and the gate strip between the two.
+   Taps of both rings sit at each end. The ladder is taller than the
+   switch, so the rings' top side runs above the AC bus. The static bias is
+   now next to the on ladder, whose junctions are on INN and GND, and the
+   nearest junction on AC is about 190 um away.
+
+   GATE's channel track now crosses the ladder, and AC's track from CN to
+   the switch moved next to INN's track, which raised INN to AC from
+   0.4 fF to 7.0 fF in the first cut. The channel keeps three free tracks
+   between INN and AC, two between GATE and INP and one between GATE and
+   any node of the off ladder. The table below gives the capacitances that
+   these moves change, each the sum of the extracted capacitors between
+   the nets named (merged extraction of the half, before and after).
+
+   ===================  ========  ========
+   capacitance, fF      before    after
+   ===================  ========  ========
+   INP, total           119.4     110.1
+   INP to VCTL          58.6      69.5
+   INP to AC            18.7      4.3
+   INP to INN           17.3      11.0
+   INP to GATE          0         1.3
+   INN, total           104.3     104.4
+   INN to AC            0.4       1.9
+   GATE, total          88.7      100.0
+   ===================  ========  ========
+
+   INP lost 9.3 fF, most of it the 14 fF to AC that its old track beside
+   AC's carried, partly offset by its new neighbour, the VCTL track. The
+   half_core bench, extracted half, gave the turn-on after the first fall
+   at on code 4 as below. The bench gave no delay with the on ladder
+   shorted before or after, since the gate stayed low after the second
+   fall at every corner, so row turn_on_reach was not measured. The
+   schematic gives 5.78 ns and no shorted delay at tt in the same bench,
+   so both come from the comparator with the 68/2 um pair (7.17) and not
+   from the layout.
+
+   ===================  ========  ========
+   turn-on, ns          before    after
+   ===================  ========  ========
+   tt                   6.04      5.89
+   ss_cold              5.51      5.39
+   ff_hot               7.11      6.93
+   ===================  ========  ========
+
+   DRC and LVS pass (half_core configuration, drc and lvs only), and the
+   planted open drain finger of the switch still fails LVS. The pdown bench
+   at ff_hot on the extracted half gave pd_current_coil_driving at
+   -0.72 uA before and -0.70 uA after, with AC down to -0.70 V. The
+   extraction holds no substrate, so no run shows the injection itself or
+   its collection. The trims were not set again, nor were the rect or
+   codescan benches run.
+
 8. Calibration logic
 ====================
 

@@ -1101,18 +1101,24 @@ are from schematic simulations of the block bench named, at tt unless stated.
    resistance, so none of this is in the rect runs.
 
 7.17 Input pair in one dimension
-   The input pair was drawn INN, INP, INN in three isolated p-wells, so
-   MN1 stood at the well edges and MN2 inside, and the wells loaded the
-   deep n-well unequally (30 and 18 fF). The pair is now a cross-quad of
-   four equal wells in one deep n-well, MN1 upper left and lower right and
-   MN2 upper right and lower left, each well holding half a device between
-   two dummies with its body at its own source. The lower row's stubs rise
-   through the upper row, so the upper row sits a quarter of a finger pitch
-   (0.57 um at L 2 um) to the right of the lower one. The first try shifted
-   the lower row instead, which put the lower well's body stub on the upper
-   well's first source column and shorted INN to INP (LVS found one p-well
-   net for the four wells). A rail under the upper row would cross the
-   lower row's stubs, so the upper row's sources rise one by one.
+   The input pair is drawn INN, INP, INN in three isolated p-wells, so MN1
+   stands at the well edges and MN2 inside, and the wells load the deep
+   n-well unequally (30 and 18 fF). A cross-quad of four equal wells in one
+   deep n-well (MN1 upper left and lower right, MN2 upper right and lower
+   left, each well half a device between two dummies with its body at its
+   own source) was drawn with the pair at W 68 um and L 2 um, the sizing of
+   the change to the plan for matching. The lower row's stubs rise through
+   the upper row, so the upper row sat a quarter of a finger pitch (0.57 um)
+   to the right of the lower one. Its first try shifted the lower row
+   instead, which put the lower well's body stub on the upper well's first
+   source column and shorted INN to INP (LVS found one p-well net for the
+   four wells); the second passed DRC and LVS. The comparator at 68/2 does
+   not switch on the drain ramp (2.11, attempt 5), so the pair stays at
+   W 34 um and L 1 um, and at that pitch (1.29 um) a passing stub comes
+   within 0.12 um of the upper row's via pads, under the 0.14 um metal2
+   spacing. The cross-quad is not drawn. It needs either a finger pitch of
+   about 1.6 um or more or the lower row's nets taken out below the quad and
+   up beside it.
 
 7.18 Off ladder's junctions beside the comparator's bias
    The off ladder stood at the left end of the row, next to the

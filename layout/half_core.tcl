@@ -77,11 +77,11 @@ set driver_devices {
 set local_nets {c_Y c_Z c_VP CMP d_NAND c_K c_G d_STAGE1 d_STAGE2 d_STACK1 d_STACK2}
 set fast_nets  {c_VP c_Y c_Z CMP d_NAND}
 
-# Input pair (MN1 and MN2): each W split into equal fingers, half of them in
-# each of a device's two wells. pair_fingers must be a multiple of four.
-set pair_w       68
-set pair_l       2
-set pair_fingers 8
+# Input pair (MN1 and MN2): each W split into equal fingers. MN1 sits in two
+# INN wells at the sides, MN2 in the INP well in the middle.
+set pair_w       34
+set pair_l       1
+set pair_fingers 4
 
 # Offset ladders: res_high_po units, a fixed part of its own length in one
 # row, then the 4R, 2R and 1R segments bypassed by BY2, BY1 and BY0 in a
@@ -593,6 +593,7 @@ set nw_width       2.0
 set pr_gap         1.2
 set well_margin    1.8
 set well_gap       2.4
+set dnw_y          7.0
 set mirror_overlap 0.3
 
 # static comparator bias
@@ -623,64 +624,53 @@ set x [expr {$cap_x + $cx2 + 2.2 + 2.0}]
 # K and G devices
 set x [mos_rings [prefixed c $comparator_gate] $x]
 
-# Input pair: a cross-quad of four equal isolated p-wells in one deep n-well,
-# whose n-well ring reaches 0.55 um beyond it. MN1 (INN) sits upper left and
-# lower right, MN2 (INP) upper right and lower left, each well holding half a
-# device between two dummies, with its body at its own source. The upper row
-# lines up with the rest of the row.
-set unit_w  [expr {double($pair_w) / $pair_fingers}]
-set well_fingers [expr {$pair_fingers / 2}]
-
-# Every stub of the lower row rises through the upper row, so the upper row
-# sits a quarter of a finger pitch to the right of the lower one, where each
-# stub of the lower row passes 0.57 um or more from every column, gate pin
-# and body pin of the upper row. The lower row's sources drop to a rail at
-# its bottom; the upper row's rise, as a rail there would cross the lower
-# row's stubs.
-set pair_shift [expr {round(($pair_l + 0.29) * 25.0) / 100.0}]
-proc pair_well {name source drain left y} {
-    global unit_w pair_l well_fingers
-    set columns [list $source $source]
-    set gates [list $source]
-    for {set i 0} {$i < $well_fingers} {incr i} {
-        lappend columns [expr {$i % 2 ? $source : $drain}]
-        lappend gates c_G
-    }
-    lappend columns $source
-    lappend gates $source
-    set rail [expr {$y < 0 ? $source : ""}]
-    return [mos_strip $name n $unit_w $pair_l $columns $gates [lrepeat [llength $gates] t] $source $left $y $rail]
-}
-
-# row pitch: the ring's height and the same spacing as between the columns
-set probe [devcell pair_probe sky130_fd_pr__nfet_g5v0d10v5 [list w $unit_w l $pair_l \
-    nf [expr {$well_fingers + 2}] guard 1 topc 1 botc 1]]
-lassign $probe px1 py1 px2 py2
-set ring_pitch [expr {$py2 - $py1 + 2 * 0.6 + $well_gap}]
-set lower_y    [expr {-$ring_pitch}]
-set hwall_y    [expr {$py1 - 0.6 - $well_gap / 2.0}]
-
+# input pair: INN | INP | INN wells in one deep n-well, whose n-well ring
+# reaches 0.55 um beyond it
 set dnw_x1 [expr {$x - $ring_gap + $gap}]
 set x [expr {$dnw_x1 + $well_margin}]
-set left_x $x
-set x [pair_well pair_inn_upper INN c_G [expr {$left_x + $pair_shift}] 0]
-pair_well pair_inp_lower INP c_VP $left_x $lower_y
-set wall_x [expr {$x - $gap + $well_gap / 2.0}]
-set x [expr {$x - $gap + $well_gap}]
-set right_x $x
-set x [pair_well pair_inp_upper INP c_VP $x 0]
-pair_well pair_inn_lower INN c_G [expr {$right_x - $pair_shift}] $lower_y
-set dnw_x2 [expr {$x - $gap + $well_margin}]
+set unit_w [expr {double($pair_w) / $pair_fingers}]
+set half [expr {$pair_fingers / 2}]
+set walls {}
 
-# deep n-well, the vertical wall in two parts so that each lower well keeps
-# the upper wells' distance to it, and the horizontal wall between the rows
-set dnw_y1 [expr {$lower_y + $py1 - 0.6 - $well_margin}]
-set dnw_y2 [expr {$py2 + 0.6 + $well_margin}]
-deep_well $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2 {}
-rect nwell [expr {$wall_x - 0.8}] [expr {$hwall_y - 0.8}] [expr {$wall_x + 0.8}] [expr {$dnw_y2 + 0.55}]
-rect nwell [expr {$wall_x - $pair_shift - 0.8}] [expr {$dnw_y1 - 0.55}] \
-    [expr {$wall_x - $pair_shift + 0.8}] [expr {$hwall_y + 0.8}]
-rect nwell [expr {$dnw_x1 - 0.55}] [expr {$hwall_y - 0.8}] [expr {$dnw_x2 + 0.55}] [expr {$hwall_y + 0.8}]
+# Halves must be even so that every well ends on a source column. The
+# source columns drop to a rail over the ring's lower side, so that VP and G
+# rise between no input stubs.
+proc pair_side {name left} {
+    global unit_w pair_l half
+    set columns {INN INN}
+    set gates {INN}
+    for {set i 0} {$i < $half} {incr i} {
+        lappend columns [expr {$i % 2 ? "INN" : "c_G"}]
+        lappend gates c_G
+    }
+    lappend columns INN
+    lappend gates INN
+    return [mos_strip $name n $unit_w $pair_l $columns $gates [lrepeat [llength $gates] t] INN $left 0 INN]
+}
+
+set x [pair_side pair_inn_left $x]
+lappend walls [expr {$x - $gap + $well_gap / 2.0}]
+set x [expr {$x - $gap + $well_gap}]
+
+# middle well: dummy, MN2, dummy
+set columns {INP INP}
+set gates {INP}
+set sides {t}
+for {set i 0} {$i < $pair_fingers} {incr i} {
+    lappend columns [expr {$i % 2 ? "INP" : "c_VP"}]
+    lappend gates c_G
+    lappend sides t
+}
+lappend columns INP
+lappend gates INP
+lappend sides t
+set x [mos_strip pair_inp n $unit_w $pair_l $columns $gates $sides INP $x 0 INP]
+lappend walls [expr {$x - $gap + $well_gap / 2.0}]
+set x [expr {$x - $gap + $well_gap}]
+
+set x [pair_side pair_inn_right $x]
+set dnw_x2 [expr {$x - $gap + $well_margin}]
+deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y $walls
 
 # The VP mirror's n-well (VCTL) joins the deep n-well's ring (VCTL), which
 # avoids the 4.5 um from deep n-well to a separate n-well and shortens VP.

@@ -28,7 +28,7 @@ C {lab_pin.sym} 80 0 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 120 -30 2 0 {name=l3 lab=VCTL}
 C {lab_pin.sym} 120 0 2 0 {name=l4 lab=VCTL}
 T {unit source, 10 uA reference branch} 150 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1 W=68 L=2 nf=8 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=MN1 W=34 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l6 lab=G}
 C {lab_pin.sym} 540 30 2 0 {name=l7 lab=INN}
 C {lab_pin.sym} 540 0 2 0 {name=l8 lab=INN}
 T {34 um2: 2 mV pair sigma, body at source} 570 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 0 0 0 {name=MN2 W=68 L=2 nf=8 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 0 0 0 {name=MN2 W=34 L=1 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

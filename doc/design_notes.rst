@@ -1176,6 +1176,115 @@ are from schematic simulations of the block bench named, at tt unless stated.
    the sampling instant at the on edge, and no row judges the agreement;
    the model bench, which fits the delays per corner, is the place for it.
 
+7.16 Switch current through a channel track
+   The half core's AC port label sat at the far end of a 0.34 um metal3
+   channel track, which joined the switch's 3 um drain bus through one
+   via2 and a 0.14 um metal2 stub. Wired at the label, the switch's
+   current would have passed that stub and about 40 Ohm of track, which a
+   capacitance-only extraction cannot show. Both AC and PGND are now
+   labelled on the switch's own buses. The buses are 6 um of metal3 and
+   the 23 drain and 24 source straps 0.6 um of metal2, sized for about
+   8 mA rms per switch (17 mA peak and 4.5 mA rms at tt, 3.0 V peak, from
+   the input current of the typical rect run) at 1.5 mA/um on metal3 and
+   0.65 mA/um on metal2. The kit states no electromigration limit, so
+   these are estimates for its aluminium layers.
+
+   The series resistance of each path, from Magic's sheet and contact
+   values, is about 0.5 Ohm through the 23 drain columns in parallel
+   (per column 7.4 Ohm of diffusion contacts, 1.3 Ohm of metal1 column,
+   2.6 Ohm of metal2 strap and 0.3 Ohm of via2) and 0.1 Ohm along the bus,
+   so about 0.6 Ohm for AC and the same for PGND against the switch's
+   7 Ohm. Part of the contact resistance is already in the device model
+   through its source and drain squares. The extraction carries no
+   resistance, so none of this is in the rect runs.
+
+7.17 Input pair in one dimension
+   The input pair is drawn INN, INP, INN in three isolated p-wells, so MN1
+   stands at the well edges and MN2 inside, and the wells load the deep
+   n-well unequally (30 and 18 fF). A cross-quad of four equal wells in one
+   deep n-well (MN1 upper left and lower right, MN2 upper right and lower
+   left, each well half a device between two dummies with its body at its
+   own source) was drawn with the pair at W 68 um and L 2 um, the sizing of
+   the change to the plan for matching. The lower row's stubs rise through
+   the upper row, so the upper row sat a quarter of a finger pitch (0.57 um)
+   to the right of the lower one. Its first try shifted the lower row
+   instead, which put the lower well's body stub on the upper well's first
+   source column and shorted INN to INP (LVS found one p-well net for the
+   four wells); the second passed DRC and LVS. The comparator at 68/2 does
+   not switch on the drain ramp (2.11, attempt 5), so the pair stays at
+   W 34 um and L 1 um, and at that pitch (1.29 um) a passing stub comes
+   within 0.12 um of the upper row's via pads, under the 0.14 um metal2
+   spacing. The cross-quad is not drawn. It needs either a finger pitch of
+   about 1.6 um or more or the lower row's nets taken out below the quad and
+   up beside it.
+
+7.18 Off ladder's junctions beside the comparator's bias
+   The off ladder stood at the left end of the row, next to the
+   comparator's static bias, inside its own n-well ring 2 um wide (7.11).
+   MB0 and MSHORT have drains and sources on AC, and every other switch
+   junction of that ladder sits within tens of millivolts of AC, so all of
+   them inject electrons into the substrate when AC falls a diode drop
+   below ground in the passive start or in power-down with the coil
+   driving. A ring that narrow next to the bias collects only part of them.
+
+   The off ladder now stands between the driver and the switch, drawn from
+   its top end, so that MSHORT and the fixed part's INP unit face the
+   comparator and MB0 faces the switch. The switch's n-well ring at VCTL and
+   its outer p+ ring at GND were widened into one pair of rings round the
+   ladder and the switch together, with the ladder's bodies on GND outside
+   the switch's isolated PGND region and the gate strip between the two.
+   Taps of both rings sit at each end. The ladder is taller than the
+   switch, so the rings' top side runs above the AC bus. The static bias is
+   now next to the on ladder, whose junctions are on INN and GND, and the
+   nearest junction on AC is about 190 um away.
+
+   GATE's channel track now crosses the ladder, and AC's track from CN to
+   the switch moved next to INN's track, which raised INN to AC from
+   0.4 fF to 7.0 fF in the first cut. The channel keeps three free tracks
+   between INN and AC, two between GATE and INP and one between GATE and
+   any node of the off ladder. The table below gives the capacitances that
+   these moves change, each the sum of the extracted capacitors between
+   the nets named (merged extraction of the half, before and after).
+
+   ===================  ========  ========
+   capacitance, fF      before    after
+   ===================  ========  ========
+   INP, total           119.4     110.1
+   INP to VCTL          58.6      69.5
+   INP to AC            18.7      4.3
+   INP to INN           17.3      11.0
+   INP to GATE          0         1.3
+   INN, total           104.3     104.4
+   INN to AC            0.4       1.9
+   GATE, total          88.7      100.0
+   ===================  ========  ========
+
+   INP lost 9.3 fF, most of it the 14 fF to AC that its old track beside
+   AC's carried, partly offset by its new neighbour, the VCTL track. The
+   half_core bench, extracted half, gave the turn-on after the first fall
+   at on code 4 as below. The bench gave no delay with the on ladder
+   shorted before or after, since the gate stayed low after the second
+   fall at every corner, so row turn_on_reach was not measured. The
+   schematic gives 5.78 ns and no shorted delay at tt in the same bench,
+   so both come from the comparator with the 68/2 um pair (7.17) and not
+   from the layout.
+
+   ===================  ========  ========
+   turn-on, ns          before    after
+   ===================  ========  ========
+   tt                   6.04      5.89
+   ss_cold              5.51      5.39
+   ff_hot               7.11      6.93
+   ===================  ========  ========
+
+   DRC and LVS pass (half_core configuration, drc and lvs only), and the
+   planted open drain finger of the switch still fails LVS. The pdown bench
+   at ff_hot on the extracted half gave pd_current_coil_driving at
+   -0.72 uA before and -0.70 uA after, with AC down to -0.70 V. The
+   extraction holds no substrate, so no run shows the injection itself or
+   its collection. The trims were not set again, nor were the rect or
+   codescan benches run.
+
 8. Calibration logic
 ====================
 

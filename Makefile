@@ -156,7 +156,7 @@ crossings: netlists
 
 # Every parameter that a row of the rect bench sets is fixed here, so each
 # corner or sample gives exactly one calibrated run at its own input peak.
-RECT_CALIBRATED       := --at cal=1 --at code_on=4 --at code_off=3 --at code_on_b=-1 --at code_off_b=-1 --at busy=-1 --at tstop=6.7u --at rload=1000
+RECT_CALIBRATED       := --at cal=1 --at code_on=4 --at code_off=3 --at code_on_b=-1 --at code_off_b=-1 --at busy=-1 --at tstop=7.0u --at rload=1000
 RECT_CROSSING_CORNERS := $(CROSSING_CORNERS) ss_hot_passive_low_3v6
 RECT_SEED_CORNERS     := ss_hot ss_cold ff_hot
 RECT_SEED_SAMPLES     := 10

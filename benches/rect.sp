@@ -20,11 +20,11 @@
 .param rin0={560*(rload/1000)**0.75}
 
 * The search ends 68 cycles (5.01 us) after the first gate edge near 70 ns.
-* The last code then moves VRECT, which needs about a microsecond to settle
-* within the 0.1% drift check, so the window's eight cycles end at 6.7 us.
+* The last code then moves VRECT, which needs 1.3 us to settle
+* within the 0.1% drift check, so the window's eight cycles end at 7.0 us.
 * Half B's fixed codes take half A's unless code_on_b or code_off_b is set.
 * Fixed-code rows judge gate pulses only and set a shorter run.
-.param tstop=6.7u tmax=400p
+.param tstop=7.0u tmax=400p
 
 * Up to tfine the calibrated run takes ten times the default charge
 * tolerance, which keeps the codes and the search's end and takes about

@@ -1443,6 +1443,15 @@ are from schematic simulations of the block bench named, at tt unless stated.
    to 148 s, beyond the 2 CPU minutes that the design review asks of one
    calibrated rect run at tt. It is open.
 
+8.13 Drift after the search on the redrawn half
+   With the off ladder moved beside the switch (7.18), the calibrated rect
+   run at tt (extracted half) ended on codes 1, 2, 1 and 2 with PCE
+   85.86%, but VRECT drifted by 0.101% across the window that ended at
+   6.7 us, 1.6 us after the search, and the measurement rejected the run.
+   The last step of the search can move a code, and VRECT settles with the
+   load's 1 us and the level loop. The rect bench now stops at 7.0 us,
+   1.9 us after the search.
+
 9. Verilog-A model
 ==================
 

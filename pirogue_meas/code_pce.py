@@ -15,7 +15,7 @@ LABELS = {"code_on_a": "on A", "code_off_a": "off A", "code_on_b": "on B", "code
 
 # Deck parameter that holds each code in a fixed-code run
 PARAMETERS = {"code_on_a": "code_on", "code_off_a": "code_off", "code_on_b": "code_on_b", "code_off_b": "code_off_b"}
-COMMON = ["--samples", "0", "--at", "vpk=3.0", "--at", "tstop=6.7u", "--at", "rload=1000", "--at", "busy=-1"]
+COMMON = ["--samples", "0", "--at", "vpk=3.0", "--at", "tstop=7.0u", "--at", "rload=1000", "--at", "busy=-1"]
 SPAN = 2
 
 

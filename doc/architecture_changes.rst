@@ -86,7 +86,7 @@ until just before VDD rose (powerup bench, extracted half), which fails
 the first power-up case of the design review. The landed circuit keeps
 the beta multiplier, the comparator's first sizing and the ladders of
 section 1 and design notes 7.14, with the off ladder's fixed units at
-L 1.6 um on the redrawn half (design notes 4.13 and 7.19).
+L 1.55 um on the redrawn half (design notes 4.13 and 7.19).
 
 3.1 Offsets needed
 ------------------

@@ -1513,8 +1513,11 @@ are from schematic simulations of the block bench named, at tt unless stated.
    With the off ladder moved beside the switch (7.18) the off code scan
    centred at 6.01 at ss_cold (codescan, off sweep, extracted half),
    0.28 code above its value before the move and just outside the
-   range of row dr4_off_code_range. The fixed part's eight units now have
-   L 1.6 um instead of 1.52 um. The lag-matched falling sample (3.5) ends
+   range of row dr4_off_code_range, while ff_hot centred at 1.41. With the
+   fixed part's eight units at L 1.6 um instead of 1.52 um, ss_cold moved
+   only to 5.95 and ff_hot fell to 0.93, so the units are now L 1.55 um,
+   which leaves the range about 5 codes wide against the scan's spread of
+   4.6 to 5.0 codes between the two corners. The lag-matched falling sample (3.5) ends
    every search on off code 7 at tt, ss_cold and ss_hot and on 3 at
    ff_hot, with no NMOS reverse conduction, so the search and the scan
    disagree by up to four off codes at the slow corners; the calibrated

@@ -90,7 +90,7 @@ set pair_fingers 4
 #   ladder  model                           unit L  fixed L  fixed  top   bottom  body  prefix
 set ladders {
     on      sky130_fd_pr__res_high_po_0p35  9.59    9.59     3      INN   GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  2.0     1.6      8      INP   AC      GND   off
+    off     sky130_fd_pr__res_high_po_1p41  2.0     1.55     8      INP   AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {

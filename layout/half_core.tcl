@@ -21,7 +21,7 @@
 set comparator_bias {
     MPPR    p     0.42   0.5   1        c_RB      c_PDB     VCTL      VCTL   bias_p
     MPPI    p     0.42   0.5   1        c_PDB     PD        VCTL      VCTL   bias_p
-    MPB     p     4      2     1        c_NB      VBP       VCTL      VCTL   bias_p
+    MPB     p     8      4     1        c_NB      VBP       VCTL      VCTL   bias_p
     MPR1    p     4      2     1        c_RA      c_RA      VCTL      VCTL   bias_p
     MPR2    p     4      2     1        c_RB      c_RB      c_RA      VCTL   bias_p
     MNR     n     1      4     1        c_RB      c_NB      GND       GND    bias_n
@@ -35,7 +35,7 @@ set comparator_gate {
     MPKC    p     4      2     1        GND       c_RB      c_K       VCTL   gate_p
     MPK     p     4      2     1        c_K       c_K       VCTL      VCTL   gate_p
     MPG     p     4      2     1        c_G       c_K       VCTL      VCTL   gate_p
-    MP1     p     4      2     1        c_G       VBP       VCTL      VCTL   gate_p
+    MP1     p     8      4     1        c_G       VBP       VCTL      VCTL   gate_p
     MNK     n     1      1     1        c_K       c_NB      GND       GND    gate_n
     MNG     n     1      1     1        c_G       c_NB      GND       GND    gate_n
     MNPG    n     0.42   0.5   1        c_G       PD        GND       GND    gate_n
@@ -83,14 +83,15 @@ set pair_w       34
 set pair_l       1
 set pair_fingers 4
 
-# Offset ladders: res_high_po units, a fixed part of its own length in one
-# row, then the 4R, 2R and 1R segments bypassed by BY2, BY1 and BY0 in a
-# second row, and the mode switch across all. Both ladders keep their
-# bodies on GND, since the off ladder shares the switch's collector rings.
-#   ladder  model                           unit L  fixed L  fixed  top   bottom  body  prefix
+# Offset ladders: res_high_po units, the fixed part in rows of its pieces
+# (length, units, resistors side by side a unit), then the 4R, 2R and 1R
+# segments bypassed by BY2, BY1 and BY0 in one row, and the mode switch
+# across all. Both ladders keep their bodies on GND, since the off ladder
+# shares the switch's collector rings.
+#   ladder  model                           unit L  side by side  fixed pieces from the top   top  bottom  body  prefix
 set ladders {
-    on      sky130_fd_pr__res_high_po_0p35  9.59    9.59     3      INN   GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  2.0     1.52     8      INP   AC      GND   off
+    on      sky130_fd_pr__res_high_po_0p35  9.1     1             {{9.1 3 1} {9.1 1 2}}       INN  GND     GND   on
+    off     sky130_fd_pr__res_high_po_1p41  6.6     2             {{6.6 5 2} {2.2 1 2}}       INP  AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {
@@ -471,9 +472,9 @@ proc mos {name type w l nf drain gate source body left {y 0}} {
 
 # nodes: the chain's nets from the top of the first unit to the bottom of the
 # last. Bottom contacts jog right by half a pitch to rise beside the body.
-proc res_row {name model l nodes body left} {
+proc res_row {name model l nodes body left {parallel 1}} {
     global gap
-    set units [expr {[llength $nodes] - 1}]
+    set units [expr {([llength $nodes] - 1) * $parallel}]
     set nx [expr {$units + 2}]
     set spacing 1.0
     set ring [devcell $name $model [list l $l nx $nx guard 1 hv_guard 1 \
@@ -493,8 +494,9 @@ proc res_row {name model l nodes body left} {
             set top $body
             set bottom $body
         } else {
-            set top [lindex $nodes [expr {$i - 1}]]
-            set bottom [lindex $nodes $i]
+            set unit [expr {($i - 1) / $parallel}]
+            set top [lindex $nodes $unit]
+            set bottom [lindex $nodes [expr {$unit + 1}]]
         }
         pin $top $cx $yt
         set jx [expr {$cx + $dx / 2.0}]
@@ -507,7 +509,7 @@ proc res_row {name model l nodes body left} {
 
 proc ladder_body {which} {
     global ladders
-    foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
+    foreach {key model l parallel fixed top bottom body prefix} $ladders {
         if {$key eq $which} {return $body}
     }
 }
@@ -517,7 +519,7 @@ proc ladder_body {which} {
 # from its top, the comparator input, and ends with MB0 at the bottom.
 proc ladder {which left {reversed 0}} {
     global ladders ladder_switches
-    foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
+    foreach {key model l parallel fixed top bottom body prefix} $ladders {
         if {$key eq $which} break
     }
 
@@ -528,17 +530,35 @@ proc ladder {which left {reversed 0}} {
         }
         lappend segment_nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
     }
-    set fixed_nodes [list $top]
-    for {set i 1} {$i < $fixed} {incr i} {
-        lappend fixed_nodes ${prefix}_F$i
+
+    # fixed part from the top: one row a piece, each piece count units of
+    # its own length, each unit of piece_parallel resistors side by side
+    set pieces {}
+    set node $top
+    set index 0
+    set total 0
+    foreach piece $fixed {lassign $piece piece_l count; incr total $count}
+    foreach piece $fixed {
+        lassign $piece piece_l count piece_parallel
+        set nodes [list $node]
+        for {set i 0} {$i < $count} {incr i} {
+            incr index
+            set node [expr {$index == $total ? "${prefix}_T2" : "${prefix}_F$index"}]
+            lappend nodes $node
+        }
+        lappend pieces [list $piece_l $piece_parallel $nodes]
     }
-    lappend fixed_nodes ${prefix}_T2
 
     set x $left
     if {$reversed} {
         set x [ladder_switch $which MSHORT $prefix $top $bottom $body $x]
-        set x [res_row ${prefix}_RF $model $fixed_l $fixed_nodes $body $x]
-        set x [res_row ${prefix}_R $model $l $segment_nodes $body $x]
+        set n 0
+        foreach piece $pieces {
+            lassign $piece piece_l piece_parallel nodes
+            set x [res_row ${prefix}_RF$n $model $piece_l $nodes $body $x $piece_parallel]
+            incr n
+        }
+        set x [res_row ${prefix}_R $model $l $segment_nodes $body $x $parallel]
         foreach name {MB2 MB1 MB0} {
             set x [ladder_switch $which $name $prefix $top $bottom $body $x]
         }
@@ -547,8 +567,13 @@ proc ladder {which left {reversed 0}} {
     foreach name {MB0 MB1 MB2} {
         set x [ladder_switch $which $name $prefix $top $bottom $body $x]
     }
-    set x [res_row ${prefix}_R $model $l [lreverse $segment_nodes] $body $x]
-    set x [res_row ${prefix}_RF $model $fixed_l [lreverse $fixed_nodes] $body $x]
+    set x [res_row ${prefix}_R $model $l [lreverse $segment_nodes] $body $x $parallel]
+    set n [llength $pieces]
+    foreach piece [lreverse $pieces] {
+        incr n -1
+        lassign $piece piece_l piece_parallel nodes
+        set x [res_row ${prefix}_RF$n $model $piece_l [lreverse $nodes] $body $x $piece_parallel]
+    }
     return [ladder_switch $which MSHORT $prefix $top $bottom $body $x]
 }
 

@@ -66,3 +66,332 @@ settles within about 2 ns after the on ladder is shorted.
 
 In power-down a 0.42 um PMOS ties K to VCTL, which carries the capacitor's
 current from each AC edge while the bias and the clamp are off.
+
+3. Offsets held over process and temperature
+============================================
+
+This section replaces the plan's bias line in section 3, the offset ladder
+and comparator lines of section 3, the last two sentences of the Offsets
+paragraph of section 4, the control power lines of section 5, and the
+ladder values of section 1 above. The sequence, the calibration and the
+power-down behaviour are unchanged.
+
+3.1 Offsets needed
+------------------
+
+The beta multiplier sets I proportional to 1/(mu R^2), so a ladder's I
+times R moves with 1/(mu R). Table 2 gives each unit's resistance and the
+bias current (bias bench, schematic) at the sign-off corners. The
+resistances are from a DC operating point of single units in the corner's
+models (deck of the resistor units alone, not a signoff bench).
+
+.. list-table:: Table 2. Units and bias current by corner
+   :header-rows: 1
+
+   * - Corner
+     - 0p35, L 9.59 um
+     - 0p35, L 40 um
+     - 1p41, L 2.0 um
+     - 1p41, L 20 um
+     - Bias current
+   * - tt
+     - 10.50 kOhm
+     - 40.76 kOhm
+     - 739 Ohm
+     - 4.88 kOhm
+     - 10.27 uA
+   * - ss_cold
+     - 11.43 kOhm
+     - 44.32 kOhm
+     - 824 Ohm
+     - 5.45 kOhm
+     - 7.88 uA
+   * - ss_hot
+     - 11.93 kOhm
+     - 46.37 kOhm
+     - 851 Ohm
+     - 5.69 kOhm
+     - 10.30 uA
+   * - ff_hot
+     - 9.57 kOhm
+     - 37.15 kOhm
+     - 654 Ohm
+     - 4.33 kOhm
+     - 15.49 uA
+
+The code scan's centres (extracted half, rect loop) then convert to volts
+as below, with the ladder current taken equal to the bias current. The on
+ladder is 31.5 kOhm fixed plus 10.5 kOhm a code, and the off ladder
+5.0 kOhm fixed plus 740 Ohm a code, both at tt.
+
+.. list-table:: Table 3. Offsets at the scan's centres
+   :header-rows: 1
+
+   * - Corner
+     - On centre
+     - On offset
+     - Off centre
+     - Off offset
+   * - tt
+     - not scanned
+     -
+     - 2.96
+     - 74 mV
+   * - ss_cold
+     - 5.10
+     - 730 mV
+     - 5.73
+     - 81 mV
+   * - ff_hot
+     - 1.35
+     - 645 mV
+     - 1.25
+     - 81 mV
+
+The turn-off offset that the loop needs is the same within 7 mV at the
+three corners, and the turn-on offset within 85 mV. Both move far less
+than I times R does, which is why the codes run to the ends of the range.
+
+The on offset at the corners without a scan comes from the half_core
+bench (extracted half, fixed 10 uA bias stand-in, drain slope from the
+corner's input peak), whose turn-on at codes 0, 4 and 7 is interpolated to
+zero. Table 4 gives it, with the delay with the ladder shorted.
+
+.. list-table:: Table 4. On offset from the half_core bench at 10 uA
+   :header-rows: 1
+
+   * - Corner
+     - Delay, ladder shorted
+     - Centring code
+     - On offset
+   * - tt
+     - 2.25 ns
+     - 3.60
+     - 693 mV
+   * - ss_cold
+     - 2.40 ns
+     - 3.41
+     - 733 mV
+   * - ss_hot
+     - 2.77 ns
+     - 4.83
+     - 934 mV
+   * - ff_hot
+     - 2.26 ns
+     - 5.65
+     - 827 mV
+   * - ss_cold_3v6
+     - 1.82 ns
+     - 2.66
+     - 647 mV
+   * - ff_hot_2v8
+     - 2.48 ns
+     - 5.73
+     - 835 mV
+
+At ss_cold the bench and the scan agree (733 and 730 mV). At ff_hot the
+bench needs 827 mV at 10 uA. With 15 uA in the bench (faster comparator,
+larger drop) the same interpolation gives about 770 mV, still 120 mV
+above the scan. The difference is not yet explained, so the ranges below
+are set to cover both.
+
+The delay with the ladder shorted rises steeply below 10 uA and little
+above it. Table 5 gives it from the same bench with the stand-in current
+moved.
+
+.. list-table:: Table 5. Comparator and driver delay against branch current
+   :header-rows: 1
+
+   * - Corner
+     - 6 uA
+     - 10 uA
+     - 15 uA
+   * - ss_cold
+     - 3.23 ns
+     - 2.40 ns
+     - 2.34 ns
+   * - ff_hot
+     - 3.61 ns
+     - 2.26 ns
+     - 1.99 ns
+
+3.2 Choice of reference
+-----------------------
+
+The needed offset follows neither VCTL nor a threshold. From ss_cold to
+ss_cold_3v6 the input peak rises by 29% and the on offset falls by 12%,
+because the steeper drain is outweighed by the shorter delay at the higher
+VCTL. A threshold-referenced current would give the most offset at
+ss_cold, where the scan needs less than at ss_hot. A reference whose
+voltage holds over process, temperature and supply therefore leaves the
+smallest spread, for both trims.
+
+The branch current is set by a current-mode bandgap reference, in which
+a vertical PNP pair (sky130_fd_pr__pnp_05v5, ratio 1 to 8) and a
+transistor amplifier force V_BE and delta V_BE across resistors built
+from the on ladder's own unit. The branch current is then
+I = V_REF / R_ref, with V_REF about 0.40 V across a string of four units,
+so every ladder's drop is V_REF times a ratio of identical units. The PNP's
+V_BE spread and the unit matching are the only process terms left. The
+reference works from VCTL of 1.9 V (V_BE of 0.75 V at 0 C plus a PMOS
+source of 0.4 V and a cascode-free mirror of 0.5 V). It keeps the present
+start-up (a bounded current into the mirror gate, switched off by a sensor
+on the core current) and the PD gating of every branch, and BIAS_OK still
+copies VBP and rises at half the final current. The amplifier must be
+shown stable, and start-up from the ramp and from release within 1 us.
+
+With the unit's resistance moving by +8.8%, +13.6% and -8.9% at ss_cold,
+ss_hot and ff_hot, the branch current moves by the inverse (Table 6), so
+the slow corners also run faster than with the beta multiplier.
+
+3.3 Ladders
+-----------
+
+The on unit is res_high_po_0p35 of L 9.1 um (10.0 kOhm at tt), of which
+the head is under 10%. The fixed part is four units and one pair of units
+in parallel (45 kOhm), and the code segments are 1, 2 and 4 units
+(10 kOhm a code). The reference string is four of the same units. At
+10 uA the offset is 450 mV plus 100 mV a code at every corner.
+
+The off unit is two res_high_po_1p41 of L 6.6 um in parallel (900 Ohm,
+head 15%), the fixed part 4.65 kOhm in five such units and one of a
+third of the length, and the code segments 1, 2 and 4 units. At 10 uA the
+offset is 46.5 mV plus 9.0 mV a code. The 1p41 and 0p35 bodies share the
+sheet and its temperature coefficient, so the off drop moves against the
+reference by only +2.5% at ss, -2.5% at ff_hot (Table 2), about 2 mV.
+
+The centring codes that follow are given in Table 6. Where the scan and
+the bench differ, both are shown. The mismatch allowance is three sigma of
+the trip spread in 3.4.
+
+.. list-table:: Table 6. Centring codes with the new ladders
+   :header-rows: 1
+
+   * - Corner
+     - Branch current
+     - On offset needed
+     - On code
+     - Off offset needed
+     - Off code
+   * - tt
+     - 10.0 uA
+     - 693 mV
+     - 2.4
+     - 74 mV
+     - 3.1
+   * - ss_cold
+     - 9.2 uA
+     - 665 to 733 mV
+     - 2.2 to 2.8
+     - 81 mV
+     - 3.8
+   * - ss_hot
+     - 8.8 uA
+     - 934 to 970 mV
+     - 4.8 to 5.2
+     - 81 mV (assumed as ss_cold)
+     - 3.8
+   * - ff_hot
+     - 11.0 uA
+     - 713 to 827 mV
+     - 2.6 to 3.8
+     - 81 mV
+     - 3.8
+   * - ss_cold_3v6
+     - 9.2 uA
+     - 647 mV
+     - 2.0
+     - not scanned
+     -
+   * - ff_hot_2v8
+     - 11.0 uA
+     - 835 mV
+     - 3.9
+     - not scanned
+     -
+
+The on codes lie within 2.0 to 5.2. Three sigma of a 5 mV on-trip spread
+is 0.15 code. The off codes lie within 3.1 to 3.8, and three sigma of a
+3 mV off-trip spread is 1.0 code, which leaves 2.1 to 4.8. The on offsets
+at ss_cold and ff_hot were moved from the scan by the delay change of
+Table 5 at the new current (about -0.28 ns times 0.24 V/ns and +0.22 ns
+times 0.31 V/ns). The ss_hot on offset and every off offset away from the
+scanned corners are estimates to be confirmed by the code scan.
+
+3.4 Comparator matching
+-----------------------
+
+The off trim's room rests on the trip spread falling from 12.7 mV to
+3 mV. The input pair goes to W 68 um and L 2 um (four times the area, 0.9
+mV), the bias unit of MP1 and MPB to W 8 um and L 4 um, and the VP mirror
+(MPD, MPM1, MPM2) to W 4 um and L 1 um, four times its area (about 2.7 mV
+for MPD against 8.3 mV). The sinks MNB, MNS1 and MNS2 go to 2/2, as in
+the third attempt of the design notes. The mirror's pole then falls by
+about 2.5 times, so the neutraliser and the Y-node sinks, which carry no
+signal, move to a quarter of the branch current (below) to free current
+for the VP node, which keeps 10 uA. The expected spread is about 3.3 mV by
+the per-device table of the design notes scaled to these areas. This is
+the figure that the comparator_offset bench must confirm before the
+ladders are drawn.
+
+3.5 Control power
+-----------------
+
+The budget below is at tt, 3.0 V peak and VCTL of 2.61 V, after
+calibration, with the sign detectors and sample delays powered down
+between searches. Static currents are counted from the schematic's
+branches. The driver line is the measured half-core power less the
+comparator's static power, and is an estimate.
+
+.. list-table:: Table 7. Control power by block at tt
+   :header-rows: 1
+
+   * - Block
+     - Now
+     - New
+     - Change
+   * - comparator, each
+     - 0.19 mW (7.25 branch units)
+     - 0.14 mW (5.4 units)
+     - neutraliser, clamp and NB at a quarter unit
+   * - driver and ladders, each
+     - 0.14 mW
+     - 0.10 mW
+     - last stage split, break before make
+   * - sequencer, each
+     - 0.06 mW
+     - 0.06 mW
+     - unchanged
+   * - sign detector and sample delay, each
+     - 0.09 mW
+     - 0
+     - powered down after a search
+   * - bias and reference
+     - 0.09 mW
+     - 0.05 mW
+     - 2.5 uA a core branch, one VBP copy a half
+   * - shifters
+     - under 0.01 mW
+     - under 0.01 mW
+     - unchanged
+   * - total
+     - 1.04 mW
+     - 0.61 mW
+     -
+
+At the other corners the static part scales with the branch current of
+Table 6 and with VCTL, so it is about 0.50 mW at ss_cold, 0.49 mW at
+ss_hot and 0.81 mW at ff_hot. The total at tt misses the 0.6 mW target
+by 0.01 mW on these counts. Taking the branch current to 9 uA at tt would
+close it at the cost of about 0.1 ns of delay (Table 5), which the on
+range of Table 6 still covers.
+
+3.6 Checks
+----------
+
+The change needs the following before it is drawn: the reference bench at
+the four corners and the six crossings (current, start-up from the ramp,
+release, BIAS_OK, power-down current and amplifier phase margin), the
+comparator_offset bench over 30 seeds with the new sizes, the half_core
+bench at the new current with the new ladders at every corner and
+crossing, and the code scan at tt, ss_cold, ss_hot and ff_hot.

@@ -376,15 +376,18 @@ comparator's static power, and is an estimate.
      - unchanged
    * - total
      - 1.04 mW
-     - 0.61 mW
+     - 0.66 mW
      -
 
-At the other corners the static part scales with the branch current of
-Table 6 and with VCTL, so it is about 0.50 mW at ss_cold, 0.49 mW at
-ss_hot and 0.81 mW at ff_hot. The total at tt misses the 0.6 mW target
-by 0.01 mW on these counts. Taking the branch current to 9 uA at tt would
-close it at the cost of about 0.1 ns of delay (Table 5), which the on
-range of Table 6 still covers.
+At the other corners the static part (comparators and bias) scales with
+the branch current of Table 6 and with VCTL, and the switched part
+(drivers and sequencers) with the square of VCTL. That gives about
+0.56 mW at ss_cold, 0.55 mW at ss_hot and 0.90 mW at ff_hot. The total
+at tt misses the 0.6 mW target by 0.06 mW on these counts. A branch
+current of 8 uA at tt would close it, but adds about 0.4 ns of delay at
+the slow corners (Table 5), about one on code, which would push ss_hot
+past 5.5 unless the on ladder's fixed part drops by one unit. That trade
+is left open until the half_core bench gives the delay at the new sizes.
 
 3.6 Checks
 ----------

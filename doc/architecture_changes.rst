@@ -398,3 +398,38 @@ release, BIAS_OK, power-down current and amplifier phase margin), the
 comparator_offset bench over 30 seeds with the new sizes, the half_core
 bench at the new current with the new ladders at every corner and
 crossing, and the code scan at tt, ss_cold, ss_hot and ff_hot.
+
+4. Calibration of each half, and the sign path between searches
+================================================================
+
+These changes replace parts of the plan's sections 2 (Ports) and 4
+(Calibration, Power-down).
+
+Each half has its own codes. rect_cal searches a 3-bit turn-on code and a
+3-bit turn-off code for half A from SIGN_A sampled at GATE_A's edges, and
+two more for half B from SIGN_B at GATE_B's edges, both halves at once and
+MSB first. The shared 8 plus 8 vote and its rule that the later half sets
+the turn-off are gone, because the halves' trips differ by about 18 mV of
+sigma (2.6 off codes) and a shared code leaves one half of most dice
+conducting through its body diode for 0.7 to 1.3 ns a cycle. The macro has
+twelve code inputs (CODE_ON_A, CODE_OFF_A, CODE_ON_B and CODE_OFF_B, three
+bits each) and twelve level_up shifters. Bit 2 of every code uses the set
+shifter, so with VDD absent every code reads 4.
+
+Both edges are sampled where the channel forms and closes. The falling
+sample loses its extra 2 ns, so the sign read at the falling edge is the
+drain at the instant the channel closes: below ground while the current
+still flows forward (an early turn-off) and above it once the current has
+reversed (a late one). The search ends on the code nearest the crossing,
+not on the last code that reads late, which was up to one step late by
+construction.
+
+The sign detectors and sample delays run only while a search may run. A
+new input CAL_BUSY, which rect_cal sets without a clock on RECAL and on
+reset and clears when the search ends, is shifted to VCTL by its own
+level_up and enables both halves' detectors and sample delays. The logic's
+clocks come through the sample delays, so the enable acts without a clock,
+and their start lies within the search's wait of 32 gate cycles. With
+CAL_BUSY low, GATE_A, GATE_B, SIGN_A and SIGN_B are held low. With VDD
+absent the shifter reads low, so the detectors are off until the logic
+runs.

@@ -28,8 +28,8 @@ Rsupply supply vctl 1
 Vmeter vctl vctl_cmp 0
 * the bias block pulls VBP to VCTL in power-down
 Ibias vbp 0 pwl(0 10u 130n 10u 131n 0)
-Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 Vbias_off bias_off_source 0 pwl(0 {vctl} 130n {vctl} 131n 0)
 Rbias_off bias_off_source bias_off 2k
 Xbias_off vbp bias_off vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -24,8 +24,8 @@ half_core turn-on testbench
 Vsupply supply 0 {vctl}
 Rsupply supply vctl 1
 Ibias vbp 0 10u
-Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xbias vbp vbp vctl vctl sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 
 * ---------------------------------------------------------------------------
 * Drain: falls through zero twice at the slope of the rect bench's terminal

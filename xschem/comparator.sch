@@ -19,7 +19,7 @@ C {ipin.sym} 360 -240 0 0 {name=p4 lab=VBP}
 C {ipin.sym} 480 -240 0 0 {name=p5 lab=PD}
 C {iopin.sym} 600 -240 0 0 {name=p6 lab=VCTL}
 C {iopin.sym} 720 -240 0 0 {name=p7 lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=MP1 W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 0 0 0 {name=MP1 W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 2180 240 0 0 {name=l44 lab=VP}
 C {lab_pin.sym} 2220 210 2 0 {name=l45 lab=VCTL}
 C {lab_pin.sym} 2220 240 2 0 {name=l46 lab=VCTL}
 T {second copy: gain 2 into Y} 2250 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 480 0 0 {name=MPB W=4 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 480 0 0 {name=MPB W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

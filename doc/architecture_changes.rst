@@ -226,19 +226,92 @@ ss_cold, where the scan needs less than at ss_hot. A reference whose
 voltage holds over process, temperature and supply therefore leaves the
 smallest spread, for both trims.
 
-The branch current is set by a current-mode bandgap reference, in which
-a vertical PNP pair (sky130_fd_pr__pnp_05v5, ratio 1 to 8) and a
-transistor amplifier force V_BE and delta V_BE across resistors built
-from the on ladder's own unit. The branch current is then
-I = V_REF / R_ref, with V_REF about 0.40 V across a string of four units,
-so every ladder's drop is V_REF times a ratio of identical units. The PNP's
-V_BE spread and the unit matching are the only process terms left. The
-reference works from VCTL of 1.9 V (V_BE of 0.75 V at 0 C plus a PMOS
-source of 0.4 V and a cascode-free mirror of 0.5 V). It keeps the present
-start-up (a bounded current into the mirror gate, switched off by a sensor
-on the core current) and the PD gating of every branch, and BIAS_OK still
-copies VBP and rises at half the final current. The amplifier must be
-shown stable, and start-up from the ramp and from release within 1 us.
+The branch current is set by a current-mode bandgap reference. A
+vertical PNP pair (sky130_fd_pr__pnp_05v5, one device against eight) and
+an amplifier hold node A, on the emitter of the single device, and node
+B, above the eight, at the same voltage. A carries V_BE across R1 of 61
+on-ladder units, B carries it across 56 units, and R0 of 4 units in
+series with the eight devices takes delta V_BE. Each core branch (W 2 um,
+L 4 um, 2.5 uA at tt) is therefore V_BE/R1 plus delta V_BE/R0, so every
+copy of VBP carries a voltage over a number of on-ladder units and every
+ladder's drop is a ratio of identical units. The PNP's V_BE spread and the
+unit matching are the only process terms left. R1 over R0 of 15 makes the
+product of the current and one unit slightly PTAT (Table 6a), so the hot
+corners get a little more offset, as the review of this change asked.
+
+R1 on B is five units shorter than on A. With the PNPs off, below about
+half the current, B then sits 8% under A and the amplifier can only raise
+the current. No start-up state is left to the amplifier's offset, and the
+loop broken at VBP (VBP forced from VCTL down, DC) crosses zero exactly
+once at every corner and crossing.
+
+The amplifier's pair and cascodes are native devices (nfet_05v0_nvt,
+pair W 10 um, L 8 um), so its inputs can sit at V_BE (0.58 to 0.74 V) with
+VCTL at 1.9 V. This replaces the PMOS pair on taps of R1 that the review
+suggested, whose tail would have needed 1.9 V at ss_cold by itself. The
+amplifier drives the gate of an NMOS in weak inversion (MNX) that sinks
+the current of VBP's diode (W 2 um, L 4 um), because the comparator's
+unit needs VBP within 0.33 V of ground at ss_cold and 1.9 V, lower than
+any amplifier output can reach. A 0.8 pF MIM capacitor on MNX's gate sets
+the loop's dominant pole. The start-up is a follower whose gate sits two
+NMOS gate drops above ground, so it lifts MNX's gate to about its
+threshold and no further, and a sense on a copy of the core current
+(twice a core branch, against a weak pull-up) cuts it. BIAS_OK copies
+half the core current into 1.3 MOhm and two inverters. It rises at 0.8 to
+1.1 times the final current, later than planned and never earlier,
+because the first inverter trips near the NMOS threshold. PD holds VBP at
+VCTL and every other gate at ground.
+
+Table 6a gives the reference at the four corners (bias bench,
+schematic). The current is that of one comparator unit (W 8 um, L 4 um)
+with its drain at 0.6 V, and I times R is that unit's current in four
+on-ladder units.
+
+.. list-table:: Table 6a. Resistor-referenced bias by corner
+   :header-rows: 1
+
+   * - Corner
+     - Current
+     - I times R
+     - Bias supply
+     - Release
+     - Ramp
+     - 1.9 V against 2.6 V
+   * - tt
+     - 9.82 uA
+     - 394.5 mV
+     - 15.4 uA
+     - 632 ns
+     - 2.15 us
+     - -1.24%
+   * - ss_cold
+     - 8.92 uA
+     - 390.1 mV
+     - 13.8 uA
+     - 645 ns
+     - 2.46 us
+     - -1.31%
+   * - ss_hot
+     - 8.94 uA
+     - 408.0 mV
+     - 13.6 uA
+     - 616 ns
+     - 2.30 us
+     - -1.34%
+   * - ff_hot
+     - 11.13 uA
+     - 406.8 mV
+     - 18.1 uA
+     - 589 ns
+     - 1.87 us
+     - -1.29%
+
+The current falls 1.2 to 1.3% from 2.6 to 1.9 V of VCTL, short of the
+1% that the review asked for, because the amplifier's systematic offset
+still follows VCTL through its load (design notes 4.8). At ss_hot the
+current is 8.94 uA, not the 10 uA that the review asked for. A larger
+PTAT part would have lowered ss_cold by as much, and the code scan below
+decides whether the on trim has the room.
 
 With the unit's resistance moving by +8.8%, +13.6% and -8.9% at ss_cold,
 ss_hot and ff_hot, the branch current moves by the inverse (Table 6), so
@@ -252,6 +325,14 @@ the head is under 10%. The fixed part is four units and one pair of units
 in parallel (45 kOhm), and the code segments are 1, 2 and 4 units
 (10 kOhm a code). The reference string is four of the same units. At
 10 uA the offset is 450 mV plus 100 mV a code at every corner.
+
+As built, the on ladder's fixed part is three units and one pair
+(35 kOhm). With 45 kOhm the on trip rose by only 8.3 mV between codes 6
+and 7 at VCTL of 1.9 V and ss_cold (comparator bench, schematic), against
+the 10 mV of the low-supply row, because at code 7 the ladder's 1.15 V and
+MN1's gate drop leave MP1 no room (the review's finding on headroom). With
+35 kOhm the smallest step is 10.3 mV and the ladder drops 1.05 V at
+code 7, as the earlier ladder did.
 
 The off unit is two res_high_po_1p41 of L 6.6 um in parallel (900 Ohm,
 head 15%), the fixed part 4.65 kOhm in five such units and one of a
@@ -333,6 +414,19 @@ for the VP node, which keeps 10 uA. The expected spread is about 3.3 mV by
 the per-device table of the design notes scaled to these areas. This is
 the figure that the comparator_offset bench must confirm before the
 ladders are drawn.
+
+As built, only MP1 and MPB changed, to W 8 um, L 4 um, the bias unit's
+density. With the sizing above the comparator did not trip on the 0.19
+V/ns ramp until the drain reached -0.1 V, because the pair's gate
+coupling, four times larger, pulls G down faster than a neutraliser at a
+quarter of the current returns it. A pair of L 1 um with CN doubled
+switched again but took 11.5 ns at 10 mV of overdrive, against 4.3 ns.
+Both spread by about 6.4 mV, not 3.3 mV, because the VP mirror's share was
+underestimated. The neutraliser at a quarter current on the first sizing
+saves 17 uA a comparator but adds 1.8 ns at 10 mV. The attempts and their
+figures are in the design notes (2.11). The spread as built is 12.5 mV
+(comparator_offset bench, 30 seeds, tt, schematic), and the on trip at
+code 4 spreads by 0.17 of an on step.
 
 3.5 Control power
 -----------------

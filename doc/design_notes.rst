@@ -190,6 +190,39 @@ are from schematic simulations of the block bench named, at tt unless stated.
    times its area halves its share), a larger bias unit, and a gain stage
    whose mirror is not on the fast path.
 
+   The sizing of the plan's change (section 3.4 of the changes to the
+   plan) was tried with the resistor-referenced bias, whose unit is now
+   W 8 um, L 4 um at 10 uA. The comparator_offset bench (30 seeds, tt,
+   schematic, stand-in bias unit W 8 um, L 4 um) also reads the on trip at
+   code 4 in on steps, the trip over its move from code 4 to code 5. The
+   delays are from the comparator bench at tt and VCTL 2.61 V, where the
+   first sizing takes 1.12 ns on the ramp and 4.31 ns at 10 mV.
+
+   =======  ============================================  =====  =====  =====  ========
+   attempt  sizes                                         sigma  ramp   10 mV  on trip
+                                                          mV     ns     ns     steps
+   =======  ============================================  =====  =====  =====  ========
+   1        first sizing, this bench                      12.66  1.12   4.31   0.172
+   5        pair 68/2, MP1 and MPB 8/4, mirror 4/1,        6.32   none   none   0.134
+            sinks 2/2, MNK and MNG at a quarter
+   6        as 5 with the pair at 68/1, CN 240 fF and      6.40   3.12   11.47  0.137
+            MNK, MNG 2/2 at the full current
+   7        first sizing with MP1, MPB 8/4 and MNB,               1.19   5.11
+            MNS1, MNS2, MNK, MNG 2/2
+   8        first sizing with MP1, MPB 8/4                12.54  1.13   4.53   0.169
+   =======  ============================================  =====  =====  =====  ========
+
+   Attempt 5 does not trip on the 0.19 V/ns ramp until the drain is at
+   -0.1 V: the pair's gate coupling, four times larger, pulls G down
+   through MN1's 1/gm faster than the neutraliser, at a quarter of the
+   current, returns it. Attempt 6 restores the switching but is two and a
+   half times slower at 10 mV of overdrive, which would move the off codes
+   by several steps. With MNK and MNG at a quarter of the current on the
+   first sizing, the comparator draws 25.8 uA instead of 43.1 uA, but the
+   10 mV delay grows to 6.12 ns. Attempt 8 is kept. Its spread is that of
+   the first sizing, because the VP mirror still sets it, and the on
+   trip's spread in on steps is within 0.2.
+
 2.12 Driver free with no offset after a short pulse at ss with low passives
    At the crossing of ss transistors, 0 C, low resistors and capacitors and
    3.6 V peak the sequencer bench showed 0.139 ns in which the driver was
@@ -234,6 +267,16 @@ are from schematic simulations of the block bench named, at tt unless stated.
    after the lock is in, and the bench's own short-pulse check fails there
    as it did before at that corner.
 
+
+2.13 On trip steps lost at 1.9 V with a 45 kOhm fixed part
+   With the on ladder's fixed part at 4.5 units (45 kOhm) the on trip rose
+   by 40, 30, 23, 15, 13, 10 and 8.3 mV from code to code at VCTL of 1.9 V
+   and ss_cold (comparator bench, schematic), so the low-supply row read
+   8.3 mV against 10 mV. At code 7 the ladder drops 1.15 V and MN1's gate
+   sits above the 1.9 V supply less MP1's saturation voltage, so MP1 and
+   the ladder's current give way. The fixed part is now 3.5 units
+   (35 kOhm), which drops 1.05 V at code 7 as the earlier ladder did, and
+   the smallest step is 10.3 mV.
 
 3. Sign path
 ============
@@ -397,6 +440,67 @@ are from schematic simulations of the block bench named, at tt unless stated.
    at the four corners (0.054 nA and 32.38 uA at tt). The core itself
    still moves the current by 25% from 1.9 to 3.4 V of VCTL at ss_cold
    (7.25 to 9.04 uA), against 14.68 uA at 3.4 V before the change.
+
+4.7 Reference amplifier with no room for VBP
+   The first build of the resistor-referenced bias drove VBP, the core's
+   own gate, straight from the amplifier's output. The core's PMOS (W 2 um,
+   L 4 um at 2.5 uA, the density of the comparator's W 8 um, L 4 um unit at
+   10 uA) need 1.52 V of source-gate voltage at tt and 1.59 V at ss_cold,
+   and the amplifier's output cannot fall below its tail, about 0.45 V, so
+   the current rose 14.6% and then collapsed below 2.1 V of VCTL (bias
+   bench, tt, schematic). VBP is now a diode at the core's density sunk by
+   an NMOS in weak inversion (MNX), which the amplifier drives through its
+   gate. VBP sits 0.33 V above ground at ss_cold with VCTL of 1.9 V.
+
+4.8 Amplifier offset following VCTL
+   With a plain mirror load the amplifier's drains sat 1.2 V apart at
+   ff_hot, and its systematic offset (0.87 to 4.3 mV over the four
+   corners) moved with VCTL, so the current fell 2.7 to 3.5% from 2.6 to
+   1.9 V. A longer native pair (L 8 um), low-density loads (W 16 um,
+   L 4 um) and native cascodes biased from VBN bring the offset to 0.25 to
+   1.84 mV and the fall to 1.24 to 1.34% at the four corners. The
+   review's 1% is not reached. Loads of L 8 um made the start from the ramp
+   take 6.97 us at ss_cold and were not kept.
+
+4.9 Start-up handed over too far from the operating point
+   A start-up that charged the amplifier's output X until a sense on the
+   core copy tripped let X run to 1.8 V before VBP had moved, so the
+   current overshot to 39 uA, then fell to 1.4 uA and settled in 1.17 to
+   1.30 us after release. Pulling VBP down instead left X far below the
+   threshold of MNX, so the start-up chattered and at ss_cold the core sank
+   back to 0.7 uA (BIAS_OK never rose). A follower whose gate sits two gate
+   drops up (MSTART on MSU_D1, MSU_D2) now presets X near MNX's threshold,
+   and the sense cuts it once the core copy outweighs a weak pull-up.
+   Release settles in 589 to 645 ns at the four corners.
+
+4.10 Start-up pull-down stronger than its sense
+   A single W 0.42 um, L 20 um NMOS as the sense's pull-down drew 3.4 uA at
+   tt with its gate at VCTL, more than the core copy could carry, so the
+   start-up stayed half on and the loop ran in a limit cycle (3.8 us to
+   settle after the supply step). A single long PMOS pull-up, clamped by the
+   two gate drops, and a sense of twice the core copy replace it.
+
+4.11 Loop-break sweep read after the transient
+   A DC sweep of the forced VBP run after the transient in the same deck
+   read node A at 0.1 V with 2.5 uA in its branch, where a deck with the
+   sweep alone read 0.69 V. The bias bench now runs the loop-break sweep
+   before the transient.
+
+4.12 Second crossing of the broken loop over mismatch
+   Over 30 seeds of the bias bench (schematic) the loop broken at VBP
+   crossed zero twice on 9 seeds at ss_cold and 7 at ff_hot, once at the
+   operating point and once at a few percent of the current. There the
+   core devices are in weak inversion, where MPA and MPB (W 2 um, L 4 um)
+   differ by about 12% of current per sigma, more than the 8% by which R1
+   on B is shorter. That crossing repels, so the loop either falls to zero
+   current or rises to the operating point, and the start-up holds the core
+   past it until its sense releases: the start from the ramp took at most
+   2.51 us and the release at most 663 ns on every seed at both corners.
+   The same seeds spread I times R (one comparator unit into four on-ladder
+   units) by 13.4 mV at ss_cold and 11.6 mV at ff_hot (3.4% and 2.8% of
+   its value), mostly from the amplifier's offset (2.0 and 2.1 mV sigma of
+   B less A). A larger amplifier pair and core mirror are the next step for
+   both.
 
 5. Whole circuit
 ================
@@ -779,6 +883,22 @@ are from schematic simulations of the block bench named, at tt unless stated.
    load by a fit over 500 Ohm to 5 kOhm that gives 560 Ohm and 0.94 at
    1 kOhm, so the runs at 1 kOhm are unchanged; the overshoot at 5 kOhm
    is 0.4% and the 500 Ohm run settles by 1.2 us.
+
+6.20 Code scan at ss_cold did not finish
+   The on-code scan (codescan bench, sweep 0, ss_cold, schematic) with the
+   45 kOhm on ladder ran for 21 CPU minutes against about 2 at the other
+   corners and was stopped. It was not run again before the ladder changed
+   (2.13), and its cause is not known.
+
+6.21 Schematic half core without its wiring
+   The half core's schematic carries no estimate of its internal wiring,
+   because plain capacitors in it would fail LVS, while the drawn half has
+   53 fF on INN, 54 fF on INP and 20 fF on G (extraction). Run with
+   --schematic, the comparator therefore turns on and off earlier than the
+   drawn half, and the code scan's centres fall 2 to 5 codes below the
+   extraction's (7.13). The ladders' fixed parts were kept near the values
+   set on the extraction (7.14 and the changes to the plan, section 3.3),
+   and the schematic scans are given for reference only.
 
 7. Drawn half core
 ==================

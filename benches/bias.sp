@@ -38,10 +38,13 @@ rforce   vbp_force VBP  1
 * Loads
 * Comparator bias units (W 8 L 4) and sign-path units (W 4 L 2) of both
 * halves on VBP. The reference copy is one comparator unit on an ammeter at
-* 0.6 V, the level of the comparator's G node at the lowest supply.
+* 0.6 V, the level of the comparator's G node at the lowest supply, and a
+* sign-path unit is read the same way.
 * ----------------------------------------------------------------------------
 vsource  source_drain 0  0.6
 vcopyp   copy_p 0  0.6
+vcopys   copy_s 0  0.6
+xcopys   copy_s VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xcopyp   copy_p VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xload8_1  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
 xload8_2  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625
@@ -53,7 +56,6 @@ xload4_4  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 
 xload4_5  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xload4_6  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xload4_7  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xload4_8  source_drain VBP VCTL VCTL  sky130_fd_pr__pfet_g5v0d10v5 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * wire load estimate
 cwire_p  VBP 0  70f
@@ -75,7 +77,7 @@ xrref3  ref_3 0 0  sky130_fd_pr__res_high_po_0p35 L=9.1 mult=1
 .csparam vlow_level = {vlow}
 
 .save v(BIAS_OK) v(VBP) v(VCTL) v(ref_top) v(xdut.su) v(xdut.a) v(xdut.b)
-.save i(vcell) i(vcopyp) i(vforce)
+.save i(vcell) i(vcopyp) i(vcopys) i(vforce)
 
 .control
 set num_threads=1
@@ -134,6 +136,7 @@ let pd_ok_mv = pd_ok*1e3
 * release from power-down
 meas tran final avg iref from=30u to=31.9u
 meas tran vref avg v(ref_top) from=30u to=31.9u
+meas tran sign_unit avg i(vcopys) from=30u to=31.9u
 let pd_error = abs(iref/final - 1)
 meas tran release_settle when pd_error=0.05 fall=last from=22u to=31.9u
 meas tran ok_rise when v(BIAS_OK)={vctl_level/2} rise=1 from=22u to=31.9u
@@ -147,6 +150,7 @@ let bias_ok_ns = (ok_rise-22.0005u)*1e9
 let bias_ok_fraction = ok_iref/final
 let bias_current_ua = final*1e6
 let vref_mv = vref*1e3
+let sign_unit_ua = sign_unit*1e6
 let bias_supply_ua = bias_power*1e6
 let startup_gate_mv = startup_gate*1e3
 let amp_input_mv = (node_b-node_a)*1e3
@@ -174,6 +178,7 @@ echo "bias_ok_ns = $&bias_ok_ns"
 echo "bias_ok_fraction = $&bias_ok_fraction"
 echo "bias_current_ua = $&bias_current_ua"
 echo "vref_mv = $&vref_mv"
+echo "sign_unit_ua = $&sign_unit_ua"
 echo "bias_supply_ua = $&bias_supply_ua"
 echo "amp_input_mv = $&amp_input_mv"
 echo "pd_current_na = $&pd_current_na"

@@ -341,6 +341,42 @@ offset is 46.5 mV plus 9.0 mV a code. The 1p41 and 0p35 bodies share the
 sheet and its temperature coefficient, so the off drop moves against the
 reference by only +2.5% at ss, -2.5% at ff_hot (Table 2), about 2 mV.
 
+The code scan on the schematic half core (codescan bench, off sweep with
+the on code held at 4) gives the off centres of Table 6b. Every off step
+lies within 0.39 to 0.63 ns and every off scan is monotonic. The on scan
+put every code early at tt, ss_hot and ff_hot (centres -0.78, -0.36 and
+-0.72; the last two with the 45 kOhm fixed part), and the on scan at
+ss_cold did not finish. The schematic half core has no estimate of its
+wiring (53 fF on INN, 54 fF on INP and 20 fF on G when drawn), so its
+comparator turns on and off earlier than the drawn one, and on the
+extracted half the centres lay 2 to 5 codes higher (design notes 7.13
+and 6.21). The ladders were therefore kept close to the values set on the
+extraction, and their centres must be read again on the redrawn half.
+
+.. list-table:: Table 6b. Off centres on the schematic half core
+   :header-rows: 1
+
+   * - Corner
+     - Off centre
+     - Smallest step
+     - Largest step
+   * - tt
+     - 1.69
+     - 0.42 ns
+     - 0.61 ns
+   * - ss_cold
+     - 1.27
+     - 0.41 ns
+     - 0.63 ns
+   * - ss_hot
+     - 4.61
+     - 0.39 ns
+     - 0.60 ns
+   * - ff_hot
+     - 4.18
+     - 0.41 ns
+     - 0.59 ns
+
 The centring codes that follow are given in Table 6. Where the scan and
 the bench differ, both are shown. The mismatch allowance is three sigma of
 the trip spread in 3.4.
@@ -482,6 +518,48 @@ current of 8 uA at tt would close it, but adds about 0.4 ns of delay at
 the slow corners (Table 5), about one on code, which would push ss_hot
 past 5.5 unless the on ladder's fixed part drops by one unit. That trade
 is left open until the half_core bench gives the delay at the new sizes.
+
+As built, the calibrated rect runs (3.0 V peak, 1 kOhm, schematic half
+core, no mismatch) give the figures of Table 7a. Their half cores have no
+estimate of the drawn wiring, so their on codes sit at 0 (section 3.3).
+
+.. list-table:: Table 7a. Calibrated runs as built, schematic
+   :header-rows: 1
+
+   * - Corner
+     - PCE
+     - VCR
+     - Codes on, off
+     - NMOS reverse, A and B
+     - Control power
+   * - tt
+     - 85.37%
+     - 0.944
+     - 0, 3
+     - 0.20 and 0.22 ns
+     - 0.934 mW
+   * - ss_hot
+     - 84.77%
+     - 0.933
+     - 0, 7
+     - 0.01 and 0.02 ns
+     - 0.884 mW
+   * - ff_hot
+     - 84.08%
+     - 0.939
+     - 0, 3
+     - 0 and 0 ns
+     - 1.012 mW
+
+The sign detectors and sample delays still run in these figures. Their
+eight bias units carry 10.7 uA each at tt (bias bench), 0.24 mW at the
+run's VCTL of 2.83 V before any switching, so the control power at tt
+with them powered down is about 0.69 mW, against the 0.6 mW target. The
+bias and reference draw 15.4 uA (0.04 mW) against 32.4 uA before. The
+comparators are unchanged in current, because a neutraliser at a quarter
+of the current cost 1.8 ns at 10 mV of overdrive (section 3.4), and the
+driver's last stage was not split, so the 0.06 mW of the table's
+comparator line and the 0.04 mW of its driver line are not yet saved.
 
 3.6 Checks
 ----------

@@ -243,7 +243,13 @@ R1 on B is five units shorter than on A. With the PNPs off, below about
 half the current, B then sits 8% under A and the amplifier can only raise
 the current. No start-up state is left to the amplifier's offset, and the
 loop broken at VBP (VBP forced from VCTL down, DC) crosses zero exactly
-once at every corner and crossing.
+once at every corner and crossing. Over 30 seeds it crosses a second time,
+at a few percent of the current, on 9 seeds at ss_cold and 7 at ff_hot,
+where the core mirror's mismatch in weak inversion outweighs the 8%. That
+point repels, and the start-up carries the core past it on every seed
+(design notes 4.12). The same seeds spread the current times one unit by
+3.4% at ss_cold and 2.8% at ff_hot, about a third of an on code at one
+sigma, mostly from the amplifier's offset.
 
 The amplifier's pair and cascodes are native devices (nfet_05v0_nvt,
 pair W 10 um, L 8 um), so its inputs can sit at V_BE (0.58 to 0.74 V) with

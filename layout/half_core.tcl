@@ -91,7 +91,7 @@ set pair_fingers 4
 #   ladder  model                           unit L  side by side  fixed pieces from the top   top  bottom  body  prefix
 set ladders {
     on      sky130_fd_pr__res_high_po_0p35  9.1     1             {{9.1 3 1} {9.1 1 2}}       INN  GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  6.6     2             {{6.6 4 2}}                   INP  AC      GND   off
+    off     sky130_fd_pr__res_high_po_1p41  6.6     2             {{6.6 7 2}}                   INP  AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {

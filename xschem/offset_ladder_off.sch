@@ -18,7 +18,7 @@ T {Every body is on GND, in the substrate. The switches matter only while AC
 sits within 0.1 V of ground, where the body effect is nil, and a junction
 that AC forward biases below ground lies beside the power NMOS's own drain
 junction, inside its guard ring. An isolated p-well at AC was not needed.} -40 -360 0 0 0.3 0.3 {}
-T {Fixed part, four units} 540 -240 0 0 0.25 0.25 {}
+T {Fixed part, seven units} 540 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -150 0 0 {name=RF0A
 L=6.6
 model=res_high_po_1p41
@@ -74,7 +74,7 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 540 2 0 {name=l19 lab=F3}
-C {lab_pin.sym} 600 600 2 0 {name=l20 lab=T2}
+C {lab_pin.sym} 600 600 2 0 {name=l20 lab=F4}
 C {lab_pin.sym} 580 570 0 0 {name=l21 lab=GND}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 690 0 0 {name=RF3B
 L=6.6
@@ -82,8 +82,56 @@ model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 660 2 0 {name=l22 lab=F3}
-C {lab_pin.sym} 600 720 2 0 {name=l23 lab=T2}
+C {lab_pin.sym} 600 720 2 0 {name=l23 lab=F4}
 C {lab_pin.sym} 580 690 0 0 {name=l24 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 810 0 0 {name=RF4A
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 780 2 0 {name=l25 lab=F4}
+C {lab_pin.sym} 600 840 2 0 {name=l26 lab=F5}
+C {lab_pin.sym} 580 810 0 0 {name=l27 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 930 0 0 {name=RF4B
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 900 2 0 {name=l28 lab=F4}
+C {lab_pin.sym} 600 960 2 0 {name=l29 lab=F5}
+C {lab_pin.sym} 580 930 0 0 {name=l30 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 810 0 0 {name=RF5A
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 780 2 0 {name=l191 lab=F5}
+C {lab_pin.sym} 900 840 2 0 {name=l192 lab=F6}
+C {lab_pin.sym} 880 810 0 0 {name=l197 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 930 0 0 {name=RF5B
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 900 900 2 0 {name=l194 lab=F5}
+C {lab_pin.sym} 900 960 2 0 {name=l195 lab=F6}
+C {lab_pin.sym} 880 930 0 0 {name=l196 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 1050 0 0 {name=RFTA
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 1020 2 0 {name=l31 lab=F6}
+C {lab_pin.sym} 600 1080 2 0 {name=l32 lab=T2}
+C {lab_pin.sym} 580 1050 0 0 {name=l33 lab=GND}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 1170 0 0 {name=RFTB
+L=6.6
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 1140 2 0 {name=l34 lab=F6}
+C {lab_pin.sym} 600 1200 2 0 {name=l35 lab=T2}
+C {lab_pin.sym} 580 1170 0 0 {name=l36 lab=GND}
 T {Code segments} 1140 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 -150 0 0 {name=R2_0A
 L=6.6
@@ -233,6 +281,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1860 2 0 {name=l91 lab=TOP}
 C {lab_pin.sym} 1220 1920 2 0 {name=l92 lab=BOT}
-C {lab_pin.sym} 1220 1890 2 0 {name=l93 lab=GND}
+C {lab_pin.sym} 1220 1890 2 0 {name=l193 lab=GND}
 C {lab_pin.sym} 1180 1890 0 0 {name=l94 lab=SHORT}
 T {mode switch; W 24 um holds INP at AC during the on ramp} 1310 1880 0 0 0.15 0.15 {}

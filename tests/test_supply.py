@@ -204,7 +204,7 @@ def test_truncated_or_missing_raw_file_fails(tmp_path):
 # Table of runs
 # ---------------------------------------------------------------------------
 
-def write_run(folder, post=None, run="code_on = 2.0\ncode_off = 5.0\n"):
+def write_run(folder, post=None, run="emf_amplitude = 0.97\n"):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(run)
     if post is not None:
@@ -215,11 +215,12 @@ def test_table_keeps_failures(tmp_path):
     root = tmp_path / "ss_hot"
     good = "".join(f"{key} = {value}\n" for key, value in [
         ("pce_pct", 84.2), ("vcr", 0.945), ("control_power_mw", 1.04), ("reverse_ns_nmos_a", 0),
-        ("reverse_ns_nmos_b", 0.1), ("vout_drift_pct", 0.01), ("cal_end_cycle", 59.9)])
+        ("reverse_ns_nmos_b", 0.1), ("vout_drift_pct", 0.01), ("cal_end_cycle", 59.9),
+        ("code_on_a", 2), ("code_off_a", 5), ("code_on_b", 3), ("code_off_b", 4)])
     write_run(root / "spec/rect/ss_hot_sample_1", good)
     write_run(root / "spec/rect/ss_hot_sample_2", "Error: input peak 12.000 V is not within 1% of 3 V\n")
     write_run(root / "spec/rect/ss_hot_sample_3")
     text = sweep_table.table(sweep_table.runs([root]), "Runs", "make rect-seeds")
-    assert "84.20" in text and "     - 2\n" in text and "     - 5\n" in text
+    assert "84.20" in text and "     - 2\n     - 5\n     - 3\n     - 4\n" in text
     assert "failed: input peak 12.000 V" in text
     assert "failed: ngspice failed" in text

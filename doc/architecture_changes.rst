@@ -356,7 +356,7 @@ ss_cold did not finish. The schematic half core has no estimate of its
 wiring (53 fF on INN, 54 fF on INP and 20 fF on G when drawn), so its
 comparator turns on and off earlier than the drawn one, and on the
 extracted half the centres lay 2 to 5 codes higher (design notes 7.13
-and 6.21). The ladders were therefore kept close to the values set on the
+and 6.24). The ladders were therefore kept close to the values set on the
 extraction, and their centres must be read again on the redrawn half.
 
 .. list-table:: Table 6b. Off centres on the schematic half core
@@ -440,6 +440,22 @@ at ss_cold and ff_hot were moved from the scan by the delay change of
 Table 5 at the new current (about -0.28 ns times 0.24 V/ns and +0.22 ns
 times 0.31 V/ns). The ss_hot on offset and every off offset away from the
 scanned corners are estimates to be confirmed by the code scan.
+
+On the redrawn half (extraction, off ladder beside the switch) the
+calibrated rect runs with the fixed part of 5.33 units ended on off codes
+3 to 4 at tt, ss_cold and ff_hot and 7 at ss_hot, and the off scan put
+its centre at 4.07 at ss_cold, 7.37 at ff_hot and beyond 7 at ss_hot.
+With four units the codes rose by one to two, as a smaller fixed part
+needs more code. The fixed part is therefore seven units (6.3 kOhm,
+63 mV at 10 uA). The calibrated runs then end on off codes 1 to 2 at tt
+and ss_cold, 3 at ff_hot and 6 at ss_hot, and the off scan centres at
+2.21 at ss_cold, 5.53 at ff_hot and 6.89 at ss_hot (rect and codescan
+benches, extracted half, signoff sim outside CI). The on ladder is as
+built above. Its scan centres at 3.52 at ss_cold, 4.87 at ff_hot and
+7.51 at ss_hot, and the calibrated on codes are 1 to 2 at tt and
+ss_cold, 2 to 3 at ff_hot and 3 to 4 at ss_hot. The scan and the
+search read the turn-on differently (design notes 7.15), so ss_hot stays
+outside the scan's range while its calibrated codes lie inside.
 
 3.4 Comparator matching
 -----------------------

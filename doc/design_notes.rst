@@ -1405,6 +1405,20 @@ are from schematic simulations of the block bench named, at tt unless stated.
    its collection. The trims were not set again, nor were the rect or
    codescan benches run.
 
+7.19 Off trim short at ss_hot on the redrawn half
+   With the resistor-referenced bias and the off ladder of 900 Ohm units
+   and a 4.9 kOhm fixed part, the calibrated rect runs on the redrawn
+   half ended on off code 7 at ss_hot, where the switches then conducted
+   backwards for 1.78 ns, and on codes 3 to 5 elsewhere; the off scan's
+   centre lay beyond 7 at ss_hot and at 7.37 at ff_hot (rect and codescan
+   benches, extracted half, signoff sim outside CI). A fixed part of four
+   units raised every code by one to two, since less fixed offset needs
+   more code. Seven units (6.3 kOhm) bring the runs to off codes 1 to 6
+   (6 at ss_hot) and the off scan to 2.21, 5.53 and 6.89 at ss_cold,
+   ff_hot and ss_hot, with the NMOS switches at 0.58 to 1.19 ns of reverse
+   conduction. The spread between ss_cold and ss_hot is still about four
+   off codes, so ss_hot keeps less than one code of room.
+
 8. Calibration logic
 ====================
 

@@ -392,3 +392,196 @@ what it showed and what was done.
      - Met at 0.12 uA (schematic, before this review). The case at 3.6 V
        peak that the reader asks for was not run.
 
+
+6. Review of the calibrated circuit and the drawn half
+======================================================
+
+The calibrated circuit with its drawn half core (extracted in place) was
+read as at a design review: the leaf schematics, the layout script, the
+benches, the design notes and the tables of a CI run in a clean clone,
+with rect runs outside CI at further seeds and at crossings of the
+ranges. Table 5 lists its faults with the run for each and its result.
+
+.. list-table:: Table 5. Faults of the review of the calibrated circuit
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - E1
+     - The trims did not cover the population: every CI run ended at off
+       code 7 at ss_cold and ss_hot and at on code 0 at ff_hot. The
+       ladders' current came from the beta multiplier, so the volts a
+       code nearly doubled from ss_cold to ff_hot.
+     - No margin for mismatch
+     - The comparator's and ladders' current comes from a reference over
+       units of the on ladder's own resistor (changes to the plan,
+       section 3), and the ladders are re-set on the redrawn half
+       (design notes 7.19).
+     - Rows cal_codes_low, cal_codes_high and their seeded twins, and
+       scan_on_centre and scan_off_centre; make rect-seeds.
+     - {{E1}}
+   * - E2
+     - Both halves shared one code, which left one half of most dice
+       early at turn-off by 0.7 to 1.3 ns of body-diode conduction.
+     - Costs PCE on most dice
+     - Each half searches its own on and off codes from its own samples,
+       with twelve code inputs and shifters (design notes 8.8 to 8.11).
+     - Logic bench case with unequal halves; rect runs print each half's
+       codes.
+     - {{E2}}
+   * - E3
+     - The search ended on the last code that still read late, and the
+       falling sample came 1.8 to 2.6 ns after the channel closed.
+     - Uses range at both ends
+     - The search votes once more at the neighbouring code and keeps the
+       code nearer the crossing (design notes 8.8). The falling sample is
+       placed at the channel's closing (design notes 3.3).
+     - make pce-codes: PCE against each half's codes at tt, ss_hot and
+       ff_hot.
+     - {{E3}}
+   * - E4
+     - The control supply took 1.04 of the 1.51 mW lost at tt, and the
+       stretch row read 84.19%.
+     - Caps PCE
+     - The sign detectors and sample delays run only while CAL_BUSY is
+       high (design notes 3.4); the bias is the resistor-referenced one.
+       The comparator's and drivers' current was not cut (changes to the
+       plan, section 3.5).
+     - control_power, pce_stretch, pce at every corner; the block power
+       figures of the rect bench.
+     - {{E4}}
+   * - E5
+     - With reverse_conduction pending, an NMOS turning off late would
+       pass CI.
+     - A regression of the loss-relevant part passes
+     - Row reverse_conduction_nmos at every corner with three seeds.
+     - That row.
+     - {{E5}}
+   * - E6
+     - Every rect run's operating point needed source stepping, and at ss
+       with low passives, 85 C and 3.6 V peak the transient op started
+       with VRECT at 15 V and the measurement rejected the run.
+     - Any change can turn CI red
+     - The rect, wake, pdown, powerup and codescan decks start from
+       initial conditions with no operating point (design notes 6.20).
+     - make rect-crossings with the failing corner added; make rect-seeds.
+     - {{E6}}
+   * - E7
+     - The AC port label sat on a 0.34 um channel track joined to the
+       drain bus through a 0.14 um stub.
+     - The drawn half fails as wired
+     - AC and PGND are labelled on 6 um metal3 buses with 0.6 um straps
+       (design notes 7.16).
+     - The series resistance estimate of the AC and PGND paths; the
+       layout picture.
+     - About 0.6 Ohm for each path against the switch's 7 Ohm, from
+       Magic's sheet and contact values (design notes 7.16). DRC and LVS
+       pass.
+   * - E8
+     - The input pair is one-dimensional in three wells, and the off
+       ladder's junctions on AC sat beside the comparator's bias.
+     - Systematic offset; injection beside the bias
+     - The off ladder now lies beside the switch inside its n-well ring
+       at VCTL and its outer p+ ring (design notes 7.18). A cross-quad of
+       the pair was drawn at the plan's 68/2 pair and passed DRC and LVS,
+       but that pair does not switch, and at 34/1 the lower wells' stubs
+       cannot pass the upper ones (design notes 7.17).
+     - pd_current_coil_driving; LVS and DRC of the drawn half.
+     - {{E8}}
+
+7. Review of the second change to the plan
+==========================================
+
+The resistor-referenced bias, the re-set ladders, the per-half codes,
+the stopping rule and the sign path's enable were written as a change to
+the plan (pirogue-rect: changes to the plan, sections 3 and 4). One
+reader who had only the specification, the plan and that change worked
+cases through it by hand. Table 6 lists what it showed and what was done.
+
+.. list-table:: Table 6. Faults of the review of the second change
+   :header-rows: 1
+   :widths: 5 30 12 25 14 14
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R5.1
+     - Below about half the final current the reference's PNPs are off
+       and the amplifier's offset decides the direction; a start-up cut
+       by a sense on the core could release too early.
+     - Can stall the wake-up
+     - R1 of branch B is 8% shorter, so with the PNPs off the loop only
+       rises, and a follower presets the amplifier's output (design
+       notes 4.9 and 4.12).
+     - Bias bench from the ramp and from release over 30 seeds at
+       ss_cold and ff_hot, with a loop-break sweep.
+     - Partly met. One crossing at every corner nominally; 9 of 30 seeds
+       at ss_cold and 7 at ff_hot show a second, repelling crossing at a
+       few percent of the current, and every seed still starts (ramp at
+       most 2.51 us, release at most 663 ns; bias bench, schematic).
+   * - R5.2
+     - A search on a one-bit sign ends on the last code that reads late,
+       up to a step late.
+     - Costs reverse-conduction margin
+     - A neighbour vote after bit 0 keeps the code nearer the crossing
+       (design notes 8.8).
+     - Sequence bench with dithered signs 0.2 and 0.3 of a code from a
+       code; make pce-codes.
+     - Met in the sequence bench: every search ended on the code nearest
+       its edge (make logic-sim, 109 checks). {{R52}}
+   * - R5.3
+     - The sample delay copies only the detector's output stage, so at
+       the closing edge, where the drain rises at about 10 mV/ns, the
+       sample reads the detector before it has flipped.
+     - Blocks reverse_conduction on a seed
+     - {{R53FIX}}
+     - Sampling bench on a slow drain ramp; reverse_conduction_nmos with
+       three seeds.
+     - {{R53}}
+   * - R5.4
+     - At code 7 the new on ladder drops 1.15 V and leaves MN1 no room at
+       VCTL of 1.9 V.
+     - Clips the on offset at low supply
+     - The on ladder's fixed part is 3.5 units (1.05 V at code 7), not
+       4.5 (design notes 2.13).
+     - dr4_on_trip_step_low_supply and dr4_comparator_low_supply at
+       ss_cold; the wake bench from the low passive level.
+     - {{R54}}
+   * - R5.5
+     - The reference's headroom at 1.9 V is not shown.
+     - Current may fall at low supply
+     - A native input pair with native cascodes; VBP is a diode sunk by
+       an NMOS that the amplifier drives (design notes 4.7 and 4.8).
+     - Bias bench with VCTL at 1.9 V against 2.6 V.
+     - Not met at 1%: the current falls by 1.24 to 1.53% from 2.6 to
+       1.9 V over the corners and crossings (bias bench, schematic).
+   * - R5.6
+     - At ss_hot the current falls to 8.8 uA and the on trim nearly runs
+       out; the amplifier's offset enters V_BG about eleven times.
+     - Little on-trim margin at ss_hot
+     - None yet in the reference. The off ladder's fixed part was set on
+       the redrawn half (design notes 7.19).
+     - Code scan at ss_hot; 30 seeds of the reference.
+     - Open. The on scan centres at 7.51 at ss_hot (row scan_on_centre),
+       while the calibrated on codes there are 3 and 4. Over 30 seeds I
+       times R spreads 3.4% at ss_cold and 2.8% at ff_hot (bias bench,
+       schematic). The scan with both resistor corners was not run.
+   * - R5.7
+     - CAL_BUSY enables the sample delays without a clock, so an enable or
+       a clear can cut a gate pulse short.
+     - A runt clock or a false sample
+     - None. A runt at the enable falls within the search's 32-cycle
+       wait, which only counts edges, and the falling sample that a clear
+       cuts short is read by nothing, since the votes are cleared at the
+       next trial.
+     - The logic's sequence bench (RECAL in power-down and in each bit).
+     - Not run at transistor level with RECAL stepped across a gate
+       pulse.

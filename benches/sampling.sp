@@ -18,6 +18,11 @@
 .param t_off = 40n
 .param ac_high = 2.6
 .param ac_low  = -0.2
+* second pulse, drain rising slowly through zero as the channel closes
+.param t_on2  = 73n
+.param t_off2 = 85n
+.param ramp   = 10e6
+.param ramp_low = -0.1
 * IN to gate threshold at tt, from this bench
 .param drive_rise = 0.75n
 .param drive_fall = 1.15n
@@ -49,13 +54,20 @@ Vac    ac_src 0 pwl(0 {ac_high}
 +              {t_on - ac_high/slew} {ac_high}
 +              {t_on - ac_low/slew} {ac_low}
 +              {t_off + ac_low/slew} {ac_low}
-+              {t_off + ac_high/slew} {ac_high})
++              {t_off + ac_high/slew} {ac_high}
++              {t_on2 - ac_high/slew} {ac_high}
++              {t_on2 - ramp_low/slew} {ramp_low}
++              {t_off2 + ramp_low/ramp} {ramp_low}
++              {t_off2 - ramp_low/ramp} {-ramp_low}
++              {t_off2 - ramp_low/ramp + (ac_high + ramp_low)/slew} {ac_high})
 Rac    ac_src ac 10
 Cac    ac 0 20f
 
 * gate through the driver, timed to cross threshold at t_on and t_off
 Vin    in_src 0 pwl(0 0 {t_on - drive_rise - 0.5n} 0 {t_on - drive_rise + 0.5n} {vctl}
-+              {t_off - drive_fall - 0.5n} {vctl} {t_off - drive_fall + 0.5n} 0)
++              {t_off - drive_fall - 0.5n} {vctl} {t_off - drive_fall + 0.5n} 0
++              {t_on2 - drive_rise - 0.5n} 0 {t_on2 - drive_rise + 0.5n} {vctl}
++              {t_off2 - drive_fall - 0.5n} {vctl} {t_off2 - drive_fall + 0.5n} 0)
 Rin    in_src in 2k
 Xdriver in en lockb gate vctl 0 gate_driver
 Xswitch drain gate 0 power_nmos
@@ -90,7 +102,7 @@ let vth = @m.xprobe.xmn.msky130_fd_pr__nfet_g5v0d10v5[vth]
 echo "gate_threshold_v = $&vth"
 set threshold = $&vth
 save v(ac) v(gate) v(sign_hv) v(clock_hv) v(sign) v(clock) i(vsupply)
-tran 5p 60n
+tran 5p 110n
 
 let half_ctl = vctl / 2
 let half_dd  = vdd / 2
@@ -111,23 +123,38 @@ meas tran clock_hv_fall when v(clock_hv)=$&half_ctl fall=1
 meas tran sign_fall    when v(sign)=$&half_dd fall=1
 meas tran clock_fall   when v(clock)=$&half_dd fall=1
 
+* falling gate edge, AC rising slowly through zero as in the rect run
+meas tran ac_ramp      when v(ac)=0 rise=2
+meas tran gate_off2    when v(gate)=$threshold fall=2
+meas tran sign_hv_ramp when v(sign_hv)=$&half_ctl fall=2
+meas tran sign_ramp    when v(sign)=$&half_dd fall=2
+meas tran clock_fall2  when v(clock)=$&half_dd fall=2
+
 * the instant seen is the clock edge less the sign path delay
-let rise_skew = (clock_rise - (sign_rise - ac_fall) - gate_on) * 1e9
-let fall_skew = (clock_fall - (sign_fall - ac_rise) - gate_off) * 1e9
+* The falling sample must read the drain where the channel closes, and
+* there the drain rises slowly, so the detector's lag on that ramp counts.
+let rise_skew      = (clock_rise - (sign_rise - ac_fall) - gate_on) * 1e9
+let fall_skew      = (clock_fall2 - (sign_ramp - ac_ramp) - gate_off2) * 1e9
+let fall_skew_fast = (clock_fall - (sign_fall - ac_rise) - gate_off) * 1e9
 let detector_delay      = (sign_hv_rise - ac_fall) * 1e9
 let detector_delay_fall = (sign_hv_fall - ac_rise) * 1e9
 let sample_delay        = (clock_hv_rise - gate_on) * 1e9
 let sample_delay_fall   = (clock_hv_fall - gate_off) * 1e9
 let gate_on_offset      = (gate_on - ac_fall) * 1e9
 let gate_off_offset     = (gate_off - ac_rise) * 1e9
+let detector_delay_ramp = (sign_hv_ramp - ac_ramp) * 1e9
+let sample_delay_fall2  = (clock_fall2 - gate_off2) * 1e9
 echo "rise_skew_ns = $&rise_skew"
 echo "fall_skew_ns = $&fall_skew"
+echo "fall_skew_fast_ns = $&fall_skew_fast"
 echo "detector_delay_ns = $&detector_delay"
 echo "detector_delay_fall_ns = $&detector_delay_fall"
 echo "sample_delay_ns = $&sample_delay"
 echo "sample_delay_fall_ns = $&sample_delay_fall"
 echo "gate_on_offset_ns = $&gate_on_offset"
 echo "gate_off_offset_ns = $&gate_off_offset"
+echo "detector_delay_ramp_ns = $&detector_delay_ramp"
+echo "sample_delay_ramp_ns = $&sample_delay_fall2"
 
 * sign path current over the same gate pulse, enabled, then disabled
 meas tran sense_on avg i(vsupply) from=0 to=60n

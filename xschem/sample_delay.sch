@@ -276,7 +276,8 @@ C {lab_pin.sym} 3220 1900 2 0 {name=l271 lab=GND}
 C {lab_pin.sym} 3180 1900 0 0 {name=l272 lab=OFFB}
 T {W 1 u} 3270 1890 0 0 0.2 0.2 {}
 T {falling edge} 3600 -230 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -100 0 0 {name=MPX W=2.2 L=2 nf=1 mult=1
+T {MNXS and MNXM slow SENSE while the gate is low, so that the falling sample waits as long as the detector takes on a drain rising at 10 mV/ns.} 3600 -280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 -100 0 0 {name=MPX W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -284,7 +285,7 @@ C {lab_pin.sym} 3720 -130 2 0 {name=l273 lab=VS}
 C {lab_pin.sym} 3720 -70 2 0 {name=l274 lab=XS}
 C {lab_pin.sym} 3720 -100 2 0 {name=l275 lab=VCTL}
 C {lab_pin.sym} 3680 -100 0 0 {name=l276 lab=VBP}
-T {W 2.2 u L 2 u: about half a unit; offsets the idle current of MNR and sets the falling sample at the channel closing} 3770 -110 0 0 0.2 0.2 {}
+T {W 0.42 u L 4 u: a few percent of a unit, trims the falling sample} 3770 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 100 0 0 {name=MPXS W=2 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -294,3 +295,21 @@ C {lab_pin.sym} 3720 130 2 0 {name=l278 lab=SENSE}
 C {lab_pin.sym} 3720 100 2 0 {name=l279 lab=VCTL}
 C {lab_pin.sym} 3680 100 0 0 {name=l280 lab=IN}
 T {W 2 u: adds it to SENSE while the gate is low} 3770 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 300 0 0 {name=MNXS W=1 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3720 270 2 0 {name=l281 lab=SENSE}
+C {lab_pin.sym} 3720 330 2 0 {name=l282 lab=XN}
+C {lab_pin.sym} 3720 300 2 0 {name=l283 lab=GND}
+C {lab_pin.sym} 3680 300 0 0 {name=l284 lab=RESET}
+T {W 1 u: switch, on while the gate is low} 3770 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 500 0 0 {name=MNXM W=1.6 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3720 470 2 0 {name=l285 lab=XN}
+C {lab_pin.sym} 3720 530 2 0 {name=l286 lab=GND}
+C {lab_pin.sym} 3720 500 2 0 {name=l287 lab=GND}
+C {lab_pin.sym} 3680 500 0 0 {name=l288 lab=BIASD}
+T {W 1.6 u L 1 u: sink of about a fifth of one diode twin (0.5 uA), off with BIASD clamped} 3770 490 0 0 0.2 0.2 {}

@@ -19,9 +19,11 @@
 .param ac_high = 2.6
 .param ac_low  = -0.2
 * second pulse, drain rising slowly through zero as the channel closes
-.param t_on2  = 73n
-.param t_off2 = 85n
-.param ramp   = 10e6
+* The calibrated rect runs give 9.4 mV/ns at tt and 11.9 mV/ns at ss_hot
+* over the last 2.5 ns before the gate falls.
+.param t_on2    = 73n
+.param t_off2   = 85n
+.param ramp     = 10e6
 .param ramp_low = -0.1
 * IN to gate threshold at tt, from this bench
 .param drive_rise = 0.75n

@@ -364,6 +364,94 @@ are from schematic simulations of the block bench named, at tt unless stated.
    disabled over the four corners), the rest being the gate's charge into
    the reset inverter, and OUT stays below 4 mV.
 
+3.5 Falling sample read the detector before it flipped
+   In the calibrated rect run at tt (extracted half) the searches ended on
+   off codes 2 and 1, and the NMOS switches conducted backwards for 0.23
+   and 1.18 ns a cycle. The falling skew of 3.3 was taken with the drain
+   rising at 0.19 V/ns, but where the channel closes in the rect run the
+   drain rises at 9.4 mV/ns at tt and 11.9 mV/ns at ss_hot (line fitted
+   to ac1 over the 2.5 ns before gate_a falls through the threshold, eight
+   cycles after the search, calibrated rect runs at tt and ss_hot,
+   extracted half). On a 10 mV/ns ramp the detector's output crosses half
+   of VCTL 5.9 ns (ss_cold) to 7.5 ns (ff_hot) after the drain crosses
+   zero, against 3.4 to 4.0 ns on the steep edge, because its sense node
+   starts near ground and is charged by a current that grows only with
+   the drain. GATE_L fell 4.1 to 4.8 ns after the gate, so the falling
+   sample read the detector from before the crossing. The search then read
+   the turn-off as early and lowered the off code until the switch opened
+   after the current had reversed.
+
+   The sampling bench now adds a second gate pulse in which the drain
+   falls to -0.1 V and rises at 10 mV/ns through zero at the instant that
+   the gate passes its threshold. fall_skew_ns is the time from SIGN_L
+   crossing half of VDD to the falling edge of GATE_L, corrected by the
+   distance between the drain's zero and the gate's threshold, so zero
+   means that the sample reads the drain where the channel closes. The
+   steep-edge figure is kept as fall_skew_fast_ns, and rise_skew_ns is
+   unchanged.
+
+   The detector's lag on the ramp grows with temperature, as the
+   transconductance of its input device at the unit current falls, but the
+   replica's falling delay was set by a step of current into its sense
+   node and hardly moved over the corners. Narrowing MPX alone to lengthen
+   it left ff_hot 0.8 to 1.1 ns behind ss_cold. MPX now adds only a few
+   percent of a unit (W 0.42 um, L 4 um), and MNXM (W 1.6 um, L 1 um, on
+   BIASD) draws about 0.5 uA from SENSE through MNXS while the gate is
+   low. With the net current into SENSE this small, the replica's delay
+   grows at the hot corners nearly as much as the detector's lag. A sink
+   of 0.8 um put the falling sample 0.03 to 0.65 ns early and one of
+   2.4 um 0.22 to 0.60 ns late.
+
+   The table below gives the skew of the sampling bench (schematic) at
+   each corner.
+
+   ==========================  ========  ========  ========  ========
+   circuit                     tt        ss_cold   ss_hot    ff_hot
+   ==========================  ========  ========  ========  ========
+   before, rising (ns)         +0.04     +0.10     +0.19     -0.13
+   before, falling (ns)        -2.83     -2.40     -3.08     -4.00
+   now, rising (ns)            +0.06     +0.13     +0.21     -0.10
+   now, falling (ns)           +0.18     +0.27     -0.11     -0.23
+   ==========================  ========  ========  ========  ========
+
+   Over the bench's first 60 ns the two cells draw 26.7 uA enabled at tt
+   (26.0 uA before) and 32.3 uA at ff_hot (30.3 uA), and 0.59 to 1.09 uA
+   disabled over the four corners (0.55 to 1.01 uA). Disabled, OUT of the
+   sample delay reaches 14 mV at ff_hot as the gate falls. In the rect run
+   at tt the control power is 0.882 mW, as before.
+
+   The table below gives the calibrated rect runs at 3.0 V peak (rect
+   bench, extracted half).
+
+   =====================  ===========  ===========  ===========  ===========
+   figure                 tt, before   tt, now      ss_hot,      ss_hot, now
+                                                    before
+   =====================  ===========  ===========  ===========  ===========
+   on codes (a, b)        1, 1         1, 1         2, 2         2, 2
+   off codes (a, b)       2, 1         6, 6         4, 4         7, 7
+   PCE (%)                85.88        85.85        84.98        rejected
+   reverse_ns_nmos_a      0.23         0            0.65         rejected
+   reverse_ns_nmos_b      1.18         0            0.70         rejected
+   drain's zero (ns)      -0.79,       +1.02,       -0.94,       +0.16,
+                          -1.37        +1.02        -0.97        +0.15
+   =====================  ===========  ===========  ===========  ===========
+
+   The drain's zero is where the line fitted to the drain crosses zero,
+   counted from the gate's threshold, positive when the switch opened
+   before the current reversed. The ss_hot run of this circuit was
+   rejected for 0.108% of VRECT drift across the window. A run with a
+   0.8 um sink, which ended on the same codes, measured 0.086% of drift,
+   85.04% PCE and no reverse conduction at ss_hot, and 85.87% PCE with no
+   reverse conduction at tt.
+
+   The switches now open about 1 ns early at tt, where the bench puts the
+   sample 0.18 ns late. By the fitted line and reverse_ns of the runs
+   before the change, the reverse current ended 0.2 to 0.6 ns before the
+   gate passed its threshold, so the channel closes ahead of the instant
+   that the bench takes. This difference is not yet in the bench. At
+   ss_hot the search ends on the top off code, 0.16 ns before the
+   crossing, with no code left above it.
+
 4. Bias and shifters
 ====================
 

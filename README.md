@@ -143,7 +143,7 @@ The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires t
 
 ## Drawn half core
 
-half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then the turn-on ladder, drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver, the turn-off ladder, drawn from its top end, and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and both ladders' bodies are on GND. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region. One n-well ring at VCTL and one p+ ring at GND enclose the switch and the turn-off ladder, whose junctions follow AC below ground.
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then the turn-on ladder, drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver, the turn-off ladder, drawn from its top end, and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and both ladders' bodies are on GND. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region. One n-well ring at VCTL and one p+ ring at GND enclose the switch and the turn-off ladder, whose junctions follow AC below ground. AC and PGND are labelled on the switch's own metal3 buses, 6 um wide, with 0.6 um metal2 straps to the 23 drain and 24 source columns, sized for about 8 mA rms per switch; the design notes (7.16) estimate about 0.6 Ohm in each path, which the capacitance-only extraction leaves out.
 
 ![half_core layout](doc/half_core_layout.png)
 
@@ -165,8 +165,8 @@ The macro's ports are listed in the table below. VCTL is brought out so that the
 | CAL_BUSY | in | VDD | search running, from rect_cal; enables each half's sign path (SENSE_EN) |
 | CODE_ON_A0..2, CODE_OFF_A0..2 | in | VDD | half A's trim codes from rect_cal |
 | CODE_ON_B0..2, CODE_OFF_B0..2 | in | VDD | half B's trim codes from rect_cal |
-| GATE_A, GATE_B | out | VDD | down-shifted switch gates, delayed to the sampling instant |
-| SIGN_A, SIGN_B | out | VDD | drain below ground, down-shifted |
+| GATE_A, GATE_B | out | VDD | down-shifted switch gates, delayed to the sampling instant; held low while CAL_BUSY is low |
+| SIGN_A, SIGN_B | out | VDD | drain below ground, down-shifted; held low while CAL_BUSY is low |
 
 ## Conditions
 
@@ -189,13 +189,15 @@ The project needs the sign-off command `signoff`, which runs the benches at ever
 On a fresh machine these two commands do all the set-up and the work:
 
 ```
-make sim     # netlists the schematics and runs the typical rect bench, printing its figures
+make sim     # netlists, layout and extraction, then one calibrated rect run at tt and 3.0 V peak, printing its figures
 make test    # netlists, layout, logic checks, measurement tests, then signoff run on both configurations
 ```
 
-`make crossings` runs the block benches at the crossings of the ranges, outside CI. `make rect-crossings` runs the calibrated rect bench at those crossings and at ss with low passives, 85 C and 3.6 V peak, and `make rect-seeds` runs it at ss_hot, ss_cold and ff_hot over ten further mismatch samples (seed 2) beside each corner's nominal run. Both go on past a failed run, keep the log in `build/`, and write their table to `doc/rect_crossings.rst` and `doc/rect_seeds.rst`.
+`make sim` fails only when the run itself fails (no table or a rejected measurement); whether its figures meet the specification is `make test`'s verdict.
 
-`.ci/run` installs the packages and runs `make test`, then prints `signoff/pending`.
+`make crossings` runs the block benches at the crossings of the ranges, outside CI. `make rect-crossings` runs the calibrated rect bench at those crossings and at ss with low passives, 85 C and 3.6 V peak, and `make rect-seeds` runs it at ss_hot, ss_cold and ff_hot over ten further mismatch samples (seed 2) beside each corner's nominal run. Both go on past a failed run, keep the log in `build/`, and write their table to `doc/rect_crossings.rst` and `doc/rect_seeds.rst`. `make pce-codes` runs a calibrated rect run at tt, ss_hot and ff_hot and then fixed-code runs that move each half's on and off codes by up to two around the searched ones, and writes `doc/pce_codes.rst` with the code of best PCE along each sweep.
+
+`.ci/run` installs the apt packages, creates a Python virtual environment under `build/venv` (the system's Python may refuse pip installs) with numpy, scipy, pytest and matplotlib, runs `make test`, then prints `signoff/pending`.
 
 ## Layout of the repository
 

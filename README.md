@@ -24,7 +24,7 @@ The pins, operating conditions, results of every row, typical curves, supply cur
 
 ## Status
 
-The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. The logic has its reset test, its run through the stock OpenROAD flow and a self-checking bench around a Verilog-A model of the macro, which is fitted at each corner from block benches and compared with the transistors. Rows not met are listed in `signoff/pending`, which CI prints.
+The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. Each half searches its own turn-on and turn-off codes, the search ends on the code nearer the crossing, and the sign detectors and sample delays run only while a search may run. The logic has its reset test, its run through the stock OpenROAD flow and a self-checking bench around a Verilog-A model of the macro, which is fitted at each corner from block benches and compared with the transistors. Rows not met are listed in `signoff/pending`, which CI prints.
 
 The results below come from `signoff run signoff/pirogue_rect.toml` in CI (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners. The table was made before each half had its own codes and the search its neighbour vote, which ends it at 68 cycles; the typical runs of that change are given under Calibration logic, and the other corners have not been run since.
 

@@ -85,8 +85,7 @@ follower's gate sits two gate drops up, and the rectifier stayed passive
 until just before VDD rose (powerup bench, extracted half), which fails
 the first power-up case of the design review. The landed circuit keeps
 the beta multiplier, the comparator's first sizing and the ladders of
-section 1 and design notes 7.14, with the off ladder's fixed units at
-L 1.55 um on the redrawn half (design notes 4.13 and 7.19).
+section 1 and design notes 7.14 (design notes 4.13 and 7.18).
 
 3.1 Offsets needed
 ------------------

@@ -659,17 +659,17 @@ half_core is drawn with the kit's Magic device generators. The devices
 stand along one row, the comparator's and driver's in shared guard rings
 ordered along the signal path, with the driver's output stage beside the
 switch's gate strip. The comparator's static bias devices sit at the left
-end, then the turn-on ladder, drawn from its bottom end so that its top
+end, then both ladders, each drawn from its bottom end so that its top
 faces the input pair, then the neutralising capacitor with its mirror
-devices, the input pair, the VP mirror and gain node, the driver, the
-turn-off ladder, drawn from its top end, and the switch. The comparator's fast nets run on metal1 just above the devices,
+devices, the input pair, the VP mirror and gain node, the driver and the
+switch. The comparator's fast nets run on metal1 just above the devices,
 and every other net rises on metal2 to its metal3 track in the channel
 above the row. The input pair is in common centroid with dummy fingers and
 its bodies at the sources, in one deep n-well at VCTL. Each ladder has a
-dummy resistor at both ends, and both ladders' bodies are on GND. The
-power NMOS (46 fingers) has its body ring at PGND over its own substrate
-region. One n-well ring at VCTL and one p+ ring at GND enclose the switch
-and the turn-off ladder, whose junctions follow AC below ground.
+dummy resistor at both ends, and the turn-off ladder's bodies are on GND
+with an n-well ring at VCTL round its junctions. The power NMOS (46
+fingers) has its body ring at PGND over its own substrate region, inside
+an n-well ring at VCTL and a p+ ring at GND.
 
 The drawn half core measures 344.7 um by 42.8 um (0.0147 mm2), from the
 bounding box of the GDS in the sign-off run of this release. In that run

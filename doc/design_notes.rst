@@ -1443,88 +1443,39 @@ are from schematic simulations of the block bench named, at tt unless stated.
    up beside it.
 
 7.18 Off ladder's junctions beside the comparator's bias
-   The off ladder stood at the left end of the row, next to the
-   comparator's static bias, inside its own n-well ring 2 um wide (7.11).
-   MB0 and MSHORT have drains and sources on AC, and every other switch
-   junction of that ladder sits within tens of millivolts of AC, so all of
-   them inject electrons into the substrate when AC falls a diode drop
-   below ground in the passive start or in power-down with the coil
-   driving. A ring that narrow next to the bias collects only part of them.
+   The off ladder's junctions on AC (MB0, 64 um, and MSHORT, 24 um, and in
+   practice every switch of that ladder, whose nodes stay within tens of
+   mV of AC) sit at the left end of the row beside the comparator's static
+   bias, inside a 2 um n-well ring, though AC goes 0.7 V below ground in
+   the passive start and in power-down with the coil driving. The ladder
+   was redrawn beside the switch, inside the switch's n-well ring at VCTL
+   and its outer p+ ring at GND, with its bodies still on GND; DRC and LVS
+   passed, INP lost 9.3 fF (119.4 to 110.1 fF, mostly the 14 fF it had to
+   AC) and pd_current_coil_driving stayed at -0.70 uA at ff_hot (pdown,
+   extracted half). The extraction has no substrate model, so no run shows
+   the injection or its collection. With that layout the off code scan
+   centred at 6.01 at ss_cold, past the range of row dr4_off_code_range,
+   which it had met at 5.73, while ff_hot centred at 1.41. The fixed part's
+   eight units at L 1.6 um moved ss_cold only to 5.95 and ff_hot to 0.93,
+   and at L 1.55 um the CI run read 6.07 and 1.41 (codescan, off sweep,
+   extracted half): the scan's centre moves by up to 0.1 code from run to
+   run of the ladder, against a range of five codes that the scan already
+   spans by 4.5 to 5. The redrawn ladder was not kept, and the off ladder
+   is back at the left end with its fixed units at L 1.52 um. Keeping it
+   beside the switch needs a wider off range first.
 
-   The off ladder now stands between the driver and the switch, drawn from
-   its top end, so that MSHORT and the fixed part's INP unit face the
-   comparator and MB0 faces the switch. The switch's n-well ring at VCTL and
-   its outer p+ ring at GND were widened into one pair of rings round the
-   ladder and the switch together, with the ladder's bodies on GND outside
-   the switch's isolated PGND region and the gate strip between the two.
-   Taps of both rings sit at each end. The ladder is taller than the
-   switch, so the rings' top side runs above the AC bus. The static bias is
-   now next to the on ladder, whose junctions are on INN and GND, and the
-   nearest junction on AC is about 190 um away.
-
-   GATE's channel track now crosses the ladder, and AC's track from CN to
-   the switch moved next to INN's track, which raised INN to AC from
-   0.4 fF to 7.0 fF in the first cut. The channel keeps three free tracks
-   between INN and AC, two between GATE and INP and one between GATE and
-   any node of the off ladder. The table below gives the capacitances that
-   these moves change, each the sum of the extracted capacitors between
-   the nets named (merged extraction of the half, before and after).
-
-   ===================  ========  ========
-   capacitance, fF      before    after
-   ===================  ========  ========
-   INP, total           119.4     110.1
-   INP to VCTL          58.6      69.5
-   INP to AC            18.7      4.3
-   INP to INN           17.3      11.0
-   INP to GATE          0         1.3
-   INN, total           104.3     104.4
-   INN to AC            0.4       1.9
-   GATE, total          88.7      100.0
-   ===================  ========  ========
-
-   INP lost 9.3 fF, most of it the 14 fF to AC that its old track beside
-   AC's carried, partly offset by its new neighbour, the VCTL track. The
-   half_core bench, extracted half, gave the turn-on after the first fall
-   at on code 4 as below. The bench gave no delay with the on ladder
-   shorted before or after, since the gate stayed low after the second
-   fall at every corner, so row turn_on_reach was not measured. The
-   schematic gives 5.78 ns and no shorted delay at tt in the same bench,
-   so both come from the comparator with the 68/2 um pair (7.17) and not
-   from the layout.
-
-   ===================  ========  ========
-   turn-on, ns          before    after
-   ===================  ========  ========
-   tt                   6.04      5.89
-   ss_cold              5.51      5.39
-   ff_hot               7.11      6.93
-   ===================  ========  ========
-
-   DRC and LVS pass (half_core configuration, drc and lvs only), and the
-   planted open drain finger of the switch still fails LVS. The pdown bench
-   at ff_hot on the extracted half gave pd_current_coil_driving at
-   -0.72 uA before and -0.70 uA after, with AC down to -0.70 V. The
-   extraction holds no substrate, so no run shows the injection itself or
-   its collection. The trims were not set again, nor were the rect or
-   codescan benches run.
-
-7.19 Off trim on the redrawn half
-   With the off ladder moved beside the switch (7.18) the off code scan
-   centred at 6.01 at ss_cold (codescan, off sweep, extracted half),
-   0.28 code above its value before the move and just outside the
-   range of row dr4_off_code_range, while ff_hot centred at 1.41. With the
-   fixed part's eight units at L 1.6 um instead of 1.52 um, ss_cold moved
-   only to 5.95 and ff_hot fell to 0.93, so the units are now L 1.55 um,
-   which leaves the range about 5 codes wide against the scan's spread of
-   4.6 to 5.0 codes between the two corners. The lag-matched falling sample (3.5) ends
-   every search on off code 7 at tt, ss_cold and ss_hot and on 3 at
-   ff_hot, with no NMOS reverse conduction, so the search and the scan
-   disagree by up to four off codes at the slow corners; the calibrated
-   off codes are not within 1 to 6 (rows cal_codes_high and
-   cal_codes_high_seeds). The resistor-referenced attempt (4.13) gave the
-   same picture: with the lag-matched sample its off codes ended on 6 or 7
-   at every corner.
+7.19 Off trim with the lag-matched sample
+   The lag-matched falling sample (3.5) ends every off search on code 7 at
+   tt, ss_cold and ss_hot and on 3 at ff_hot, with no NMOS reverse
+   conduction, so the search and the scan disagree by up to four off codes
+   at the slow corners, and the calibrated off codes are not within 1 to 6
+   (rows cal_codes_high and cal_codes_high_seeds). The resistor-referenced
+   attempt (4.13) with off fixed parts of 4, 5.33 and 7 units of 900 Ohm
+   gave the same picture: with seven units every code lay within 1 to 6
+   with the steep-edge sample (3.3) but the NMOS switches conducted
+   backwards for up to 1.19 ns, and with the lag-matched sample the off
+   codes ended on 6 and 7 (rect and codescan benches, extracted half,
+   signoff sim outside CI).
 
 8. Calibration logic
 ====================

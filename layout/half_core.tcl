@@ -12,11 +12,10 @@
 # finger width and L and a net in common are drawn as fingers of one strip
 # on a shared column (MPM1 and MPM2 round Y, the NAND's series stack). W is
 # the schematic's total. The static bias devices sit at the left end, left of
-# the on ladder. The neutraliser's K devices and the G devices sit between the
-# on ladder and the input pair, next to the capacitor CN, so that INN and G
-# stay short. The VP mirror, gain node Y and output stage sit right of the
-# pair, next to the driver's NAND. The off ladder sits between the driver and
-# the switch, inside the switch's rings.
+# the ladders. The neutraliser's K devices and the G devices sit between the
+# ladders and the input pair, next to the capacitor CN, so that INN, INP and
+# G stay short. The VP mirror, gain node Y and output stage sit right of the
+# pair, next to the driver's NAND.
 #   name    type  W      L     fingers  drain     gate      source    body   ring
 set comparator_bias {
     MPPR    p     0.42   0.5   1        c_RB      c_PDB     VCTL      VCTL   bias_p
@@ -85,12 +84,12 @@ set pair_fingers 4
 
 # Offset ladders: res_high_po units, a fixed part of its own length in one
 # row, then the 4R, 2R and 1R segments bypassed by BY2, BY1 and BY0 in a
-# second row, and the mode switch across all. Both ladders keep their
-# bodies on GND, since the off ladder shares the switch's collector rings.
+# second row, and the mode switch across all. A body other than GND puts
+# the ladder in its own deep n-well.
 #   ladder  model                           unit L  fixed L  fixed  top   bottom  body  prefix
 set ladders {
     on      sky130_fd_pr__res_high_po_0p35  9.59    9.59     3      INN   GND     GND   on
-    off     sky130_fd_pr__res_high_po_1p41  2.0     1.55     8      INP   AC      GND   off
+    off     sky130_fd_pr__res_high_po_1p41  2.0     1.52     8      INP   AC      GND   off
 }
 #   ladder  switch   W    L    fingers  gate
 set ladder_switches {
@@ -512,43 +511,35 @@ proc ladder_body {which} {
     }
 }
 
-# One offset ladder, drawn from its bottom end: segment switches, the 1R, 2R
-# and 4R segments, the fixed part, then the mode switch. Reversed, it starts
-# from its top, the comparator input, and ends with MB0 at the bottom.
-proc ladder {which left {reversed 0}} {
+# One offset ladder, drawn from its bottom end so that its top, the
+# comparator input, is its right end next to the pair: segment switches,
+# the 1R, 2R and 4R segments, the fixed part, then the mode switch.
+proc ladder {which left} {
     global ladders ladder_switches
     foreach {key model l fixed_l fixed top bottom body prefix} $ladders {
         if {$key eq $which} break
     }
-
-    set segment_nodes [list ${prefix}_T2]
-    foreach {segment units next} {2 4 T1 1 2 T0 0 1 BOT} {
-        for {set i 1} {$i < $units} {incr i} {
-            lappend segment_nodes ${prefix}_S${segment}_$i
-        }
-        lappend segment_nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
-    }
-    set fixed_nodes [list $top]
-    for {set i 1} {$i < $fixed} {incr i} {
-        lappend fixed_nodes ${prefix}_F$i
-    }
-    lappend fixed_nodes ${prefix}_T2
-
     set x $left
-    if {$reversed} {
-        set x [ladder_switch $which MSHORT $prefix $top $bottom $body $x]
-        set x [res_row ${prefix}_RF $model $fixed_l $fixed_nodes $body $x]
-        set x [res_row ${prefix}_R $model $l $segment_nodes $body $x]
-        foreach name {MB2 MB1 MB0} {
-            set x [ladder_switch $which $name $prefix $top $bottom $body $x]
-        }
-        return $x
-    }
     foreach name {MB0 MB1 MB2} {
         set x [ladder_switch $which $name $prefix $top $bottom $body $x]
     }
-    set x [res_row ${prefix}_R $model $l [lreverse $segment_nodes] $body $x]
-    set x [res_row ${prefix}_RF $model $fixed_l [lreverse $fixed_nodes] $body $x]
+
+    set nodes [list ${prefix}_T2]
+    foreach {segment units next} {2 4 T1 1 2 T0 0 1 BOT} {
+        for {set i 1} {$i < $units} {incr i} {
+            lappend nodes ${prefix}_S${segment}_$i
+        }
+        lappend nodes [expr {$next eq "BOT" ? $bottom : "${prefix}_$next"}]
+    }
+    set x [res_row ${prefix}_R $model $l [lreverse $nodes] $body $x]
+
+    set nodes [list $top]
+    for {set i 1} {$i < $fixed} {incr i} {
+        lappend nodes ${prefix}_F$i
+    }
+    lappend nodes ${prefix}_T2
+    set x [res_row ${prefix}_RF $model $fixed_l [lreverse $nodes] $body $x]
+
     return [ladder_switch $which MSHORT $prefix $top $bottom $body $x]
 }
 
@@ -582,15 +573,36 @@ proc deep_well {x1 y1 x2 y2 walls} {
 }
 
 # ---------------------------------------------------------------------------
+# Collector ring: an n-well ring at VCTL round devices on the substrate
+# ---------------------------------------------------------------------------
+
+set nw_in    2.0
+set nw_width 2.0
+proc collector_ring {x1 y1 x2 y2} {
+    global nw_in nw_width
+    set n1x [expr {$x1 - $nw_in - $nw_width}]
+    set n1y [expr {$y1 - $nw_in - $nw_width}]
+    set n2x [expr {$x2 + $nw_in + $nw_width}]
+    set n2y [expr {$y2 + $nw_in + $nw_width}]
+    foreach {a b c d} [list $n1x $n1y $n2x [expr {$n1y + $nw_width}] $n1x [expr {$n2y - $nw_width}] $n2x $n2y \
+                            $n1x $n1y [expr {$n1x + $nw_width}] $n2y [expr {$n2x - $nw_width}] $n1y $n2x $n2y] {
+        rect nwell $a $b $c $d
+    }
+    set t [expr {$nw_width / 2.0 - 0.085}]
+    tap_ring [expr {$n1x + $t}] [expr {$n1y + $t}] [expr {$n2x - $t}] [expr {$n2y - $t}] mvnsd mvnsc
+    set tx [expr {$n1x + $t + 0.085}]
+    mcon_pad $tx 0
+    pin VCTL $tx 0
+}
+
+# ---------------------------------------------------------------------------
 # Placement, left to right along the row
 # ---------------------------------------------------------------------------
 
 load half_core
 snap internal
 set x 0.0
-set nw_in          2.0
-set nw_width       2.0
-set pr_gap         1.2
+set x_start $x
 set well_margin    1.8
 set well_gap       2.4
 set dnw_y          7.0
@@ -598,6 +610,26 @@ set mirror_overlap 0.3
 
 # static comparator bias
 set x [expr {[mos_rings [prefixed c $comparator_bias] $x] + 2.0}]
+set x_start $x
+
+# turn-off ladder, in its own deep n-well while its body is not GND
+if {[ladder_body off] ne "GND"} {
+    set dnw_x1 $x
+    set x [ladder off [expr {$x + $well_margin}]]
+    set dnw_x2 [expr {$x - $gap + $well_margin}]
+    deep_well $dnw_x1 -$dnw_y $dnw_x2 $dnw_y {}
+    set x [expr {$dnw_x2 + 5.0}]
+} else {
+    # Its drains and sources at AC inject electrons into the substrate
+    # whenever AC falls a diode drop below ground, so a collector ring
+    # keeps them from the comparator's drains.
+    set outside [expr {$nw_in + $nw_width}]
+    set extent {0 0}
+    set x [ladder off [expr {$x + $outside}]]
+    set devices_x2 [expr {$x - $gap - 0.6}]
+    collector_ring [expr {$x_start + $outside + 0.6}] [lindex $extent 0] $devices_x2 [lindex $extent 1]
+    set x [expr {$devices_x2 + $outside + 1.5}]
+}
 
 # turn-on ladder, body on the substrate
 set x [ladder on $x]
@@ -681,25 +713,9 @@ set x [expr {$dnw_x2 + $mirror_overlap}]
 set x [mos_rings [concat [prefixed c $comparator_right] [prefixed d $driver_devices]] $x]
 
 # ---------------------------------------------------------------------------
-# Power switch and turn-off ladder: the switch's p+ ring at PGND over its own
-# substrate (isosub), the ladder on GND beside it, and one n-well ring at
-# VCTL and one p+ ring at GND round both
+# Power switch: p+ ring at PGND over its own substrate (isosub), n-well ring
+# at VCTL and p+ ring at GND outside
 # ---------------------------------------------------------------------------
-
-# The off ladder's drains and sources sit at AC or within tens of millivolts
-# of it, and inject electrons into the substrate whenever AC falls a diode
-# drop below ground, so they share the switch's collector rings. Its top
-# (INP) faces the comparator and MB0 faces the switch.
-if {[ladder_body off] ne "GND"} {
-    error "the off ladder shares the switch's rings, so its bodies must be on GND"
-}
-set ring_depth [expr {$pr_gap + 0.17 + $nw_width + $nw_in}]
-set o1x [expr {$x + 1.0}]
-set ladder_x1 [expr {$o1x + $ring_depth}]
-set extent {0 0}
-set x [ladder off [expr {$ladder_x1 - 0.6}] 1]
-set ladder_x2 [expr {$x - $gap - 0.6}]
-lassign $extent ladder_y1 ladder_y2
 
 # drawn in its own cell, lowered so that its AC bus ends level with the row
 set row_top [expr {$cy2 + 0.8}]
@@ -714,10 +730,13 @@ set ring [devcell power sky130_fd_pr__nfet_g5v0d10v5 [list w $pw l $power_l \
     viasrc 100 viadrn 100 viagate 100]]
 lassign $ring rx1 ry1 rx2 ry2
 
-# gate strip between the ladder and the switch's isolated substrate
+# gate strip outside the rings, then the rings
 set strip_x [expr {$x + 0.5}]
-set strip_gap 3.0
-set px [expr {$strip_x + $strip_gap - $rx1}]
+set nw_in 2.0
+set nw_width 2.0
+set pr_gap 1.2
+set outer [expr {$nw_in + $nw_width + $pr_gap + 0.5}]
+set px [expr {$strip_x + 1.0 + $outer - $rx1}]
 place power $px 0
 
 set dx [expr {$power_l + 0.29}]
@@ -729,39 +748,35 @@ set ring_x2 [expr {$px + $rx2}]
 set ring_y1 [expr {$ry1}]
 set ring_y2 [expr {$ry2}]
 set bus_gap 1.0
-set bus_base [expr {$ring_y2 + $nw_in + $nw_width + $pr_gap + 0.17}]
-set yoff [expr {$row_top - ($bus_base + $bus_gap + $bus_w)}]
+set yoff [expr {$row_top - ($ring_y2 + $nw_in + $nw_width + $pr_gap + 0.17 + $bus_gap + $bus_w)}]
 
 # isolated substrate of the switch body
 rect isosub [expr {$ring_x1 - 1.0}] [expr {$ring_y1 - 1.0}] [expr {$ring_x2 + 1.0}] [expr {$ring_y2 + 1.0}]
 
-# n-well ring round the switch and the ladder, its tap down the middle. The
-# ladder stands higher than the switch, so the AC bus lies inside the rings.
-set n1x [expr {$ladder_x1 - $nw_in - $nw_width}]
-set n1y [expr {min($ring_y1, $ladder_y1 - $yoff) - $nw_in - $nw_width}]
+# n-well ring, its tap down the middle
+set n1x [expr {$ring_x1 - $nw_in - $nw_width}]
+set n1y [expr {$ring_y1 - $nw_in - $nw_width}]
 set n2x [expr {$ring_x2 + $nw_in + $nw_width}]
-set n2y [expr {max($ring_y2, $ladder_y2 - $yoff) + $nw_in + $nw_width}]
+set n2y [expr {$ring_y2 + $nw_in + $nw_width}]
 foreach {a b c d} [list $n1x $n1y $n2x [expr {$n1y + $nw_width}] $n1x [expr {$n2y - $nw_width}] $n2x $n2y \
                         $n1x $n1y [expr {$n1x + $nw_width}] $n2y [expr {$n2x - $nw_width}] $n1y $n2x $n2y] {
     rect nwell $a $b $c $d
 }
 set t [expr {$nw_width / 2.0 - 0.085}]
 tap_ring [expr {$n1x + $t}] [expr {$n1y + $t}] [expr {$n2x - $t}] [expr {$n2y - $t}] mvnsd mvnsc
+set vctl_x [expr {$n2x - $t - 0.085}]
+mcon_pad $vctl_x 0
+pin VCTL $vctl_x 0
 
 # outer p+ ring at GND
+set o1x [expr {$n1x - $pr_gap - 0.17}]
 set o1y [expr {$n1y - $pr_gap - 0.17}]
 set o2x [expr {$n2x + $pr_gap + 0.17}]
 set o2y [expr {$n2y + $pr_gap + 0.17}]
 tap_ring $o1x $o1y $o2x $o2y mvpsd mvpsc
-
-# ring taps at both ends, the left ones on the row's centre line
-foreach {net tx ty} [list VCTL [expr {$n2x - $t - 0.085}] 0 \
-                          GND  [expr {$o2x - 0.085}]       0 \
-                          VCTL [expr {$n1x + $t + 0.085}]  [expr {-$yoff}] \
-                          GND  [expr {$o1x + 0.085}]       [expr {-$yoff}]] {
-    mcon_pad $tx $ty
-    pin $net $tx $ty
-}
+set gnd_x [expr {$o2x - 0.085}]
+mcon_pad $gnd_x 0
+pin GND $gnd_x 0
 
 # gate bars above and below the fingers, joined by the strip on the left
 set gx1 [expr {$px + (0.5 - $power_fingers / 2.0) * $dx - $pad_half}]
@@ -775,7 +790,7 @@ rect m1 [expr {$strip_x - 0.2}] $gt [expr {$strip_x + 0.2}] [expr {$gt + 0.6}]
 
 # drains up to the AC bus, sources down to the PGND bus, on metal2 straps
 set col_y [expr {$pw / 2.0 - 0.1}]
-set ac_y1 [expr {$bus_base + $bus_gap}]
+set ac_y1 [expr {$o2y + $bus_gap}]
 set ac_y2 [expr {$ac_y1 + $bus_w}]
 set pg_y2 [expr {$o1y - $bus_gap}]
 set pg_y1 [expr {$pg_y2 - $bus_w}]
@@ -837,22 +852,13 @@ proc tracks {pins y0 pitch layer half} {
         lassign $item net a b
         set barred {}
         foreach pair $channel_apart {
-            lassign $pair first second between
-            if {[string match $first $net]} {
-                set pattern $second
-            } elseif {[string match $second $net]} {
-                set pattern $first
-            } else {
-                continue
-            }
-            dict for {other j} $track {
-                if {![string match $pattern $other]} continue
-                lassign [dict get $span $other] oa ob
-                if {$ob + 1.0 < $a || $b + 1.0 < $oa} continue
-                for {set k -$between} {$k <= $between} {incr k} {
-                    lappend barred [expr {$j + $k}]
-                }
-            }
+            if {$net ni $pair} continue
+            set other [lindex [lsearch -inline -all -not -exact $pair $net] 0]
+            if {![dict exists $track $other]} continue
+            lassign [dict get $span $other] oa ob
+            if {$ob + 1.0 < $a || $b + 1.0 < $oa} continue
+            set j [dict get $track $other]
+            lappend barred [expr {$j - 1}] $j [expr {$j + 1}]
         }
         set chosen -1
         for {set i 0} {$i < [llength $track_end]} {incr i} {
@@ -970,18 +976,10 @@ foreach p $pins {
     if {[lindex $p 2] > $top} {set top [lindex $p 2]}
 }
 set channel_y [expr {max($top, $row_top) + 1.5}]
-# Nets kept apart in the channel (glob patterns), with the number of free
-# tracks between them where their spans overlap. INP follows AC down the
-# turn-on ramp while INN stays at the on offset behind the ladder's tens of
-# kilohms, so INN keeps away from both. GATE swings the full supply over the
-# off ladder, whose every node follows INP or AC.
-#   net     net     free tracks
-set channel_apart {
-    {INN    INP     1}
-    {INN    AC      3}
-    {GATE   INP     2}
-    {GATE   off_*   1}
-}
+# INP follows AC down the turn-on ramp while INN stays at the on offset
+# behind the ladder's tens of kilohms, so their long tracks from the ladders
+# to the pair keep a track between them.
+set channel_apart {{INN INP}}
 set pitch 0.7
 lassign [tracks $channel_pins $channel_y $pitch m3 0.17] track span track_count
 

@@ -18,17 +18,17 @@ C {ipin.sym} 360 -240 0 0 {name=p4 lab=BY1}
 C {ipin.sym} 480 -240 0 0 {name=p5 lab=BY2}
 C {ipin.sym} 600 -240 0 0 {name=p6 lab=SHORT}
 C {iopin.sym} 720 -240 0 0 {name=p7 lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 100 0 0 0 {name=RF0 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 100 0 0 0 {name=RF0 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 2 0 {name=l1 lab=TOP}
 C {lab_pin.sym} 100 30 2 0 {name=l2 lab=F1}
 C {lab_pin.sym} 80 0 0 0 {name=l3 lab=GND}
 T {fixed part, 8 units of 630 Ohm: centres the code in the rect
 loop at ss 0 C and ff 85 C on the drawn half} 150 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 520 0 0 0 {name=RF1 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 520 0 0 0 {name=RF1 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -30 2 0 {name=l4 lab=F1}
 C {lab_pin.sym} 520 30 2 0 {name=l5 lab=F2}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 940 0 0 0 {name=RF2 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 940 0 0 0 {name=RF2 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 940 -30 2 0 {name=l7 lab=F2}
 C {lab_pin.sym} 940 30 2 0 {name=l8 lab=F3}
 C {lab_pin.sym} 920 0 0 0 {name=l9 lab=GND}
@@ -101,23 +101,23 @@ C {lab_pin.sym} 120 750 2 0 {name=l60 lab=BOT}
 C {lab_pin.sym} 120 720 2 0 {name=l61 lab=GND}
 T {mode switch, shorts the whole ladder; W 24 u holds INP
 within 10 mV of AC at the on trip (AC +0.5 V, VCTL 1.9 V, ss 0 C)} 150 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1360 0 0 0 {name=RF3 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1360 0 0 0 {name=RF3 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1360 -30 2 0 {name=l10 lab=F3}
 C {lab_pin.sym} 1360 30 2 0 {name=l11 lab=F4}
 C {lab_pin.sym} 1340 0 0 0 {name=l12 lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1780 0 0 0 {name=RF4 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1780 0 0 0 {name=RF4 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1780 -30 2 0 {name=l13 lab=F4}
 C {lab_pin.sym} 1780 30 2 0 {name=l14 lab=F5}
 C {lab_pin.sym} 1760 0 0 0 {name=l15 lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2200 0 0 0 {name=RF5 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2200 0 0 0 {name=RF5 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -30 2 0 {name=l16 lab=F5}
 C {lab_pin.sym} 2200 30 2 0 {name=l17 lab=F6}
 C {lab_pin.sym} 2180 0 0 0 {name=l18 lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2620 0 0 0 {name=RF6 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2620 0 0 0 {name=RF6 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2620 -30 2 0 {name=lf6a lab=F6}
 C {lab_pin.sym} 2620 30 2 0 {name=lf6b lab=F7}
 C {lab_pin.sym} 2600 0 0 0 {name=lf6c lab=GND}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3040 0 0 0 {name=RF7 L=1.55 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3040 0 0 0 {name=RF7 L=1.52 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 3040 -30 2 0 {name=lf7a lab=F7}
 C {lab_pin.sym} 3040 30 2 0 {name=lf7b lab=T2}
 C {lab_pin.sym} 3020 0 0 0 {name=lf7c lab=GND}

@@ -143,7 +143,7 @@ The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires t
 
 ## Drawn half core
 
-half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then the turn-on ladder, drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver, the turn-off ladder, drawn from its top end, and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and both ladders' bodies are on GND. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region. One n-well ring at VCTL and one p+ ring at GND enclose the switch and the turn-off ladder, whose junctions follow AC below ground. AC and PGND are labelled on the switch's own metal3 buses, 6 um wide, with 0.6 um metal2 straps to the 23 drain and 24 source columns, sized for about 8 mA rms per switch; the design notes (7.16) estimate about 0.6 Ohm in each path, which the capacitance-only extraction leaves out.
+half_core is drawn by `layout/half_core.tcl` with the kit's Magic device generators, and `make layout` writes `build/layout/half_core.gds`. The devices stand along one row, the comparator's and driver's in shared guard rings ordered along the signal path, with the driver's output stage beside the switch's gate strip. The comparator's static bias devices sit at the left end, then both ladders, each drawn from its bottom end so that its top faces the input pair, then the neutralising capacitor with the K and G devices, the pair, the VP mirror and gain node, the driver and the switch. The comparator's fast nets (VP, Y, Z, CMP, G, K and the driver's inner nodes) run on metal1 just above the devices, and every other net rises on metal2 to its metal3 track in the channel above the row. The input pair is in common centroid with dummy fingers and its bodies at the sources, in one deep n-well at VCTL. Each ladder has a dummy resistor at both ends, and the turn-off ladder's bodies are on GND, with an n-well ring at VCTL round its junctions. The power NMOS (46 fingers) has its body ring at PGND over its own substrate region, inside an n-well ring at VCTL and a p+ ring at GND. AC and PGND are labelled on the switch's own metal3 buses, 6 um wide, with 0.6 um metal2 straps to the 23 drain and 24 source columns, sized for about 8 mA rms per switch; the design notes (7.16) estimate about 0.6 Ohm in each path, which the capacitance-only extraction leaves out.
 
 ![half_core layout](doc/half_core_layout.png)
 

@@ -410,14 +410,14 @@ The ports of rect_cal are listed in table 8.
      - out
      - high while a search runs, to the macro's CAL_BUSY
 
-Table 9 gives the codes found at each corner at 3.0 V peak. The transistor
-codes come from the rect bench (extracted half, no mismatch) and the model
-codes from the calmodel bench, which runs rect_cal against the model
-fitted at the same corner (section 10). Both are from the sign-off run of
-this release, and every search there ended 59 gate cycles after the first
-gate edge.
+Table 9 gives the codes found at each corner at 3.0 V peak, half A's on
+and off codes then half B's. The transistor codes come from the rect bench
+(extracted half, no mismatch) and the model codes from the calmodel bench,
+which runs rect_cal against the model fitted at the same corner (section
+10). Both are from the CI run of this release, where every search ended
+68.9 to 68.9 gate cycles after the first gate edge.
 
-.. list-table:: Table 9. Codes found at 3.0 V peak, on and off
+.. list-table:: Table 9. Codes found at 3.0 V peak, on and off of each half
    :header-rows: 1
 
    * - Bench
@@ -426,15 +426,15 @@ gate edge.
      - ss_hot
      - ff_hot
    * - rect (extracted half)
-     - 1, 4
-     - 1, 7
-     - 2, 7
-     - 0, 1
+     - 1, 6; 1, 6
+     - 1, 7; 2, 7
+     - 2, 7; 2, 7
+     - 1, 3; 1, 3
    * - calmodel (model)
-     - 1, 3
-     - 2, 7
-     - 2, 6
-     - 1, 2
+     - 1, 5; 1, 5
+     - 2, 7; 2, 7
+     - 2, 7; 3, 7
+     - 1, 4; 1, 4
 
 Figure 4 shows the calmodel bench's code trajectories. The trial codes
 change at the end of each bit's vote, 41, 50 and 59 cycles after the
@@ -609,7 +609,10 @@ Table 13 divides the active control power by block. Each figure is the
 mean over the measured cycles of VCTL times the channel currents that leave
 VCTL through the block's devices, which the rect bench saves, so the
 netlist carries no ammeter. The blocks add up to the bench's
-control_power_mw within 0.1%.
+control_power_mw within 0.1%. The figures come from the calibrated rect
+run at tt in the CI run of this release (extracted half). The sign
+detectors and sample delays are disabled once the search ends, so their
+rows are nearly nil.
 
 .. list-table:: Table 13. Control power by block, tt, 3.0 V peak, after calibration
    :header-rows: 1
@@ -619,31 +622,26 @@ control_power_mw within 0.1%.
      - Power
      - Figure
    * - comparators, offset ladders and drivers (two half_core cells)
-     - 0.663 mW
+     - 0.664 mW
      - control_power_half_core_mw
    * - offset sequencers (two)
-     - 0.119 mW
+     - 0.120 mW
      - control_power_sequencer_mw
    * - bias
      - 0.094 mW
      - control_power_bias_mw
    * - sample delays (two)
-     - 0.084 mW
+     - 0.004 mW
      - control_power_sample_delay_mw
    * - sign detectors (two)
-     - 0.072 mW
-     - control_power_detector_mw
-   * - up-shifters (seven)
      - 0.000 mW
+     - control_power_detector_mw
+   * - up-shifters (fourteen)
+     - -0.000 mW
      - control_power_shifters_mw
    * - total
-     - 1.030 mW
+     - 0.881 mW
      - control_power_mw
-
-The figures come from one rect bench run at tt with the extracted half
-(signoff sim outside CI), in which the sign detectors and sample delays
-stay enabled throughout. Once SENSE_EN follows the search, the two sign
-path rows fall to their leakage after the search ends.
 
 The logic's figure is OpenROAD's report_power on the routed block with its
 extracted parasitics, with each sign moving twice a gate cycle and PD,
@@ -874,52 +872,24 @@ gate cycles after the first gate edge, as on the transistors.
 11. Open items
 ==============
 
-The sign-off run of this release ended SIGNOFF OPEN: every row is met but
-two rows of the specification, which stand in the project's list of open
-items, and the three planted faults are each caught. Table 16 lists the
-open items in plain words with their figures.
+The sign-off run of this release (CI on a clean clone) ended SIGNOFF OPEN.
+Every row of the specification is met but reverse_conduction and
+comparator_offset_sigma, and six rows of the project's own on the codes and
+the scan's centres are missed. All of them stand in the project's list of
+open items (signoff/pending) with their attempts and best figures, and the
+four planted faults are each caught.
 
-.. list-table:: Table 16. Open items
-   :header-rows: 1
-   :widths: 20 45 35
-
-   * - Item
-     - What is open
-     - Figures
-   * - reverse_conduction
-     - Once an NMOS opens, the PMOS gated by its terminal holds the other
-       terminal at VRECT and stays on until the tank voltage has fallen to
-       the PMOS threshold, so the tank's swing and not the switches sets
-       the interval (pirogue-rect: design notes, section 6.6). Three
-       attempts were recorded and none was kept. The fix needs the PMOS
-       gates driven apart from the opposite terminal, which is a change of
-       the architecture.
-     - Worst 9.26 ns at ss_hot, seed 3, against 1.5 ns, and 7.49 to
-       9.06 ns without mismatch (rect bench, extracted half, sign-off run
-       of this release). The NMOS switches alone read 0 without mismatch
-       and 0.17 ns at most on a seed. Best attempt 7.26 ns at tt with the
-       PMOS pair 1.5 times wider, not kept.
-   * - comparator_offset_sigma
-     - The comparator's static turn-off trip spreads far more than the
-       plan's 2 mV. The input pair, the bias diode and the off ladder set
-       most of it, so the row needs a larger input pair and bias unit and
-       a mirror off the fast path (pirogue-rect: design notes, section
-       2.11). Three resizings after the first were tried. None is in the
-       drawn half, because the better two add comparator delay worth one
-       to three codes of both trims, beyond the margin of the trim
-       ranges.
-     - 12.7 mV over 30 seeds at tt against 2 mV (comparator_offset bench,
-       schematic, sign-off run of this release). Best attempt 5.85 mV, not
-       kept.
-
-Two stretch rows are missed and gate nothing. PCE at tt is 84.19% against
-the stretch goal of 85% (row pce_stretch), and PCE at 5 kOhm is 59.76%
-against 75% (row pce_load, section 5), both from the rect bench on the
-extracted half in the sign-off run of this release.
-
-Two findings outside the rows are open. The search ends at the ends of
-both trim ranges at 2 kOhm and 5 kOhm (section 5). In the routed rect_cal
-the clock tree takes the gate edges to the sampling registers 0.09 to
-0.41 ns later than the pins see them, on top of the sampling instant that
-row dr3_sampling_instant judges at the pins (pirogue-rect: design notes,
-section 8.7).
+The reverse conduction is set by the cross-coupled PMOS pair, whose gate is
+the opposite terminal, so the tank's swing and not the switches sets the
+interval (pirogue-rect: design notes, section 6.6); the NMOS switches alone
+are held to 1.5 ns by a row of the project's own, which is met. The
+comparator's static turn-off trip spreads with a sigma of about 12.8 mV
+against 2 mV, set by the VP mirror together with the speed (design notes,
+section 2.11). With the falling sample matched to the detector's lag the
+off searches end on code 7 at the slow corners, and an on code ends on 0 at
+3.6 V peak and on some seeds (design notes, section 7.19). The
+resistor-referenced bias of the changes to the plan (section 3) was built
+but not kept, because it starts too slowly at the passive level of the
+first power-up (design notes, section 4.13). The control power at tt is
+about 0.88 mW against the 0.6 mW aimed at, and the CI run takes more than
+the 180 CPU minutes that a 2-core machine allows.

@@ -424,7 +424,15 @@ ranges. Table 5 lists its faults with the run for each and its result.
        (design notes 7.19).
      - Rows cal_codes_low, cal_codes_high and their seeded twins, and
        scan_on_centre and scan_off_centre; make rect-seeds.
-     - {{E1}}
+     - Not met. The off searches end on code 7 at tt, ss_cold and ss_hot
+       and an on code on 0 at 3.6 V peak and on seeds (rows cal_codes_high,
+       cal_codes_low and their seeded twins, pending with three attempts);
+       the scans centre at 5.16 and 1.37 (on) and 5.77 and
+       1.38 (off) at ss_cold and ff_hot, so dr4_on_code_range and
+       dr4_off_code_range stay met while scan_on_centre and
+       scan_off_centre are pending (CI run of this change, extracted
+       half). The resistor-referenced bias was built and not kept (design
+       notes 4.13). make rect-seeds was not run on the landed circuit.
    * - E2
      - Both halves shared one code, which left one half of most dice
        early at turn-off by 0.7 to 1.3 ns of body-diode conduction.
@@ -433,7 +441,9 @@ ranges. Table 5 lists its faults with the run for each and its result.
        with twelve code inputs and shifters (design notes 8.8 to 8.11).
      - Logic bench case with unequal halves; rect runs print each half's
        codes.
-     - {{E2}}
+     - Met. In the logic bench's unequal cases each half ends on its own
+       reference code (99 checks, 0 failures, model at tt), and
+       the rect runs print each half's codes (CI run of this change).
    * - E3
      - The search ended on the last code that still read late, and the
        falling sample came 1.8 to 2.6 ns after the channel closed.
@@ -443,7 +453,11 @@ ranges. Table 5 lists its faults with the run for each and its result.
        placed at the channel's closing (design notes 3.3).
      - make pce-codes: PCE against each half's codes at tt, ss_hot and
        ff_hot.
-     - {{E3}}
+     - The neighbour vote and the lag-matched falling sample are in; the
+       NMOS switches now open about 1 ns before the current reverses, with
+       no reverse conduction on any nominal run (CI). make pce-codes was
+       not run on the landed circuit, so the PCE against the codes is not
+       shown.
    * - E4
      - The control supply took 1.04 of the 1.51 mW lost at tt, and the
        stretch row read 84.19%.
@@ -454,14 +468,18 @@ ranges. Table 5 lists its faults with the run for each and its result.
        plan, section 3.5).
      - control_power, pce_stretch, pce at every corner; the block power
        figures of the rect bench.
-     - {{E4}}
+     - Partly met. Control power at tt 0.88 mW (1.04 before), PCE at tt
+       85.8%, so pce_stretch is met; PCE at least 83.7% at every
+       corner (CI run of this change, extracted half). The 0.6 mW aimed at
+       is not reached (pending control_power_target).
    * - E5
      - With reverse_conduction pending, an NMOS turning off late would
        pass CI.
      - A regression of the loss-relevant part passes
      - Row reverse_conduction_nmos at every corner with three seeds.
      - That row.
-     - {{E5}}
+     - Met: at most 0.72 ns over every corner and seed, 0 on every
+       nominal run (CI run of this change, extracted half).
    * - E6
      - Every rect run's operating point needed source stepping, and at ss
        with low passives, 85 C and 3.6 V peak the transient op started
@@ -470,7 +488,12 @@ ranges. Table 5 lists its faults with the run for each and its result.
      - The rect, wake, pdown, powerup and codescan decks start from
        initial conditions with no operating point (design notes 6.20).
      - make rect-crossings with the failing corner added; make rect-seeds.
-     - {{E6}}
+     - Met in CI: no rect, wake, pdown, powerup or codescan run solves an
+       operating point, and every run of this change was accepted. Of
+       make rect-crossings, ss_cold at 3.6 V, ff_hot at 2.8 V and ss with
+       low passives at 2.8 V calibrated on the redrawn-ladder layout
+       before it was dropped; the failing crossing was not run again on
+       the landed circuit.
    * - E7
      - The AC port label sat on a 0.34 um channel track joined to the
        drain bus through a 0.14 um stub.
@@ -492,7 +515,10 @@ ranges. Table 5 lists its faults with the run for each and its result.
        but that pair does not switch, and at 34/1 the lower wells' stubs
        cannot pass the upper ones (design notes 7.17).
      - pd_current_coil_driving; LVS and DRC of the drawn half.
-     - {{E8}}
+     - Not met: the off ladder moved beside the switch pushed the off
+       scan past its range and was not kept (design notes 7.18), and the
+       cross-quad is not drawn (pending input_pair_cross_quad).
+       pd_current_coil_driving reads -0.14 uA at ff_hot (CI).
 
 7. Review of the second change to the plan
 ==========================================
@@ -536,16 +562,23 @@ cases through it by hand. Table 6 lists what it showed and what was done.
      - Sequence bench with dithered signs 0.2 and 0.3 of a code from a
        code; make pce-codes.
      - Met in the sequence bench: every search ended on the code nearest
-       its edge (make logic-sim, 109 checks). {{R52}}
+       its edge (make logic-sim, 109 checks). In the rect runs every search ends 68.9 to 68.9 gate
+       cycles after the first gate edge (CI). make pce-codes was not run.
    * - R5.3
      - The sample delay copies only the detector's output stage, so at
        the closing edge, where the drain rises at about 10 mV/ns, the
        sample reads the detector before it has flipped.
      - Blocks reverse_conduction on a seed
-     - {{R53FIX}}
+     - The sample delay's falling edge is slowed to follow the
+       detector's lag on a drain rising at 10 mV/ns (design notes 3.5). A
+       latched detector was not built.
      - Sampling bench on a slow drain ramp; reverse_conduction_nmos with
        three seeds.
-     - {{R53}}
+     - Met on the bench: fall skew -0.23 to 0.27 ns at the four
+       corners (sampling bench, schematic, CI). In the rect runs the
+       switches open early, with NMOS reverse conduction at most
+       0.72 ns on any seed, and the off codes end on 7 at the slow
+       corners (pending cal_codes_high).
    * - R5.4
      - At code 7 the new on ladder drops 1.15 V and leaves MN1 no room at
        VCTL of 1.9 V.
@@ -554,7 +587,9 @@ cases through it by hand. Table 6 lists what it showed and what was done.
        4.5 (design notes 2.13).
      - dr4_on_trip_step_low_supply and dr4_comparator_low_supply at
        ss_cold; the wake bench from the low passive level.
-     - {{R54}}
+     - Not a fault of the landed circuit, whose on ladder keeps 1.05 V at
+       code 7: dr4_on_trip_step_low_supply reads 10 mV and
+       dr4_comparator_low_supply 1.90 V at ss_cold (CI).
    * - R5.5
      - The reference's headroom at 1.9 V is not shown.
      - Current may fall at low supply

@@ -100,11 +100,16 @@ def load_resistance(time, vout, iload, start, stop):
     return average(time, vout, start, stop) / current
 
 
+# Between searches the down-shifters sit still and VDD feeds only leakage,
+# which can read a few tens of picoamperes either way.
+SUPPLY_FLOOR = 1e-9
+
+
 def supply_current(time, current, start, stop):
     """Mean current drawn from a supply; i flows out of its positive end."""
     mean = average(time, current, start, stop)
-    if mean <= 0:
-        raise MeasurementError(f"supply current {mean * 1e6:.3g} uA is not positive: the current probe is reversed")
+    if mean < -SUPPLY_FLOOR:
+        raise MeasurementError(f"supply current {mean * 1e6:.3g} uA is negative: the current probe is reversed")
     return mean
 
 

@@ -358,8 +358,7 @@ def test_reversed_vdd_probe_is_refused():
 def test_run_on_the_model_leaves_the_logic_supply_out():
     columns = table()
     columns["ivdd"] = np.zeros_like(columns["time"])
-    with pytest.raises(MeasurementError, match="supply current 0 uA"):
-        rect.figures(columns, 3.0, 16, THRESHOLDS)
+    assert rect.figures(columns, 3.0, 16, THRESHOLDS)["vdd_current_ua"] == 0
     found = rect.figures(columns, 3.0, 16, THRESHOLDS, logic_supply=False)
     assert "vdd_current_ua" not in found and "vdd_power_uw" not in found
 

@@ -12,8 +12,8 @@ pirogue-rect: datasheet
 pirogue-rect is a hard macro on SKY130 for the power receiver of an
 inductively powered neural implant. It rectifies the 13.56 MHz voltage of
 a tuned secondary coil into VRECT. Its power conversion efficiency (PCE)
-at 3.0 V peak is 81.4% or more at every corner (rect bench, extracted
-half, sign-off run of this release). A cross-coupled PMOS pair
+at 3.0 V peak is at least 83.7% at every corner (rect bench, extracted
+half, release run). A cross-coupled PMOS pair
 connects the higher coil terminal to VRECT, and each lower terminal is
 switched to ground by an NMOS whose gate is driven by a common-gate
 comparator through a tapered inverter driver. Every device in the power
@@ -25,8 +25,9 @@ switch early by the comparator and driver delay, and the turn-off offset
 opens it before the current reverses. A sequencer removes the turn-on
 offset before it adds the turn-off offset, and holds the driver off after
 each pulse until the drain has risen again, so each gate pulses once a
-cycle. The calibration logic, rect_cal, trims both offsets with a 3-bit
-code each from the sign of the drain voltage sampled at the gate edges. A
+cycle. The calibration logic, rect_cal, trims both offsets of each half
+with a 3-bit code each, from the sign of that half's drain voltage sampled
+at both edges of its gate. A
 power-down pin leaves only the passive path of the PMOS pair and the body
 diodes conducting and keeps the codes.
 
@@ -49,7 +50,8 @@ same cell on AC2.
       | sign_detector (AC1 against GND) - level_down -------- SIGN_A  |
       +--------------------------------------------------------------+
       bias (beta multiplier, start-up, BIAS_OK) -- both halves
-      level_up x6, level_up_set x1 (PD and the six code bits, VDD to VCTL)
+      level_up x10, level_up_set x4 (PD, CAL_BUSY and each half's
+                                     six code bits, VDD to VCTL)
       rect_cal (SystemVerilog, VDD) -- GATE_A/B, SIGN_A/B in, codes out
 
 The comparator, both offset ladders, the gate driver and the power NMOS of
@@ -58,6 +60,17 @@ wake, pdown, powerup, codescan and model benches in this datasheet is
 simulated with the extraction of that cell in place and every other block
 as its schematic, and the rect and wake figures are taken after
 calibration by rect_cal running in Icarus through ngspice's d_cosim.
+
+Each figure names the run that made it. The release run is the CI run on a
+clean clone of commit 9a86566, whose circuit, layout, benches and logic
+this release keeps; the later commits changed only the documents, the list
+of open items and the measurement's check of the VDD current with its
+test. The tables of the release run were not kept, and a dash in a table
+marks a figure of it that is not at hand. The earlier circuit is that of
+commit 769e17f, before each half had its own codes and the sign path its
+enable. Its figures come from the sign-off runs from which the earlier
+issue of this datasheet was made, and stand only where the release run's
+figure is not at hand, always with that circuit named.
 
 2. Pins
 =======
@@ -131,17 +144,20 @@ switch's current.
      - out
      - VDD
      - 0 V to VDD
-     - down-shifted switch gates, delayed to the sampling instant
+     - down-shifted switch gates, delayed to the sampling instant; held
+       low while CAL_BUSY is low
    * - SIGN_A, SIGN_B
      - out
      - VDD
      - 0 V to VDD
-     - drain below ground, down-shifted
+     - drain below ground, down-shifted; held low while CAL_BUSY is low
 
 The range of VRECT is the least and greatest mean output of the rect bench
-at 2.8, 3.0 and 3.6 V peak over the four corners, in the sign-off run of
-this release (extracted half). The range of VDD and the input range are
-the specification's.
+at 2.8, 3.0 and 3.6 V peak over the four corners, from the earlier
+circuit's sign-off run (extracted half); the release run's is not at hand.
+GATE and SIGN follow the switch gates and the drain only while CAL_BUSY is
+high, so after a search they are silent and no clock can be taken from
+them. The range of VDD and the input range are the specification's.
 
 3. Operating conditions
 =======================
@@ -217,143 +233,177 @@ needs a separate retained supply for VDD.
 4. Electrical characteristics
 =============================
 
-Table 4 gives the main figures at 3.0 V peak at each corner. They come
-from the rect bench in the sign-off run of this release, on the extracted
-half after calibration, without mismatch. Reverse conduction is the worst
-of the four switches in any measured cycle, and the NMOS switches are
-given alone beside it.
+Table 4 gives the main figures at 3.0 V peak at each corner, from the rect
+bench on the extracted half after calibration, without mismatch. The
+column Run names the run of each row: the release run, or the earlier
+circuit's sign-off run where the release run's figure is not at hand.
+Reverse conduction is the worst of the four switches in any measured
+cycle, and the NMOS switches are given alone beside it.
 
 .. list-table:: Table 4. Main figures at 3.0 V peak
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 14 13 13 13 13
 
    * - Figure
+     - Run
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - PCE, %
-     - 84.19
-     - 85.42
-     - 83.28
-     - 81.39
-   * - VCR
-     - 0.945
-     - 0.947
-     - 0.933
-     - 0.938
-   * - output power, mW
-     - 8.04
-     - 8.07
-     - 7.84
-     - 7.92
+     - release
+     - 85.8
+     - 86.8
+     - 84.9
+     - 83.8
    * - control power, mW
-     - 1.04
-     - 0.93
-     - 1.03
-     - 1.28
-   * - input resistance at the carrier, Ohm
-     - 552
-     - 558
-     - 551
-     - 538
-   * - input capacitance at the carrier, pF
-     - 10.2
-     - 9.9
-     - 9.8
-     - 10.2
-   * - reverse conduction, worst switch, ns
-     - 8.21
-     - 7.49
-     - 9.06
-     - 9.01
+     - release
+     - 0.881
+     - \-
+     - \-
+     - \-
    * - reverse conduction, NMOS switches alone, ns
+     - release
      - 0
      - 0
      - 0
      - 0
    * - gate pulses per cycle
+     - release
      - 1
      - 1
      - 1
      - 1
+   * - VCR
+     - earlier circuit
+     - 0.945
+     - 0.947
+     - 0.933
+     - 0.938
+   * - output power, mW
+     - earlier circuit
+     - 8.04
+     - 8.07
+     - 7.84
+     - 7.92
+   * - input resistance at the carrier, Ohm
+     - earlier circuit
+     - 552
+     - 558
+     - 551
+     - 538
+   * - input capacitance at the carrier, pF
+     - earlier circuit
+     - 10.2
+     - 9.9
+     - 9.8
+     - 10.2
+   * - reverse conduction, worst switch, ns
+     - earlier circuit
+     - 8.21
+     - 7.49
+     - 9.06
+     - 9.01
 
-The reverse conduction is set by the cross-coupled PMOS pair, whose gate is
-the opposite terminal, at every corner (pirogue-rect: design notes,
+The reverse conduction is set by the cross-coupled PMOS pair, whose gate
+is the opposite terminal, at every corner (pirogue-rect: design notes,
 section 6.6). The row is open and stands in section 11.
 
-Tables 5 and 6 are generated from the same sign-off run. They give each
-row's limit, its worst value over the corners, levels and seeds that the
-row names, where that value was found, and whether it comes from the
-model, the schematic or the extracted half. Rows with the logic alone
-come from the RTL in Icarus or from the routed rect_cal.
-
-.. include:: datasheet_results.rst
+Tables 5 and 6, which gave every row of the specification and of the
+design reviews with its worst value, are generated by
+``pirogue_meas/datasheet.py`` (``make plots``) into
+``doc/datasheet_results.rst`` from a sign-off run's ``spec/values.csv``
+and ``report.json``. The release run's were not kept, so tables 5 and 6
+are withdrawn from this issue of the datasheet; every sign-off run leaves
+each row's figures in ``build/signoff/pirogue_rect/spec/values.csv``. In
+the release run every row of the specification was met but
+reverse_conduction and comparator_offset_sigma, and the project's own rows
+cal_codes_high, cal_codes_low, scan_on_centre and scan_off_centre were
+missed, all of them open items (section 11). That run ended SIGNOFF FAIL
+on one error outside the rows' limits: the rect run at ss_cold on mismatch
+sample 2, one of the runs of the seeded rows, was refused because its VDD
+current, which is leakage alone once the search has ended, did not read
+positive. The check now refuses only a mean below -1 nA (section 11).
 
 5. Typical curves
 =================
 
+The curves of this section were drawn from the earlier circuit's sign-off
+run (rect bench, extracted half, after calibration, no mismatch) and have
+not been drawn again from a run of the release. At 3.0 V peak the
+release's PCE is 1.4 to 2.4 points higher (table 4), and its control power
+at tt 0.16 mW lower.
+
 Figure 1 shows PCE and VCR against the input peak at each corner, from
-the rect bench's runs at 2.8, 3.0 and 3.6 V peak in the sign-off run of
-this release (extracted half, after calibration, no mismatch). The dashed
-lines are the specification's limits of 75% and 0.85.
+the rect bench's runs at 2.8, 3.0 and 3.6 V peak. The dashed lines are the
+specification's limits of 75% and 0.85.
 
 .. figure:: pce_vcr_vpk.png
 
-   Figure 1. PCE and VCR against the input peak
+   Figure 1. PCE and VCR against the input peak, earlier circuit
 
-PCE rises with the input peak at every corner, by 0.6 to 1.4 points from
-2.8 to 3.6 V peak. ff_hot is the lowest corner, at 81.12% at 2.8 V peak,
-and ss_cold the highest. VCR is lowest at ss_hot and 2.8 V peak, at
-0.929.
+On the earlier circuit PCE rose with the input peak at every corner, by
+0.6 to 1.4 points from 2.8 to 3.6 V peak. ff_hot was the lowest corner,
+at 81.12% at 2.8 V peak, and ss_cold the highest. VCR was lowest at
+ss_hot and 2.8 V peak, at 0.929. In the release run the rows pce and vcr
+were met at every corner and input level that they name; their figures
+at 2.8 and 3.6 V peak are not at hand.
 
 Figure 2 shows two cycles of the typical rect run (tt, 3.0 V peak,
-extracted half, after calibration) from the same sign-off run.
+extracted half, after calibration) of the earlier circuit; the gates
+drawn are those of the two switches.
 
 .. figure:: rect_tt.png
 
-   Figure 2. Terminal voltages, output and gates at tt
+   Figure 2. Terminal voltages, output and gates at tt, earlier circuit
 
 Figure 3 shows PCE against the load, 500 Ohm to 5 kOhm with 1 nF, at tt
-and 3.0 V peak (rect bench, extracted half, after calibration, sign-off run
-of this release). The runs at 500, 2000 and 5000 Ohm are the stretch row
-pce_load, and the 1 kOhm point is the run of row pce.
+and 3.0 V peak on the earlier circuit. The runs at 500, 2000 and 5000 Ohm
+are the stretch row pce_load, and the 1 kOhm point is the run of row pce.
 
 .. figure:: pce_load.png
 
-   Figure 3. PCE against the load at tt, 3.0 V peak
+   Figure 3. PCE against the load at tt, 3.0 V peak, earlier circuit
 
-Table 7 gives the figures of those runs. The control supply draws about
-1.05 mW at every load, so PCE falls as the output power falls. At 2 kOhm
-and 5 kOhm the search ends at on code 0 and off code 7, the ends of both
-ranges, and at 5 kOhm the NMOS switches still conduct backwards for
-1.29 ns at off code 7 (pirogue-rect: design notes, section 5.6). The
-specification's load is 1 kOhm.
+Table 7 gives the figures of those runs, with the release run's at
+1 kOhm; the release run's figures at the other loads are not at hand. On
+the earlier circuit the control supply drew about 1.05 mW at every load,
+so PCE fell as the output power fell. At 2 kOhm and 5 kOhm its search
+ended at on code 0 and off code 7, the ends of both ranges, and at 5 kOhm
+the NMOS switches still conducted backwards for 1.29 ns at off code 7
+(pirogue-rect: design notes, section 5.6). The earlier circuit had one
+code pair for both halves; the release's codes are given for half A and
+then half B. The specification's load is 1 kOhm.
 
 .. list-table:: Table 7. Rect bench against the load, tt, 3.0 V peak
    :header-rows: 1
 
    * - Load, Ohm
+     - Run
      - PCE, %
      - VCR
      - Codes, on and off
      - NMOS reverse conduction, ns
    * - 500
+     - earlier circuit
      - 87.43
      - 0.923
      - 6, 3
      - 0
    * - 1000
-     - 84.19
-     - 0.945
-     - 1, 4
+     - release
+     - 85.8
+     - \-
+     - 1, 6; 1, 6
      - 0
    * - 2000
+     - earlier circuit
      - 77.00
      - 0.961
      - 0, 7
      - 0
    * - 5000
+     - earlier circuit
      - 59.76
      - 0.972
      - 0, 7
@@ -414,8 +464,8 @@ Table 9 gives the codes found at each corner at 3.0 V peak, half A's on
 and off codes then half B's. The transistor codes come from the rect bench
 (extracted half, no mismatch) and the model codes from the calmodel bench,
 which runs rect_cal against the model fitted at the same corner (section
-10). Both are from the CI run of this release, where every search ended
-68.9 to 68.9 gate cycles after the first gate edge.
+10). Both are from the release run, where every rect run's search ended
+68.9 gate cycles after the first gate edge.
 
 .. list-table:: Table 9. Codes found at 3.0 V peak, on and off of each half
    :header-rows: 1
@@ -436,33 +486,38 @@ which runs rect_cal against the model fitted at the same corner (section
      - 2, 7; 3, 7
      - 1, 4; 1, 4
 
-Figure 4 shows the calmodel bench's code trajectories. The trial codes
-change at the end of each bit's vote, 41, 50 and 59 cycles after the
-first gate edge, and the dashed line marks the stretch limit of 100
-cycles. Each corner's trace is lifted by a few hundredths of a code so
-that none hides another.
+Figure 4 shows the calmodel bench's code trajectories on the earlier
+circuit, whose halves shared one code pair and whose search had no
+neighbour vote. Its trial codes change at the end of each bit's vote, 41,
+50 and 59 cycles after the first gate edge, and the dashed line marks the
+stretch limit of 100 cycles. The release's search adds the neighbour
+vote, which ends it at 68 cycles; its trajectories have not been drawn.
+Each corner's trace is lifted by a few hundredths of a code so that none
+hides another.
 
 .. figure:: calmodel_codes.png
 
-   Figure 4. Code trajectories of the calibration on the model
+   Figure 4. Code trajectories of the calibration on the model, earlier
+   circuit
 
 The off code ends at 7 at ss_cold and ss_hot on the extracted half, the
-top of its range. The code scan centres the off code at 5.7 at ss_cold on
+top of its range. The code scan centres the off code at 5.77 at ss_cold on
 the same extraction, and the search's reading of the sign detector at the
 sample delay's instant differs from the scan's criterion, so the two need
 not agree (pirogue-rect: design notes, section 7.15). The calibrated runs
 meet PCE, VCR and one pulse a cycle there.
 
-The logic is also checked on its own, and table 10 gives the results
-from the sign-off run of this release. The logic bench runs rect_cal in
+The logic is also checked on its own, and table 10 gives the results,
+each with the run that made it. The logic bench runs rect_cal in
 Icarus through d_cosim around the model fitted at tt. A reference search
 in Python runs the model at the trial codes of each bit and reads each
 half's sign at every gate edge. The bench's cases are a reset released
 with PD low, a reset released in power-down, a RECAL in power-down after
-a finished search, a power-down in each of the three bits, and half B's
-comparator moved by two turn-off steps each way. In each case the codes
-and CAL_BUSY must hold through power-down and the wait, the search must
-end 32 plus 9 cycles a bit left after the first gate edge after release,
+a finished search, a power-down in each of the three bits and in the
+neighbour vote, and half B's comparator moved by two turn-off steps each
+way. In each case the codes and CAL_BUSY must hold through power-down and
+the wait, the search must end 32 plus 9 cycles a step left after the
+first gate edge after release,
 on the codes that the reference allows, and no switch may conduct
 backwards beyond 1.5 ns after the search in the unequal cases.
 
@@ -474,16 +529,17 @@ backwards beyond 1.5 ns after the search in the unequal cases.
      - Result
      - Source
    * - logic bench (rows logic_bench and logic_checks)
-     - 0 failures in 71 checks
-     - model at tt, with rect_cal's RTL
+     - 0 failures in 99 checks
+     - model at tt, with rect_cal's RTL; release run
    * - reset test from power-up (row reset_test)
-     - 0 unknown output bits in 5439 samples
-     - RTL in Icarus
+     - 0 unknown output bits in 10101 samples
+     - RTL in Icarus; signoff sim outside CI, on the release's RTL
    * - stock OpenROAD flow on sky130hd, 5% derate (rows route_violations,
        setup_slack and hold_slack)
-     - 0 routing violations, setup slack 0.777 ns (slow) and 0.810 ns
-       (fast), hold slack 0.450 ns (slow) and 0.269 ns (fast), 184 cells
-     - routed rect_cal with its extracted parasitics
+     - 0 routing violations, setup slack 0.782 ns (slow) and 0.812 ns
+       (fast), hold slack 0.405 ns (slow) and 0.273 ns (fast), 469 cells
+     - routed rect_cal with its extracted parasitics; signoff sim outside
+       CI, on the release's RTL
 
 Two planted faults guard the logic. A code register without reset leaves
 every code bit unknown after reset and fails the reset test. The turn-off
@@ -501,15 +557,19 @@ diodes rectify passively. The codes are held by rect_cal and by the up-shifters.
 When PD is released the bias starts, and its BIAS_OK flag enables the
 drivers once its current is up. The codes are not searched again.
 
-Table 11 gives the wake-up at each corner at 3.0 V peak from the wake
-bench in the sign-off run of this release (extracted half). The bench
-calibrates, freezes the EMF, asserts PD at 5.15 us and releases it at
-6.65 us. The wake-up is the time from release until every later cycle's
-PCE lies within 2 points of the settled PCE before power-down, and the
-bias time is the time until every later cycle's mean current of a probe
-device on the bias line lies within 5% of its final value.
+The wake bench calibrates, freezes the EMF, asserts PD at 5.8 us and
+releases it at 7.3 us. The wake-up is the time from release until every
+later cycle's PCE lies within 2 points of the settled PCE before
+power-down, and the bias time is the time until every later cycle's mean
+current of a probe device on the bias line lies within 5% of its final
+value. In the release run the rows of the wake-up within 3 us, of the bias
+within 1000 ns and of the wake from the low passive level were met at
+every corner that they name; their figures are not at hand. Table 11 gives
+the wake-up at each corner at 3.0 V peak on the earlier circuit (wake
+bench, extracted half), whose search ended sooner, so that its bench
+asserted PD at 5.15 us and released it at 6.65 us.
 
-.. list-table:: Table 11. Wake-up at 3.0 V peak
+.. list-table:: Table 11. Wake-up at 3.0 V peak, earlier circuit
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -539,28 +599,30 @@ device on the bias line lies within 5% of its final value.
      - 10.47
      - 14.87
 
-Figure 5 shows the typical wake run. VRECT falls to the passive level
-while PD is high (shaded), the per-cycle PCE drops to the passive path's
-value and the bias current to zero. After release the bias overshoots
-once and settles, and PCE is back within 2 points at the dotted line.
+Figure 5 shows the typical wake run of the earlier circuit. VRECT falls to
+the passive level while PD is high (shaded), the per-cycle PCE drops to
+the passive path's value and the bias current to zero. After release the
+bias overshoots once and settles, and PCE is back within 2 points at the
+dotted line.
 
 .. figure:: wake_tt.png
 
-   Figure 5. Wake-up at tt, 3.0 V peak
+   Figure 5. Wake-up at tt, 3.0 V peak, earlier circuit
 
 The wake bench also starts from the lowest passive level. With lowpd = 1
 the level loop holds the terminals at the corner's peak through
 power-down, so VRECT falls further than with the EMF frozen, and the
 active EMF is restored at release. At ss_cold and 2.8 V peak the wake-up
-takes 2.14 us and the bias 374 ns (row wake_from_low_passive_level, wake
-bench, extracted half, sign-off run of this release).
+of the earlier circuit took 2.14 us and the bias 374 ns (row
+wake_from_low_passive_level, wake bench, extracted half).
 
 8. Supply currents
 ==================
 
-Table 12 gives the current drawn from each supply. The VCTL current while
-active is the control power divided by the mean output voltage, both from
-the rect bench at 3.0 V peak, because VCTL is tied to VRECT there.
+Table 12 gives the current drawn from each supply. Because VCTL is tied to
+VRECT in the rect bench, the VCTL current while active is the control
+power divided by the mean output voltage, both from the rect bench at
+3.0 V peak.
 
 .. list-table:: Table 12. Supply currents
    :header-rows: 1
@@ -572,47 +634,54 @@ the rect bench at 3.0 V peak, because VCTL is tied to VRECT there.
      - Source
    * - VCTL
      - active, 3.0 V peak, after calibration
-     - 0.368 mA at tt, 0.326 mA at ss_cold, 0.369 mA at ss_hot, 0.454 mA
-       at ff_hot
-     - rect bench, extracted half, sign-off run of this release
+     - control power 0.881 mW at tt (table 13), about 0.3 mA at a VRECT
+       near 2.8 V; the other corners and the mean VRECT are not at hand
+     - rect bench, extracted half, release run
    * - VCTL
      - power-down, coil idle, VRECT held at 3.4 V, ff_hot
-     - 0.015 uA (row pd_current, at most 1 uA)
-     - pdown bench, extracted half, sign-off run of this release
+     - 0.015 uA on the earlier circuit (row pd_current, at most 1 uA, met
+       in the release run)
+     - pdown bench, extracted half, earlier circuit
    * - VCTL
      - power-down, coil driving the terminals at 3.0 V peak, ff_hot
-     - -0.11 uA (row pd_current_coil_driving, at most 1 uA)
-     - pdown bench, extracted half, sign-off run of this release
+     - -0.14 uA (row pd_current_coil_driving, at most 1 uA)
+     - pdown bench, extracted half, release run
    * - VDD
      - calibration logic, both clocks at 13.56 MHz
-     - 29.7 uA (53.5 uW at 1.8 V)
+     - 51.2 uA (92.2 uW at 1.8 V)
      - report_power of the routed rect_cal at the typical library, flow
-       bench, sign-off run of this release
+       bench, signoff sim outside CI on the release's RTL
    * - VDD
      - down-shifters and the VDD side of the up-shifters, active, 3.0 V
        peak, after calibration
-     - 1.36 uA at tt, 1.20 uA at ss_cold, 1.22 uA at ss_hot, 1.58 uA at
-       ff_hot (2.44, 1.94, 1.98 and 3.14 uW)
-     - rect bench, extracted half, sign-off run of this release
+     - leakage alone; the release run's figures are not at hand, and on
+       one seeded run (ss_cold, mismatch sample 2) the mean did not read
+       positive (section 4)
+     - rect bench, extracted half, release run
 
-The active VCTL current covers the comparators, drivers, sequencers,
-bias, sign detectors, sample delays and up-shifters, which draw 1.04 mW
-at tt (row control_power, at most 1.4 mW). In power-down with the coil idle
-only leakage remains. With the coil driving, each passive pulse pulls AC
-to -0.70 V, and the comparator's input device then carries a few tenths
-of a microampere from VCTL into AC in each half. The AC-side inputs return
-more than that to VCTL on the high half-cycles, so the net current is
-negative (pirogue-rect: design notes, section 5.5). In that run the
-terminals reach 3.11 V peak and VRECT settles at 2.20 V.
+The active VCTL current covers the comparators, drivers, sequencers, bias,
+sign detectors, sample delays and up-shifters, which draw 0.881 mW at tt
+(row control_power, at most 1.4 mW). The sign detectors and sample delays
+draw only while CAL_BUSY is high, and GATE and SIGN are then held low, so
+after a search the down-shifters are still and draw from VDD only their
+leakage. While a search runs they switch, as the earlier circuit's did
+throughout; that circuit drew 1.20 to 1.58 uA from VDD over the four
+corners. In power-down with the coil idle only leakage remains. With the
+coil driving, each passive pulse pulls AC to -0.70 V, and the comparator's
+input device then carries a few tenths of a microampere from VCTL into AC
+in each half. The AC-side inputs return more than that to VCTL on the high
+half-cycles, so the net current is negative (pirogue-rect: design notes,
+section 5.5). In the earlier circuit's run of that case the terminals
+reached 3.11 V peak and VRECT settled at 2.20 V.
 
 Table 13 divides the active control power by block. Each figure is the
-mean over the measured cycles of VCTL times the channel currents that leave
-VCTL through the block's devices, which the rect bench saves, so the
+mean over the measured cycles of VCTL times the channel currents that
+leave VCTL through the block's devices, which the rect bench saves, so the
 netlist carries no ammeter. The blocks add up to the bench's
 control_power_mw within 0.1%. The figures come from the calibrated rect
-run at tt in the CI run of this release (extracted half). The sign
-detectors and sample delays are disabled once the search ends, so their
-rows are nearly nil.
+run at tt in the release run (extracted half). The sign detectors and
+sample delays are disabled once the search ends, so their rows are nearly
+nil.
 
 .. list-table:: Table 13. Control power by block, tt, 3.0 V peak, after calibration
    :header-rows: 1
@@ -667,19 +736,24 @@ its bodies at the sources, in one deep n-well at VCTL. Each ladder has a
 dummy resistor at both ends, and the turn-off ladder's bodies are on GND
 with an n-well ring at VCTL round its junctions. The power NMOS (46
 fingers) has its body ring at PGND over its own substrate region, inside
-an n-well ring at VCTL and a p+ ring at GND.
+an n-well ring at VCTL and a p+ ring at GND. AC and PGND are labelled on
+the switch's own metal3 buses, 6 um wide, with 0.6 um metal2 straps to the
+drain and source columns; the design notes estimate about 0.6 Ohm in each
+path (pirogue-rect: design notes, section 7.16), which the
+capacitance-only extraction leaves out.
 
-The drawn half core measures 344.7 um by 42.8 um (0.0147 mm2), from the
-bounding box of the GDS in the sign-off run of this release. In that run
-signoff extracted the GDS again, and netgen found the project's
-extraction, with each device's fingers merged back, to match it uniquely.
-Only the half core is drawn. The PMOS pair, the sequencers, the sign
-path, the bias, the shifters and the top level are schematics, so the
-macro's area is not given yet. Figure 6 shows the drawn half core.
+The drawn half core measures 344.7 um by 48.8 um (0.0168 mm2), from the
+bounding box of the GDS that ``make layout`` writes from the release's
+layout script, read with KLayout. In the release run signoff extracted the
+GDS again, and netgen found the project's extraction, with each device's
+fingers merged back, to match it uniquely. Only the half core is drawn.
+The PMOS pair, the sequencers, the sign path, the bias, the shifters and
+the top level are schematics, so the macro's area is not given yet. Figure
+6 shows the drawn half core.
 
 .. figure:: half_core_layout.png
 
-   Figure 6. Drawn half core
+   Figure 6. Drawn half core, drawn by ``make picture`` from that GDS
 
 10. Verilog-A model
 ===================
@@ -711,10 +785,12 @@ the comparator, driver, sequence, sign detector and sample delay, with
 the gate's edge times and the driver's charge. The control bench gives
 the terminal capacitance, the control current enabled and in power-down
 and the bias start time. Table 14 gives the main parameters at each
-corner, from the fits of the calmodel bench in the sign-off run of this
-release. The fit at tt is the same in the model bench.
+corner, from the fits of the calmodel bench on the earlier circuit; the
+fit at tt was the same in the model bench. The release run's fits are not
+at hand. The release's model adds each half's own codes and the sign
+path's current while CAL_BUSY is high.
 
-.. list-table:: Table 14. Model parameters fitted at each corner
+.. list-table:: Table 14. Model parameters fitted at each corner, earlier circuit
    :header-rows: 1
    :widths: 34 16 12 12 12 12
 
@@ -842,11 +918,13 @@ ladder fit leaves a largest residual of 7.6 mV on the on ladder and
 
 The model bench compares the model with the transistors at tt and 3.0 V
 peak. The model's own search sets the codes, and then the model and the
-transistors (extracted half) run the rect bench at those codes. Table 15
-gives the result from the model bench in the sign-off run of this
-release. The row model_agreement holds the PCE error to 3 points.
+transistors (extracted half) run the rect bench at those codes, with
+CAL_BUSY held low as after a search. The row model_agreement holds the PCE
+error to 3 points, and in the release run it was met; its figures are not
+at hand. Table 15 gives the result on the earlier circuit, whose sign path
+ran throughout.
 
-.. list-table:: Table 15. Model against the transistors at tt, 3.0 V peak, codes 1 and 3
+.. list-table:: Table 15. Model against the transistors at tt, 3.0 V peak, codes 1 and 3, earlier circuit
    :header-rows: 1
 
    * - Figure
@@ -866,24 +944,28 @@ release. The row model_agreement holds the PCE error to 3 points.
      - 1.046
      - -0.081
 
-The model's own calibrated run reaches 84.41% and its search ends 59.02
-gate cycles after the first gate edge, as on the transistors.
+On the earlier circuit the model's own calibrated run reached 84.41% and
+its search ended 59.02 gate cycles after the first gate edge, as on the
+transistors.
 
 11. Open items
 ==============
 
-The sign-off run of this release (CI on a clean clone) ended SIGNOFF OPEN.
-Every row of the specification is met but reverse_conduction and
-comparator_offset_sigma, and six rows of the project's own on the codes and
-the scan's centres are missed. All of them stand in the project's list of
-open items (signoff/pending) with their attempts and best figures, and the
-four planted faults are each caught.
+The release run ended SIGNOFF FAIL on the one refused rect run of section
+4 alone. The CI run of commit aae5e89 on a clean clone, with the same
+circuit and the check of the VDD current changed, passed, which with open
+items means SIGNOFF OPEN; its tables were not kept. In the release run
+every row of the specification was met but reverse_conduction and
+comparator_offset_sigma, and four rows of the project's own on the codes
+and the scan's centres were missed. All of them stand in the project's
+list of open items (signoff/pending) with their attempts and best figures,
+and the four planted faults were each caught.
 
 The reverse conduction is set by the cross-coupled PMOS pair, whose gate is
 the opposite terminal, so the tank's swing and not the switches sets the
 interval (pirogue-rect: design notes, section 6.6); the NMOS switches alone
 are held to 1.5 ns by a row of the project's own, which is met. The
-comparator's static turn-off trip spreads with a sigma of about 12.8 mV
+comparator's static turn-off trip spreads with a sigma of 12.7 mV
 against 2 mV, set by the VP mirror together with the speed (design notes,
 section 2.11). With the falling sample matched to the detector's lag the
 off searches end on code 7 at the slow corners, and an on code ends on 0 at
@@ -891,5 +973,5 @@ off searches end on code 7 at the slow corners, and an on code ends on 0 at
 resistor-referenced bias of the changes to the plan (section 3) was built
 but not kept, because it starts too slowly at the passive level of the
 first power-up (design notes, section 4.13). The control power at tt is
-about 0.88 mW against the 0.6 mW aimed at, and the CI run takes more than
-the 180 CPU minutes that a 2-core machine allows.
+0.881 mW against the 0.6 mW aimed at, and the CI run takes more than the
+180 CPU minutes that a 2-core machine allows.

@@ -26,7 +26,7 @@ The pins, operating conditions, results of every row, typical curves, supply cur
 
 The whole circuit is built as transistors and rectifies actively with its own calibration. Every leaf is a schematic, the comparator, both offset ladders, the gate driver and the power NMOS of each half are drawn as one cell, half_core, and every bench above rect_half simulates that cell's extraction in place. The calibration logic, rect_cal, runs inside the rect and wake benches through ngspice's d_cosim, so every rect and wake figure below is after calibration. Each half searches its own turn-on and turn-off codes, the search ends on the code nearer the crossing, and the sign detectors and sample delays run only while a search may run. The logic has its reset test, its run through the stock OpenROAD flow and a self-checking bench around a Verilog-A model of the macro, which is fitted at each corner from block benches and compared with the transistors. Rows not met are listed in `signoff/pending`, which CI prints.
 
-The results below come from `signoff run signoff/pirogue_rect.toml` in the CI run of this change on a clean clone (the table that it leaves in `build/signoff/pirogue_rect/spec/values.csv`, and each rect run's printed figures), on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. Values in parentheses are printed for information where the row names fewer corners.
+The results below come from `signoff run signoff/pirogue_rect.toml` in the CI run on a clean clone of commit 9a86566, the release run, whose circuit, layout, benches and logic this release keeps; the later commits changed only the documents, the list of open items and the measurement's check of the VDD current with its test. The figures are on the extracted half core with every other block as its schematic. The table gives each row of the specification at each corner it names. That run ended SIGNOFF FAIL on one error alone: the rect run at ss_cold on mismatch sample 2 was refused because its VDD current, leakage alone once the search has ended, did not read positive. The check now refuses only a mean below -1 nA, and the CI run of commit aae5e89 on a clean clone, with the same circuit, passed, which with open items means SIGNOFF OPEN. The tables of both runs were not kept.
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -35,17 +35,17 @@ The results below come from `signoff run signoff/pirogue_rect.toml` in the CI ru
 | codes found at 3.0 V, on and off of half A; of half B (rect) | 1 to 6 | 1, 6; 1, 6 | see datasheet table 9 | | |
 | comparator offset sigma, mV (comparator_offset, 30 seeds) | at most 2 | **12.7** | | | |
 
-The per-corner figures of every row are in `build/signoff/pirogue_rect/spec/values.csv` of the CI run and in the datasheet; this table names only the main ones.
+Every sign-off run leaves the per-corner figures of every row in `build/signoff/pirogue_rect/spec/values.csv`. This table names only the main ones, and the datasheet gives the others of the release run that are at hand, with the figures of the circuit before the per-half codes (commit 769e17f) where they are not, each with its run named.
 
 The figures in bold miss their limits and stand in `signoff/pending`. The reverse-conduction figure is set by the cross-coupled PMOS pair, whose gate is the opposite terminal, at every corner (design notes, 6.6); the NMOS switches alone are held by the row of the project's own beside it. The search ends on off code 7 at the slow corners, where the lag-matched falling sample opens the switch about 1 ns before the current reverses, and an on code ends on 0 at 3.6 V peak and on some seeds, so the code rows of the project's own stand in `signoff/pending` (design notes 7.19). The rows of the design reviews, with their results, are in `doc/design_review.rst`, and the block benches at the crossings of the ranges in `doc/crossings.rst`.
 
-The picture below shows the typical rect run (`make plots` draws it from the run's table).
+The picture below shows the typical rect run of the circuit before the per-half codes; `make plots` draws it from a run's table, and it has not been drawn again from a run of the release.
 
 ![rect bench at tt](doc/rect_tt.png)
 
 ## CPU time
 
-The whole of `.ci/run` took 197.5 CPU minutes (11695 s user and 152 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 27.7 minutes on 8 cores. That is over the 180 CPU minutes that would let it land within the 120 minutes of CI on a 2-core machine, and it stands in `signoff/pending` (ci_time). The per-half codes added seven shifters and bridges and the sign path's enable, which made one calibrated rect run at tt about 40% slower (167 CPU s against 120, design notes 8.12), and the rect bench now stops at 7.0 us so that VRECT settles after the longer search (design notes 8.13).
+In the release run the whole of `.ci/run` took 197.5 CPU minutes (11695 s user and 152 s system, measured by `/usr/bin/time -v` over `.ci/run` in a clean clone with an empty HOME) and 27.7 minutes on 8 cores. That is over the 180 CPU minutes that would let it land within the 120 minutes of CI on a 2-core machine, and it stands in `signoff/pending` (ci_time). The per-half codes added seven shifters and bridges and the sign path's enable, which made one calibrated rect run at tt about 40% slower (167 CPU s against 120, design notes 8.12), and the rect bench now stops at 7.0 us so that VRECT settles after the longer search (design notes 8.13).
 
 ## Calibration logic
 
@@ -68,19 +68,19 @@ The table below lists its ports.
 | CODE_ON_B[2:0], CODE_OFF_B[2:0] | out | half B's trim codes |
 | CAL_BUSY | out | high while a search runs, to the macro's CAL_BUSY |
 
-The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes and CAL_BUSY driving the macro through 2 kOhm with 1 ns edges, and the rect bench writes each half's codes into its table. The bench parameter cal = 0 drives fixed codes instead: code_on and code_off on half A, and code_on_b and code_off_b on half B, which take half A's codes unless set. rect_cal still runs beside fixed codes and drives CAL_BUSY. `make logic-sim` runs the Icarus sequence bench and `make logic-synth` checks that rect_cal synthesises with no latch. The sequence bench gives each half its own edges for the stand-in halves and checks every code of both halves against a reference search: plain search, halves needing different codes (and one code apart, and at opposite ends of the range), reset with PD low, RECAL in power-down, GATE_B leading, power-down in the wait, in each bit and in the neighbour vote, and dithered signs on either side of a code's midpoint, where each code must end on the one nearest its own edge. On this change it made 109 checks with no failure.
+The rect and wake testbenches run rect_cal in Icarus through d_cosim (`benches/cal_logic.spice`), its codes and CAL_BUSY driving the macro through 2 kOhm with 1 ns edges, and the rect bench writes each half's codes into its table. The bench parameter cal = 0 drives fixed codes instead: code_on and code_off on half A, and code_on_b and code_off_b on half B, which take half A's codes unless set. rect_cal still runs beside fixed codes and drives CAL_BUSY. `make logic-sim` runs the Icarus sequence bench and `make logic-synth` checks that rect_cal synthesises with no latch. The sequence bench gives each half its own edges for the stand-in halves and checks every code of both halves against a reference search: plain search, halves needing different codes (and one code apart, and at opposite ends of the range), reset with PD low, RECAL in power-down, GATE_B leading, power-down in the wait, in each bit and in the neighbour vote, and dithered signs on either side of a code's midpoint, where each code must end on the one nearest its own edge. On the release's RTL it made 109 checks with no failure.
 
-In `signoff sim signoff/pirogue_rect.toml rect --corner tt --samples 0 --at vpk=3.0` on this change (extracted half, no mismatch), the calibrated run ended its search 68.01 cycles after the first gate edge on on code 1 and off code 5 on both halves, with a PCE of 84.16%, both NMOS switches at 0 ns of reverse conduction and one gate pulse a cycle. The last CI run before the per-half codes ended on codes 1 and 4 with 84.2%: the off code is one higher because a tie of the neighbour vote keeps the early turn-off. In the same run's pce_load cases the searches ended on on code 7 and off code 4 on both halves at 500 Ohm (87.43%), and at the ends of the range, on code 0 and off code 7, at 2 kOhm (76.94%) and 5 kOhm (59.64%), as before the per-half codes (design review, E1). The wake bench at tt (`signoff sim signoff/pirogue_rect.toml wake --corner tt`), with power-down now at 5.8 us after the longer search, woke in 0.54 us, and 1.86 us from the low passive level.
+In the release run the calibrated rect run at tt (extracted half, no mismatch) ended its search on on code 1 and off code 6 on both halves, with a PCE of 85.8%, no reverse conduction in either NMOS switch and one gate pulse a cycle. The codes at the other corners are in the datasheet (table 9). The release run's pce_load and wake figures are not at hand; the datasheet gives those of the circuit before the per-half codes, with that circuit named. The wake bench now asserts power-down at 5.8 us, after the longer search.
 
 ### Reset test
 
-`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. The outputs are each half's twelve code bits and CAL_BUSY. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` on this change it found 0 of 10101, from the RTL. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code registers of both halves, and on a patched copy of this change the same bench (`make logic-reset`) finds 9324 of 10101, every code bit at every sample.
+`make logic-reset` (bench reset, row reset_test) starts two copies of rect_cal from power-up in Icarus with every input unknown. RST_N is asserted 20 ns later, and the gates pulse from then on through the reset, since the macro switches before the logic supply is up. PD and RECAL stay unknown for three more gate cycles, as they come from the implant's controller, and the signs stay unknown whenever PD is not low. One copy is released with PD low and the other with PD high, and each then runs eight gate cycles, turns PD over and runs eight more, all within the 32-cycle wait. Every output bit is examined 16 times a gate cycle from 1 ns after the assertion of RST_N, and the bench prints the number of unknown (x or z) bits found as `unknown_outputs`. The outputs are each half's twelve code bits and CAL_BUSY. In `signoff sim signoff/pirogue_rect.toml reset --corner tt` outside CI, on the release's RTL, it found 0 of 10101. The planted fault code_register (`tests/faults/code_register_no_reset.patch`) removes the reset of the code registers of both halves, and on a patched copy of the release's RTL the same bench (`make logic-reset`) finds 9324 of 10101, every code bit at every sample.
 
 ### Flow
 
 `make logic-flow` (bench flow) runs `flow/run_flow.sh`, which takes rect_cal through the kit's stock OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) from synthesis, with Yosys reading the SystemVerilog through slang, to detailed routing, fill and the final report. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty views, and the constraints carry a 5% derate (0.95 early, 1.05 late). GATE_A and GATE_B are timed as related clocks of 73.75 ns, GATE_B half a period after GATE_A with 2 ns of phase error, because the votes read GATE_B's samples at GATE_A's edges. Each sign is taken as set 1 ns ahead of every edge of its gate and held 1 ns past it, PD, RST_N and RECAL are false paths, and the outputs are given half a period. `flow/report.tcl` then reads the final database with its OpenRCX extraction once for each view and prints the worst slacks. The flow's own `make lvs` fails as installed and is not run, so the routed block has no LVS here.
 
-The table below gives the figures printed by `signoff sim signoff/pirogue_rect.toml flow --corner tt` on this change, from the routed layout with its extracted parasitics.
+The table below gives the figures printed by `signoff sim signoff/pirogue_rect.toml flow --corner tt` outside CI, on the release's RTL, from the routed layout with its extracted parasitics.
 
 | figure | slow | fast |
 |---|---|---|
@@ -89,7 +89,7 @@ The table below gives the figures printed by `signoff sim signoff/pirogue_rect.t
 
 The detailed router left 0 violations (row route_violations). The block has 469 cells by the report's count, fillers, well taps and antenna diodes aside, 68 of them registers (each code's three bits, its votes, and the found code and bit 0 votes that the neighbour vote needs). Its power is 92.2 uW at the typical library (tt, 1.8 V, 25 C) from OpenROAD's report_power, with both clocks at 13.56 MHz, each sign moving twice a gate cycle and PD, RST_N and RECAL static. The flow uses one thread, since nproc gives 1 under signoff.
 
-Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database of the block before the per-half codes (not measured again on this change), at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
+Inside the block the clock tree reaches the sampling registers later than the signs do. On the min-delay paths of the final database of the block before the per-half codes (not measured again on the release's RTL), at the slow and fast views, early derate included, the rising samples are taken 0.09 to 0.29 ns after the gate edge at the pins and the falling ones 0.34 to 0.41 ns after. This offset adds to the error of the sampling instant that the sample delay sets at the pins, which row dr3_sampling_instant measures at the pins alone.
 
 ## Verilog-A model
 
@@ -97,19 +97,13 @@ Inside the block the clock tree reaches the sampling registers later than the si
 
 Every bench that uses the model fits it in its own run, at its corner, from four block benches in `benches/model/` on the same netlists as the rect bench (`pirogue_meas/model_fit.py`): the static trips of both ladders at all eight codes, the switches' on-resistances at two gate drives with their thresholds and body diodes, the lags of one half on drain ramps at code 4 (extracted half), and the terminal capacitance, control currents (power-down, enabled, and the step when CAL_BUSY rises) and bias start. No parameter is typed in from an earlier run.
 
-The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half), both with CAL_BUSY held low as after a search (bench parameter busy = 0). The table below gives its figures from `signoff sim signoff/pirogue_rect.toml model logic calmodel --corner tt` on this change, where the PCE error was 0.06 points. The model's own search ended 68.01 cycles after the first gate edge on codes 1 and 4 for both halves, and its calibrated run reached 84.33%. The fit's sign-path current read -0.20 uA with SENSE_EN still unused inside the halves and is taken as 0.
-
-| figure at tt, 3.0 V peak | model | transistors |
-|---|---|---|
-| PCE at on code 1 and off code 4 on both halves, % | 84.29 | 84.23 |
-| VCR | 0.937 | 0.945 |
-| control power, mW | 0.964 | 1.042 |
+The model bench (`pirogue_meas/model.py`, row model_agreement at tt) fits the model, lets the model's own search set each half's codes, then runs the rect bench at those four codes on the model and on the transistors (extracted half), both with CAL_BUSY held low as after a search (bench parameter busy = 0). The row holds the PCE error to 3 points, and in the release run it was met; that run's model and transistor figures are not at hand. The datasheet (table 15) gives the comparison on the circuit before the per-half codes, whose sign path ran throughout.
 
 ## Logic benches on the model
 
-The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with every code at 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and each half's codes. It writes each corner's code trajectory for the datasheet. The search takes the same 68 cycles at every corner, since the wait and the four steps are counted in gate cycles. At tt on this change (the run above) it counted 68 cycles (5.02 us) and ended on on code 1 and off code 4 on both halves. The other corners were not run on this change.
+The calmodel bench (`pirogue_meas/calmodel.py`, stretch row calibration_cycles) runs rect_cal through d_cosim against the model fitted at each corner, from reset with every code at 4 (`benches/cal_model.sp`), and prints the gate cycles from the first gate edge to the end of the search and each half's codes. It writes each corner's code trajectory for the datasheet. The search takes the same 68 cycles at every corner, since the wait and the four steps are counted in gate cycles. In the release run it counted 68 cycles at every corner and ended on the codes of the datasheet's table 9, on code 1 and off code 5 on both halves at tt.
 
-The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python does the same search for all four codes side by side, each trial a run of the model at fixed codes (each half's own) that reads each half's sign at every gate edge over 14 cycles, and ends with the neighbour vote and its rule. A reading that is not alike in all 14 cycles is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits and in the neighbour vote, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a step left after the first gate edge after release, that each half's codes are those the reference allows for that half and stay put, that bits decided before a power-down are kept (in the code that bit 0 leaves, which the neighbour vote may raise by one), and in the unequal cases that the halves' reference off codes differ and that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In `signoff sim signoff/pirogue_rect.toml logic --corner tt` on this change it made 99 checks, with no failure. In the unequal cases the reference and the search ended half B on off code 6 and 2 where half A ended on 4. Every check and its result is written to `logic_checks.txt` in the run's folder.
+The logic bench (`pirogue_meas/logic_bench.py`, rows logic_bench and logic_checks at tt) checks rect_cal around the model fitted at tt. A reference search in Python does the same search for all four codes side by side, each trial a run of the model at fixed codes (each half's own) that reads each half's sign at every gate edge over 14 cycles, and ends with the neighbour vote and its rule. A reading that is not alike in all 14 cycles is marginal and may go either way. Its cases are a reset released with PD low, a reset released in power-down, a RECAL in power-down after a finished search, a power-down in each of the three bits and in the neighbour vote, and two cases with half B's comparator moved by two off steps each way. Each case checks that PD stopped the gates, that the codes and CAL_BUSY held through power-down and the wait, that the search ended 32 plus 9 cycles a step left after the first gate edge after release, that each half's codes are those the reference allows for that half and stay put, that bits decided before a power-down are kept (in the code that bit 0 leaves, which the neighbour vote may raise by one), and in the unequal cases that the halves' reference off codes differ and that neither switch conducts backwards beyond 1.5 ns after the search. It also checks that both fitted ladders step evenly and that the turn-on and turn-off never get later with the code. In the release run it made 99 checks, with no failure. Every check and its result is written to `logic_checks.txt` in the run's folder.
 
 The planted fault ladder_bits (`tests/faults/ladder_bits_swapped.patch`) wires the turn-off ladder's one-unit and four-unit segments to each other's code bits, in the schematic and in the drawn half alike. On the patched copy the fitted off step moves from 6.93 mV to 27.7 mV and the logic bench fails 4 of its checks (the ladder's steps, the turn-off readings of both halves, and 2.58 ns of reverse conduction in one unequal case).
 

@@ -45,7 +45,7 @@ The picture below shows the typical rect run of the circuit before the per-half 
 
 ## CPU time
 
-In the CI run on a clean clone of commit e50c18f, whose circuit, benches and logic are this release's, the whole of `.ci/run` took 254.2 CPU minutes (15058 s user and 194 s system, measured by `/usr/bin/time -v` over `.ci/run` with an empty HOME) and 35.7 minutes on 8 cores; in the release run, with the same circuit and runs, it took 197.5 CPU minutes and 27.7 minutes; the cause of the difference was not looked into. Both are over the 180 CPU minutes that would let it land within the 120 minutes of CI on a 2-core machine, and it stands in `signoff/pending` (ci_time). The per-half codes added seven shifters and bridges and the sign path's enable, which made one calibrated rect run at tt about 40% slower (167 CPU s against 120, design notes 8.12), and the rect bench now stops at 7.0 us so that VRECT settles after the longer search (design notes 8.13).
+In the CI run on a clean clone of commit 1a01d90, whose circuit, benches and logic are this release's, the whole of `.ci/run` took 191.9 CPU minutes (11360 s user and 155 s system, measured by `/usr/bin/time -v` over `.ci/run` with an empty HOME) and 27.4 minutes on 8 cores. The same measure gave 254.2 CPU minutes (35.7 minutes) on the clean clone of e50c18f and 197.5 (27.7 minutes) in the release run, with the same circuit and runs; the cause of the spread was not looked into. All three are over the 180 CPU minutes that would let it land within the 120 minutes of CI on a 2-core machine, and it stands in `signoff/pending` (ci_time). The per-half codes added seven shifters and bridges and the sign path's enable, which made one calibrated rect run at tt about 40% slower (167 CPU s against 120, design notes 8.12), and the rect bench now stops at 7.0 us so that VRECT settles after the longer search (design notes 8.13).
 
 ## Calibration logic
 
